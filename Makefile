@@ -1,0 +1,40 @@
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+CONTROL_RTL := rtl/okerep_control.sv
+
+.PHONY: rtl logic
+
+rtl: build/okerep_control.vvp
+
+# ngspice's d_cosim loads this image (cells/controller.sp)
+build/okerep_control.vvp: $(CONTROL_RTL) rtl/okerep_control_cosim.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -s okerep_control_cosim -o $@ $^
+
+logic: build/logic/okerep_control_tb.vvp
+	$(VVP) -n $<
+
+build/logic/okerep_control_tb.vvp: $(CONTROL_RTL) tests/logic/okerep_control_tb.sv
+	mkdir -p build/logic
+	$(IVERILOG) -g2012 -s okerep_control_tb -o $@ $^
+
+.PHONY: all stimulus stimulus-check test pytest regulation
+
+all: rtl stimulus-check
+
+# MDAC stimulus and bench timing; the generated files are committed
+stimulus:
+	python3 tests/cases/make_stimulus.py
+
+stimulus-check:
+	python3 tests/cases/make_stimulus.py --check
+
+test: rtl stimulus-check logic pytest
+
+pytest:
+	python3 -m pytest -q tests
+
+# main regulation bench at the typical corner
+regulation: rtl
+	signoff sim signoff/okerep.toml regulation --corner tt

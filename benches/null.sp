@@ -1,0 +1,107 @@
+Okerep comparator offsets before and after the start-up null
+.include $ROOT/cells/controller.sp
+.include $ROOT/tests/cases/stimulus_null.sp
+
+* First run: the controller nulls the five comparators, then the sense inputs
+* ramp by 0.1 mV a cycle about their references. Second run, same sample:
+* reset is held and null never reaches the comparators, so the trims stay at
+* code 16 and a 1 mV-a-cycle ramp finds the raw offsets.
+.param hold=0 ramp_low=-6m ramp_high=6m ramp_start=805n ramp_stop=3.805u
+
+vdd_ip vdd 0 {vdd}
+vdd_bench vddb 0 {vdd}
+
+* references through the generator's source impedance
+vrefp_src vrefp_s 0 {vrefp}
+rrefp vrefp_s vrefp_in 200
+crefp vrefp_in 0 10p
+vrefn_src vrefn_s 0 {vrefn}
+rrefn vrefn_s vrefn_in 200
+crefn vrefn_in 0 10p
+vrefcm_src vrefcm_s 0 {vrefcm}
+rrefcm vrefcm_s vrefcm_in 200
+crefcm vrefcm_in 0 10p
+
+* clock, reset and the hold that keeps the controller out of the second run
+vhold hold 0 {hold*vdd}
+vfree free 0 {(1-hold)*vdd}
+xclk1 clk_src 0 0 vddb vddb clk_b sky130_fd_sc_hd__inv_2
+xclk2 clk_b 0 0 vddb vddb clk sky130_fd_sc_hd__inv_8
+xreset1 reset_src hold 0 0 vddb vddb reset_held sky130_fd_sc_hd__or2_2
+xreset2 reset_held 0 0 vddb vddb reset sky130_fd_sc_hd__buf_2
+xnull nulling_control free 0 0 vddb vddb nulling sky130_fd_sc_hd__and2_2
+
+* sense inputs: a reservoir driven by the reference plus the ramp
+vramp0 sense_s0 vrefp_s pwl(0 {ramp_low} {ramp_start} {ramp_low} {ramp_stop} {ramp_high})
+rsense0 sense_s0 sense0 1k
+xres0 sense0 0 reservoir c=50e-12
+vramp1 sense_s1 vrefp_s pwl(0 {ramp_low} {ramp_start} {ramp_low} {ramp_stop} {ramp_high})
+rsense1 sense_s1 sense1 1k
+xres1 sense1 0 reservoir c=50e-12
+vramp2 sense_s2 vrefn_s pwl(0 {ramp_low} {ramp_start} {ramp_low} {ramp_stop} {ramp_high})
+rsense2 sense_s2 sense2 1k
+xres2 sense2 0 reservoir c=50e-12
+vramp3 sense_s3 vrefn_s pwl(0 {ramp_low} {ramp_start} {ramp_low} {ramp_stop} {ramp_high})
+rsense3 sense_s3 sense3 1k
+xres3 sense3 0 reservoir c=50e-12
+vramp4 sense_s4 vrefcm_s pwl(0 {ramp_low} {ramp_start} {ramp_low} {ramp_stop} {ramp_high})
+rsense4 sense_s4 sense4 1k
+xres4 sense4 0 reservoir c=50e-12
+
+* five comparators as in the slices
+xcmp0 clk sense0 vrefp_in nulling trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 vrefp_in vrefn_in above0 ready0 vdd 0 comparator_nmos
+xcmp1 clk sense1 vrefp_in nulling trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 vrefp_in vrefn_in above1 ready1 vdd 0 comparator_nmos
+xcmp2 clk sense2 vrefn_in nulling trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 vrefp_in vrefn_in above2 ready2 vdd 0 comparator_pmos
+xcmp3 clk sense3 vrefn_in nulling trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 vrefp_in vrefn_in above3 ready3 vdd 0 comparator_pmos
+xcmp4 clk sense4 vrefcm_in nulling trim4_4 trim4_3 trim4_2 trim4_1 trim4_0 vrefp_in vrefn_in above4 ready4 vdd 0 comparator_nmos
+
+* each comparator's ready drives a phase generator, as in the slice
+xphase0 clk ready0 0 prepare0 connect0 kick0 vdd 0 phase_generator
+xphase1 clk ready1 0 prepare1 connect1 kick1 vdd 0 phase_generator
+xphase2 clk ready2 0 prepare2 connect2 kick2 vdd 0 phase_generator
+xphase3 clk ready3 0 prepare3 connect3 kick3 vdd 0 phase_generator
+xphase4 clk ready4 0 prepare4 connect4 kick4 vdd 0 phase_generator
+
+xctl clk reset above0 above1 above2 above3 above4 nulling_control
++ trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
++ trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
++ trim4_4 trim4_3 trim4_2 trim4_1 trim4_0
++ arm0 arm1 arm2 arm3 arm4 run ready vddb 0 controller
+
+.tran 50p 3.805u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save clk sense0 sense1 sense2 sense3 sense4 vrefp_in vrefn_in vrefcm_in above0 above1 above2 above3 above4
++ trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
++ trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
++ trim4_4 trim4_3 trim4_2 trim4_1 trim4_0
+run
+let diff0 = v(sense0) - v(vrefp_in)
+let diff1 = v(sense1) - v(vrefp_in)
+let diff2 = v(sense2) - v(vrefn_in)
+let diff3 = v(sense3) - v(vrefn_in)
+let diff4 = v(sense4) - v(vrefcm_in)
+wrdata null_nulled.data clk diff0 diff1 diff2 diff3 diff4 above0 above1 above2 above3 above4
++ trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
++ trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
++ trim4_4 trim4_3 trim4_2 trim4_1 trim4_0
+
+alterparam hold=1
+alterparam ramp_low=-50m
+alterparam ramp_high=50m
+alterparam ramp_start=55n
+alterparam ramp_stop=2.555u
+reset
+tran 50p 2.58u
+let diff0 = v(sense0) - v(vrefp_in)
+let diff1 = v(sense1) - v(vrefp_in)
+let diff2 = v(sense2) - v(vrefn_in)
+let diff3 = v(sense3) - v(vrefn_in)
+let diff4 = v(sense4) - v(vrefcm_in)
+wrdata null_raw.data clk diff0 diff1 diff2 diff3 diff4 above0 above1 above2 above3 above4
++ trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
++ trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
++ trim4_4 trim4_3 trim4_2 trim4_1 trim4_0
+.endc

@@ -1,0 +1,28 @@
+* precharge: latched pull-up from VDD through res_high_po
+.subckt precharge arm above nulling res vdd vss r=4e3
+
+* set-reset latch, reset wins
+* on follows NOR(above, nulling, on_b), so a high above or nulling clears it with
+* no clock and whatever state it powered up in.
+xl1 on above vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl2 on nulling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl3 on on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl4 on above l1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl5 l1 nulling l2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl6 l2 on_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl7 on_b arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl8 on_b on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl9 on_b arm l3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl10 l3 on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* switch gate
+xg1 gate on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns the wide switch off within a few hundred ps
+xg2 gate on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* switch and resistor
+* The resistor length takes 325 Ohm/sq at 1.41 um and the 220 Ohm head of
+* the kit model, so r is the total at tt with the switch closed.
+xs1 feed gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; under 2% of 4 kOhm at ss_cold
+xr1 feed res vss sky130_fd_pr__res_high_po w=1.41 l={(r-220)*1.41/325-0.247}
+cw res vss 2f ; route to the reservoir
+.ends precharge

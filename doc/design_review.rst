@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut, by working concrete
+cases through it. Each finding below has the failing case in short, its severity,
+the fix that the design carries (or why there is none) and the run or test that
+covers it. A cover marked *pending* is listed in ``signoff/pending`` until the part
+that runs it exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the reservoirs at target, half of the first decisions after the null read
+       below and precharge fires for a few cycles, so VREFP clean ramps about 15 mV
+       through the warm-up.
+     - serious
+     - Precharge is armed only by a decision taken with the trim eight steps lower
+       (about 22 mV under target), and the latch opens on the slice's own first above.
+     - ``regulation`` rows at every corner and its ``precharge_on_ns``, which must be 0
+   * - 2
+     - Trim levels at (k - 15.5) steps leave half a step without mismatch, and a 2:1
+       step spread over corners either eats the 2 mV residual or the 40 mV range.
+     - serious
+     - Levels at (k - 16) steps with code 16 at zero, step 2.6 to 3.2 mV at every
+       corner, and the search lowers the threshold by half a step and keeps its result.
+     - ``null`` offset rows; ``trim`` step, range and null-shift rows at every corner
+   * - 3
+     - "Result plus one" wraps from 31 to 0 at the end of the code.
+     - serious
+     - Gone with the fix of 2; the ends saturate.
+     - Icarus search test with offsets of +/-39, +/-40 and +/-45 mV (``make logic``)
+   * - 4
+     - At ss_cold neither half of a regular transmission gate conducts at 0.9 V.
+     - serious
+     - VREFcm switches in load_select and the packet cell use pfet_01v8_lvt.
+     - ``switches`` on-resistance rows at ss_cold; VREFcm error on ``regulation``
+   * - 5
+     - The PMOS comparator at 0.55 V has about 50 mV of overdrive at ss with a regular
+       pfet pair and resolves in 5 to 20 ns.
+     - serious
+     - pfet_01v8_lvt input pair.
+     - ``pairs`` operating point at ss_cold; ``resolve`` at ss_cold and ss_hot
+   * - 6
+     - Kickback is common mode in the null but differential in regulation, which leaves
+       about 0.4 mV of offset that the null never sees.
+     - minor
+     - Matched input networks on both comparator inputs.
+     - ``clean_mean_error`` on ``regulation``; ``null`` drives the sense input through
+       the same network
+   * - 7
+     - The dirty sawtooth makes a single-sample settling figure a coin toss.
+     - serious
+     - The model's settling figure is taken on 32-cycle means.
+     - ``model_settling`` (pending with the model)
+   * - 8
+     - With C_P = C_M the VREFP and VREFN clean loops lock in step at tt, and the
+       differential ripple depends on the start state.
+     - serious
+     - C_P = 10 fF and C_M = 12.5 fF in packet_cell.
+     - ``packet`` charges; ``model_agreement`` (pending with the model)
+   * - 9
+     - The CI budget was short by about 40%.
+     - minor
+     - 16 mismatch samples, a 60-minute limit on the start-up bench, and the time of
+       each signoff run printed by CI.
+     - ``.ci/run``
+   * - 10
+     - VREFcm overshoots 110 to 121 mV at ff_cold with three cycles of release latency.
+     - minor
+     - The latch in the precharge cell opens on the slice's own first above, and the
+       VREFcm resistor is 12.5 kOhm.
+     - ``startup`` rows at every corner
+   * - 11
+     - Start-up at 4 MS/s overshoots by hundreds of mV, because the release latency is
+       counted in periods.
+     - serious
+     - Start-up runs at 40 MS/s, and the clock may slow only after ready.
+     - ``rates`` enters 4 MS/s after ready and prints ``ready_at_switch``
+   * - 12
+     - A null switch between the comparator pins would load the reference input with an
+       empty 200 pF reservoir.
+     - minor
+     - null moves the sense input from the reservoir to the reference, break before make.
+     - ``startup`` prints ``ref_droop_mv`` during the null
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - After a warm restart with an idle MDAC, VREFN dirty sits a few mV below target,
+       is not armed and can only sink, so it never reads above and ready never comes.
+     - serious
+     - For a slice that is not armed, the above of the arming decision counts as its
+       first.
+     - Icarus warm-restart test (``make logic``)
+   * - 14
+     - With reset held and no clock, a precharge latch that powers up set charges the
+       reservoirs to VDD, and VREFN clean then needs about 160 us to walk down.
+     - serious
+     - Reset drives null high without a clock and holds it through the search, and null
+       clears every precharge latch.
+     - Icarus reset test (``make logic``); ``precharge`` prints ``null_clear_ok``
+   * - 15
+     - Ready is reported at the start of the clean overshoot after precharge, up to
+       40 mV high, and a user who slows the clock at ready misses 3 mV at 40 us.
+     - serious
+     - Ready also waits for VREFP clean, VREFN clean and VREFcm to read below after
+       their first above.
+     - Icarus ready test (``make logic``); ``startup`` and ``rates``
+   * - 16
+     - A trim DAC that unbalances the first stage has a step proportional to overdrive,
+       so VREFcm gets about 1.1 mV steps and +/-17 mV of range.
+     - serious
+     - The trim moves the sampled gate charge by a capacitor ratio times a fixed
+       reference difference, which does not depend on overdrive.
+     - ``trim`` rows at every corner, for comparator_nmos at 1.25 V and 0.9 V and
+       comparator_pmos at 0.55 V
