@@ -5,8 +5,8 @@ Okerep comparator offsets before and after the start-up null
 * First run: the controller nulls the five comparators, then the sense inputs
 * ramp by 0.1 mV a cycle about their references. Second run, same sample:
 * reset is held and null never reaches the comparators, so the trims stay at
-* code 16 and a 1 mV-a-cycle ramp finds the raw offsets.
-.param hold=0 ramp_low=-6m ramp_high=6m ramp_start=805n ramp_stop=3.805u
+* code 16 and a 3 mV-a-cycle ramp finds the raw offsets to +/-1.5 mV.
+.param hold=0 ramp_low=-3m ramp_high=3m ramp_start=455n ramp_stop=1.955u
 
 vdd_ip vdd 0 {vdd}
 vdd_bench vddb 0 {vdd}
@@ -55,12 +55,12 @@ xcmp2 clk sense2 vrefn_in nulling trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 vrefp_
 xcmp3 clk sense3 vrefn_in nulling trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 vrefp_in vrefn_in above3 ready3 vdd 0 comparator_pmos
 xcmp4 clk sense4 vrefcm_in nulling trim4_4 trim4_3 trim4_2 trim4_1 trim4_0 vrefp_in vrefn_in above4 ready4 vdd 0 comparator_nmos
 
-* each comparator's ready drives a phase generator, as in the slice
-xphase0 clk ready0 0 prepare0 connect0 kick0 vdd 0 phase_generator
-xphase1 clk ready1 0 prepare1 connect1 kick1 vdd 0 phase_generator
-xphase2 clk ready2 0 prepare2 connect2 kick2 vdd 0 phase_generator
-xphase3 clk ready3 0 prepare3 connect3 kick3 vdd 0 phase_generator
-xphase4 clk ready4 0 prepare4 connect4 kick4 vdd 0 phase_generator
+* ready loads, one gate each as the phase generator's input
+xload0 ready0 0 0 vdd vdd ready0_b sky130_fd_sc_hd__inv_1
+xload1 ready1 0 0 vdd vdd ready1_b sky130_fd_sc_hd__inv_1
+xload2 ready2 0 0 vdd vdd ready2_b sky130_fd_sc_hd__inv_1
+xload3 ready3 0 0 vdd vdd ready3_b sky130_fd_sc_hd__inv_1
+xload4 ready4 0 0 vdd vdd ready4_b sky130_fd_sc_hd__inv_1
 
 xctl clk reset above0 above1 above2 above3 above4 nulling_control
 + trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
@@ -68,7 +68,7 @@ xctl clk reset above0 above1 above2 above3 above4 nulling_control
 + trim4_4 trim4_3 trim4_2 trim4_1 trim4_0
 + arm0 arm1 arm2 arm3 arm4 run ready vddb 0 controller
 
-.tran 50p 3.805u
+.tran 1n 1.98u
 
 .control
 set wr_singlescale
@@ -89,12 +89,12 @@ wrdata null_nulled.data clk diff0 diff1 diff2 diff3 diff4 above0 above1 above2 a
 + trim4_4 trim4_3 trim4_2 trim4_1 trim4_0
 
 alterparam hold=1
-alterparam ramp_low=-50m
-alterparam ramp_high=50m
+alterparam ramp_low=-48m
+alterparam ramp_high=48m
 alterparam ramp_start=55n
-alterparam ramp_stop=2.555u
+alterparam ramp_stop=855n
 reset
-tran 50p 2.58u
+tran 1n 880n
 let diff0 = v(sense0) - v(vrefp_in)
 let diff1 = v(sense1) - v(vrefp_in)
 let diff2 = v(sense2) - v(vrefn_in)

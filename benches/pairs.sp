@@ -54,10 +54,10 @@ save @m.xc.xins.msky130_fd_pr__nfet_01v8[vgs] @m.xc.xins.msky130_fd_pr__nfet_01v
 save @m.xc.xins.msky130_fd_pr__nfet_01v8[vds] @m.xc.xins.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xn.xins.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xn.xins.msky130_fd_pr__pfet_01v8_lvt[vth]
 save @m.xn.xins.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xn.xins.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xp.xtssn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xp.xtssp.msky130_fd_pr__pfet_01v8_lvt[gds]
-save @m.xp.xs1sn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xp.xs1sp.msky130_fd_pr__pfet_01v8_lvt[gds]
-save @m.xc.xtssn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xc.xtssp.msky130_fd_pr__pfet_01v8_lvt[gds]
-save @m.xc.xs1sn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xc.xs1sp.msky130_fd_pr__pfet_01v8_lvt[gds]
+save @m.xp.xtssp.msky130_fd_pr__pfet_01v8_lvt[gds]
+save @m.xp.xs1sp.msky130_fd_pr__pfet_01v8_lvt[gds]
+save @m.xc.xtssp.msky130_fd_pr__pfet_01v8_lvt[gds]
+save @m.xc.xs1sp.msky130_fd_pr__pfet_01v8_lvt[gds]
 save @m.xn.xtssn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xn.xs1sn.msky130_fd_pr__nfet_01v8_lvt[gds]
 run
 
@@ -84,13 +84,9 @@ meas tran vdsat_n find @m.xn.xins.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_n
 
 * input path while tracking, just before the edge
 meas tran gsp find @m.xp.xtssp.msky130_fd_pr__pfet_01v8_lvt[gds] at=1.9n
-meas tran gsn find @m.xp.xtssn.msky130_fd_pr__nfet_01v8_lvt[gds] at=1.9n
 meas tran gmp find @m.xp.xs1sp.msky130_fd_pr__pfet_01v8_lvt[gds] at=1.9n
-meas tran gmn find @m.xp.xs1sn.msky130_fd_pr__nfet_01v8_lvt[gds] at=1.9n
 meas tran gcsp find @m.xc.xtssp.msky130_fd_pr__pfet_01v8_lvt[gds] at=1.9n
-meas tran gcsn find @m.xc.xtssn.msky130_fd_pr__nfet_01v8_lvt[gds] at=1.9n
 meas tran gcmp find @m.xc.xs1sp.msky130_fd_pr__pfet_01v8_lvt[gds] at=1.9n
-meas tran gcmn find @m.xc.xs1sn.msky130_fd_pr__nfet_01v8_lvt[gds] at=1.9n
 meas tran gns find @m.xn.xtssn.msky130_fd_pr__nfet_01v8_lvt[gds] at=1.9n
 meas tran gnm find @m.xn.xs1sn.msky130_fd_pr__nfet_01v8_lvt[gds] at=1.9n
 
@@ -117,8 +113,8 @@ end
 if sat_n < pair_saturation_margin_mv
   let pair_saturation_margin_mv = sat_n
 end
-let ron_p = 1/(gsp + gsn) + 1/(gmp + gmn)
-let ron_c = 1/(gcsp + gcsn) + 1/(gcmp + gcmn)
+let ron_p = 1/gsp + 1/gmp
+let ron_c = 1/gcsp + 1/gcmp
 let ron_n = 1/gns + 1/gnm
 let switch_ron_ohm = ron_p
 if ron_c > switch_ron_ohm

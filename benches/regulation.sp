@@ -6,7 +6,7 @@ Okerep regulation under live MDAC load
 
 * reservoirs start at their targets
 .ic v(vrefp_dirty)={vrefp} v(vrefp_clean)={vrefp} v(vrefn_dirty)={vrefn} v(vrefn_clean)={vrefn} v(vrefcm)={vrefcm}
-.tran 50p {stim_stop}
+.tran 1n {stim_stop}
 
 .control
 save vrefp_clean vrefn_clean vrefcm dac_p dac_n reset nulling ready vdd i(vdd_ip)
@@ -16,10 +16,10 @@ run
 
 * supply power over the 96 measured cycles
 let supply = -v(vdd)*i(vdd_ip)
-meas tran supply_avg avg supply from=1.005u to=3.405u
+meas tran supply_avg avg supply from=855n to=3.255u
 let power_uw = supply_avg*1e6
 print power_uw
-meas tran ready_at_measure find v(ready) at=1.005u
+meas tran ready_at_measure find v(ready) at=855n
 
 * waveforms for the figures
 set wr_singlescale

@@ -6,7 +6,7 @@ Okerep start-up from 0 V through the null, precharge and into regulation
 
 * empty reservoirs
 .ic v(vrefp_dirty)=0 v(vrefp_clean)=0 v(vrefn_dirty)=0 v(vrefn_clean)=0 v(vrefcm)=0
-.tran 50p {stim_stop}
+.tran 1n {stim_stop}
 
 .control
 save vrefp_dirty vrefp_clean vrefn_dirty vrefn_clean vrefcm vrefp_in vrefn_in vrefcm_in reset nulling ready

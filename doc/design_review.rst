@@ -130,7 +130,9 @@ Second review
      - A trim DAC that unbalances the first stage has a step proportional to overdrive,
        so VREFcm gets about 1.1 mV steps and +/-17 mV of range.
      - serious
-     - The trim moves the sampled gate charge by a capacitor ratio times a fixed
-       reference difference, which does not depend on overdrive.
+     - The comparator inputs are sampled onto MIM gate capacitors, and the trim DAC
+       lifts MIM plates on one gate from VREFN to VREFP while the sampling switches
+       are open, so the step is 0.7 V times a capacitor ratio and does not depend on
+       overdrive or VDD.
      - ``trim`` rows at every corner, for comparator_nmos at 1.25 V and 0.9 V and
        comparator_pmos at 0.55 V

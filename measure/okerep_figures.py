@@ -277,10 +277,10 @@ def main(argv=None):
     parser.add_argument("--folder", help="where the deck wrote its data (default: $SIGNOFF_DIR)")
     parser.add_argument("--start", type=float, default=5e-9)
     parser.add_argument("--period", type=float, default=25e-9)
-    parser.add_argument("--first", type=int, default=40)
+    parser.add_argument("--first", type=int, default=34)
     parser.add_argument("--count", type=int, default=96)
     parser.add_argument("--codes", default="tests/cases/mdac_stimulus.txt")
-    parser.add_argument("--ramp-from", type=float, nargs=2, default=(805e-9, 55e-9),
+    parser.add_argument("--ramp-from", type=float, nargs=2, default=(455e-9, 55e-9),
                         help="start of the ramp in the nulled and in the raw run (s)")
     arguments = parser.parse_args(argv)
     try:

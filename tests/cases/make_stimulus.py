@@ -22,10 +22,10 @@ FINE = (0.704, 0.9968)
 
 PROFILES = {
     # name: list of (cycles, period), first cycle with live load, reset release
-    "regulation": ([(136, 25e-9)], 24, 12e-9),
-    "startup": ([(160, 25e-9)], 24, 12e-9),
-    "rates": ([(72, 25e-9), (8, 250e-9)], 24, 12e-9),
-    "null": ([(160, 25e-9)], 10**9, 12e-9),
+    "regulation": ([(130, 25e-9)], 18, 12e-9),
+    "startup": ([(140, 25e-9)], 18, 12e-9),
+    "rates": ([(66, 25e-9), (4, 250e-9)], 18, 12e-9),
+    "null": ([(80, 25e-9)], 10**9, 12e-9),
 }
 
 

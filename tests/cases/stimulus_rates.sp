@@ -1,5 +1,5 @@
 * rates timing and MDAC stimulus, written by tests/cases/make_stimulus.py (seed 20261219); do not edit
-.param stim_start=5e-09 stim_stop=3.805e-06 stim_first_load=24 stim_cycles=80
+.param stim_start=5e-09 stim_stop=2.655e-06 stim_first_load=18 stim_cycles=70
 vclk_src clk_src 0 pwl(
 + 0.0000n 0 5.0000n 0 5.1000n {vdd} 17.5000n {vdd} 17.6000n 0 30.0000n 0 30.1000n {vdd} 42.5000n {vdd}
 + 42.6000n 0 55.0000n 0 55.1000n {vdd} 67.5000n {vdd} 67.6000n 0 80.0000n 0 80.1000n {vdd} 92.5000n {vdd}
@@ -34,17 +34,15 @@ vclk_src clk_src 0 pwl(
 + 1492.6000n 0 1505.0000n 0 1505.1000n {vdd} 1517.5000n {vdd} 1517.6000n 0 1530.0000n 0 1530.1000n {vdd} 1542.5000n {vdd}
 + 1542.6000n 0 1555.0000n 0 1555.1000n {vdd} 1567.5000n {vdd} 1567.6000n 0 1580.0000n 0 1580.1000n {vdd} 1592.5000n {vdd}
 + 1592.6000n 0 1605.0000n 0 1605.1000n {vdd} 1617.5000n {vdd} 1617.6000n 0 1630.0000n 0 1630.1000n {vdd} 1642.5000n {vdd}
-+ 1642.6000n 0 1655.0000n 0 1655.1000n {vdd} 1667.5000n {vdd} 1667.6000n 0 1680.0000n 0 1680.1000n {vdd} 1692.5000n {vdd}
-+ 1692.6000n 0 1705.0000n 0 1705.1000n {vdd} 1717.5000n {vdd} 1717.6000n 0 1730.0000n 0 1730.1000n {vdd} 1742.5000n {vdd}
-+ 1742.6000n 0 1755.0000n 0 1755.1000n {vdd} 1767.5000n {vdd} 1767.6000n 0 1780.0000n 0 1780.1000n {vdd} 1792.5000n {vdd}
-+ 1792.6000n 0 1805.0000n 0 1805.1000n {vdd} 1930.0000n {vdd} 1930.1000n 0 2055.0000n 0 2055.1000n {vdd} 2180.0000n {vdd}
-+ 2180.1000n 0 2305.0000n 0 2305.1000n {vdd} 2430.0000n {vdd} 2430.1000n 0 2555.0000n 0 2555.1000n {vdd} 2680.0000n {vdd}
-+ 2680.1000n 0 2805.0000n 0 2805.1000n {vdd} 2930.0000n {vdd} 2930.1000n 0 3055.0000n 0 3055.1000n {vdd} 3180.0000n {vdd}
-+ 3180.1000n 0 3305.0000n 0 3305.1000n {vdd} 3430.0000n {vdd} 3430.1000n 0 3555.0000n 0 3555.1000n {vdd} 3680.0000n {vdd}
-+ 3680.1000n 0
++ 1642.6000n 0 1655.0000n 0 1655.1000n {vdd} 1780.0000n {vdd} 1780.1000n 0 1905.0000n 0 1905.1000n {vdd} 2030.0000n {vdd}
++ 2030.1000n 0 2155.0000n 0 2155.1000n {vdd} 2280.0000n {vdd} 2280.1000n 0 2405.0000n 0 2405.1000n {vdd} 2530.0000n {vdd}
++ 2530.1000n 0
 + )
 vtrack_src track_src 0 pwl(
-+ 0.0000n {vdd} 617.4000n {vdd} 617.5000n 0 630.3000n 0 630.4000n {vdd} 642.4000n {vdd} 642.5000n 0 655.3000n 0
++ 0.0000n {vdd} 467.4000n {vdd} 467.5000n 0 480.3000n 0 480.4000n {vdd} 492.4000n {vdd} 492.5000n 0 505.3000n 0
++ 505.4000n {vdd} 517.4000n {vdd} 517.5000n 0 530.3000n 0 530.4000n {vdd} 542.4000n {vdd} 542.5000n 0 555.3000n 0
++ 555.4000n {vdd} 567.4000n {vdd} 567.5000n 0 580.3000n 0 580.4000n {vdd} 592.4000n {vdd} 592.5000n 0 605.3000n 0
++ 605.4000n {vdd} 617.4000n {vdd} 617.5000n 0 630.3000n 0 630.4000n {vdd} 642.4000n {vdd} 642.5000n 0 655.3000n 0
 + 655.4000n {vdd} 667.4000n {vdd} 667.5000n 0 680.3000n 0 680.4000n {vdd} 692.4000n {vdd} 692.5000n 0 705.3000n 0
 + 705.4000n {vdd} 717.4000n {vdd} 717.5000n 0 730.3000n 0 730.4000n {vdd} 742.4000n {vdd} 742.5000n 0 755.3000n 0
 + 755.4000n {vdd} 767.4000n {vdd} 767.5000n 0 780.3000n 0 780.4000n {vdd} 792.4000n {vdd} 792.5000n 0 805.3000n 0
@@ -64,17 +62,15 @@ vtrack_src track_src 0 pwl(
 + 1455.4000n {vdd} 1467.4000n {vdd} 1467.5000n 0 1480.3000n 0 1480.4000n {vdd} 1492.4000n {vdd} 1492.5000n 0 1505.3000n 0
 + 1505.4000n {vdd} 1517.4000n {vdd} 1517.5000n 0 1530.3000n 0 1530.4000n {vdd} 1542.4000n {vdd} 1542.5000n 0 1555.3000n 0
 + 1555.4000n {vdd} 1567.4000n {vdd} 1567.5000n 0 1580.3000n 0 1580.4000n {vdd} 1592.4000n {vdd} 1592.5000n 0 1605.3000n 0
-+ 1605.4000n {vdd} 1617.4000n {vdd} 1617.5000n 0 1630.3000n 0 1630.4000n {vdd} 1642.4000n {vdd} 1642.5000n 0 1655.3000n 0
-+ 1655.4000n {vdd} 1667.4000n {vdd} 1667.5000n 0 1680.3000n 0 1680.4000n {vdd} 1692.4000n {vdd} 1692.5000n 0 1705.3000n 0
-+ 1705.4000n {vdd} 1717.4000n {vdd} 1717.5000n 0 1730.3000n 0 1730.4000n {vdd} 1742.4000n {vdd} 1742.5000n 0 1755.3000n 0
-+ 1755.4000n {vdd} 1767.4000n {vdd} 1767.5000n 0 1780.3000n 0 1780.4000n {vdd} 1792.4000n {vdd} 1792.5000n 0 1808.0000n 0
-+ 1808.1000n {vdd} 1929.0000n {vdd} 1929.1000n 0 2058.0000n 0 2058.1000n {vdd} 2179.0000n {vdd} 2179.1000n 0 2308.0000n 0
-+ 2308.1000n {vdd} 2429.0000n {vdd} 2429.1000n 0 2558.0000n 0 2558.1000n {vdd} 2679.0000n {vdd} 2679.1000n 0 2808.0000n 0
-+ 2808.1000n {vdd} 2929.0000n {vdd} 2929.1000n 0 3058.0000n 0 3058.1000n {vdd} 3179.0000n {vdd} 3179.1000n 0 3308.0000n 0
-+ 3308.1000n {vdd} 3429.0000n {vdd} 3429.1000n 0 3558.0000n 0 3558.1000n {vdd} 3679.0000n {vdd} 3679.1000n 0
++ 1605.4000n {vdd} 1617.4000n {vdd} 1617.5000n 0 1630.3000n 0 1630.4000n {vdd} 1642.4000n {vdd} 1642.5000n 0 1658.0000n 0
++ 1658.1000n {vdd} 1779.0000n {vdd} 1779.1000n 0 1908.0000n 0 1908.1000n {vdd} 2029.0000n {vdd} 2029.1000n 0 2158.0000n 0
++ 2158.1000n {vdd} 2279.0000n {vdd} 2279.1000n 0 2408.0000n 0 2408.1000n {vdd} 2529.0000n {vdd} 2529.1000n 0
 + )
 vamp_src amp_src 0 pwl(
-+ 0.0000n 0 617.6000n 0 617.7000n {vdd} 622.4000n {vdd} 622.5000n 0 642.6000n 0 642.7000n {vdd} 647.4000n {vdd}
++ 0.0000n 0 467.6000n 0 467.7000n {vdd} 472.4000n {vdd} 472.5000n 0 492.6000n 0 492.7000n {vdd} 497.4000n {vdd}
++ 497.5000n 0 517.6000n 0 517.7000n {vdd} 522.4000n {vdd} 522.5000n 0 542.6000n 0 542.7000n {vdd} 547.4000n {vdd}
++ 547.5000n 0 567.6000n 0 567.7000n {vdd} 572.4000n {vdd} 572.5000n 0 592.6000n 0 592.7000n {vdd} 597.4000n {vdd}
++ 597.5000n 0 617.6000n 0 617.7000n {vdd} 622.4000n {vdd} 622.5000n 0 642.6000n 0 642.7000n {vdd} 647.4000n {vdd}
 + 647.5000n 0 667.6000n 0 667.7000n {vdd} 672.4000n {vdd} 672.5000n 0 692.6000n 0 692.7000n {vdd} 697.4000n {vdd}
 + 697.5000n 0 717.6000n 0 717.7000n {vdd} 722.4000n {vdd} 722.5000n 0 742.6000n 0 742.7000n {vdd} 747.4000n {vdd}
 + 747.5000n 0 767.6000n 0 767.7000n {vdd} 772.4000n {vdd} 772.5000n 0 792.6000n 0 792.7000n {vdd} 797.4000n {vdd}
@@ -95,17 +91,15 @@ vamp_src amp_src 0 pwl(
 + 1497.5000n 0 1517.6000n 0 1517.7000n {vdd} 1522.4000n {vdd} 1522.5000n 0 1542.6000n 0 1542.7000n {vdd} 1547.4000n {vdd}
 + 1547.5000n 0 1567.6000n 0 1567.7000n {vdd} 1572.4000n {vdd} 1572.5000n 0 1592.6000n 0 1592.7000n {vdd} 1597.4000n {vdd}
 + 1597.5000n 0 1617.6000n 0 1617.7000n {vdd} 1622.4000n {vdd} 1622.5000n 0 1642.6000n 0 1642.7000n {vdd} 1647.4000n {vdd}
-+ 1647.5000n 0 1667.6000n 0 1667.7000n {vdd} 1672.4000n {vdd} 1672.5000n 0 1692.6000n 0 1692.7000n {vdd} 1697.4000n {vdd}
-+ 1697.5000n 0 1717.6000n 0 1717.7000n {vdd} 1722.4000n {vdd} 1722.5000n 0 1742.6000n 0 1742.7000n {vdd} 1747.4000n {vdd}
-+ 1747.5000n 0 1767.6000n 0 1767.7000n {vdd} 1772.4000n {vdd} 1772.5000n 0 1792.6000n 0 1792.7000n {vdd} 1797.4000n {vdd}
-+ 1797.5000n 0 1931.0000n 0 1931.1000n {vdd} 1979.0000n {vdd} 1979.1000n 0 2181.0000n 0 2181.1000n {vdd} 2229.0000n {vdd}
-+ 2229.1000n 0 2431.0000n 0 2431.1000n {vdd} 2479.0000n {vdd} 2479.1000n 0 2681.0000n 0 2681.1000n {vdd} 2729.0000n {vdd}
-+ 2729.1000n 0 2931.0000n 0 2931.1000n {vdd} 2979.0000n {vdd} 2979.1000n 0 3181.0000n 0 3181.1000n {vdd} 3229.0000n {vdd}
-+ 3229.1000n 0 3431.0000n 0 3431.1000n {vdd} 3479.0000n {vdd} 3479.1000n 0 3681.0000n 0 3681.1000n {vdd} 3729.0000n {vdd}
-+ 3729.1000n 0
++ 1647.5000n 0 1781.0000n 0 1781.1000n {vdd} 1829.0000n {vdd} 1829.1000n 0 2031.0000n 0 2031.1000n {vdd} 2079.0000n {vdd}
++ 2079.1000n 0 2281.0000n 0 2281.1000n {vdd} 2329.0000n {vdd} 2329.1000n 0 2531.0000n 0 2531.1000n {vdd} 2579.0000n {vdd}
++ 2579.1000n 0
 + )
 vfine_src fine_src 0 pwl(
-+ 0.0000n 0 622.6000n 0 622.7000n {vdd} 629.9200n {vdd} 630.0200n 0 647.6000n 0 647.7000n {vdd} 654.9200n {vdd}
++ 0.0000n 0 472.6000n 0 472.7000n {vdd} 479.9200n {vdd} 480.0200n 0 497.6000n 0 497.7000n {vdd} 504.9200n {vdd}
++ 505.0200n 0 522.6000n 0 522.7000n {vdd} 529.9200n {vdd} 530.0200n 0 547.6000n 0 547.7000n {vdd} 554.9200n {vdd}
++ 555.0200n 0 572.6000n 0 572.7000n {vdd} 579.9200n {vdd} 580.0200n 0 597.6000n 0 597.7000n {vdd} 604.9200n {vdd}
++ 605.0200n 0 622.6000n 0 622.7000n {vdd} 629.9200n {vdd} 630.0200n 0 647.6000n 0 647.7000n {vdd} 654.9200n {vdd}
 + 655.0200n 0 672.6000n 0 672.7000n {vdd} 679.9200n {vdd} 680.0200n 0 697.6000n 0 697.7000n {vdd} 704.9200n {vdd}
 + 705.0200n 0 722.6000n 0 722.7000n {vdd} 729.9200n {vdd} 730.0200n 0 747.6000n 0 747.7000n {vdd} 754.9200n {vdd}
 + 755.0200n 0 772.6000n 0 772.7000n {vdd} 779.9200n {vdd} 780.0200n 0 797.6000n 0 797.7000n {vdd} 804.9200n {vdd}
@@ -126,14 +120,9 @@ vfine_src fine_src 0 pwl(
 + 1505.0200n 0 1522.6000n 0 1522.7000n {vdd} 1529.9200n {vdd} 1530.0200n 0 1547.6000n 0 1547.7000n {vdd} 1554.9200n {vdd}
 + 1555.0200n 0 1572.6000n 0 1572.7000n {vdd} 1579.9200n {vdd} 1580.0200n 0 1597.6000n 0 1597.7000n {vdd} 1604.9200n {vdd}
 + 1605.0200n 0 1622.6000n 0 1622.7000n {vdd} 1629.9200n {vdd} 1630.0200n 0 1647.6000n 0 1647.7000n {vdd} 1654.9200n {vdd}
-+ 1655.0200n 0 1672.6000n 0 1672.7000n {vdd} 1679.9200n {vdd} 1680.0200n 0 1697.6000n 0 1697.7000n {vdd} 1704.9200n {vdd}
-+ 1705.0200n 0 1722.6000n 0 1722.7000n {vdd} 1729.9200n {vdd} 1730.0200n 0 1747.6000n 0 1747.7000n {vdd} 1754.9200n {vdd}
-+ 1755.0200n 0 1772.6000n 0 1772.7000n {vdd} 1779.9200n {vdd} 1780.0200n 0 1797.6000n 0 1797.7000n {vdd} 1804.9200n {vdd}
-+ 1805.0200n 0 1981.0000n 0 1981.1000n {vdd} 2054.2000n {vdd} 2054.3000n 0 2231.0000n 0 2231.1000n {vdd} 2304.2000n {vdd}
-+ 2304.3000n 0 2481.0000n 0 2481.1000n {vdd} 2554.2000n {vdd} 2554.3000n 0 2731.0000n 0 2731.1000n {vdd} 2804.2000n {vdd}
-+ 2804.3000n 0 2981.0000n 0 2981.1000n {vdd} 3054.2000n {vdd} 3054.3000n 0 3231.0000n 0 3231.1000n {vdd} 3304.2000n {vdd}
-+ 3304.3000n 0 3481.0000n 0 3481.1000n {vdd} 3554.2000n {vdd} 3554.3000n 0 3731.0000n 0 3731.1000n {vdd} 3804.2000n {vdd}
-+ 3804.3000n 0
++ 1655.0200n 0 1831.0000n 0 1831.1000n {vdd} 1904.2000n {vdd} 1904.3000n 0 2081.0000n 0 2081.1000n {vdd} 2154.2000n {vdd}
++ 2154.3000n 0 2331.0000n 0 2331.1000n {vdd} 2404.2000n {vdd} 2404.3000n 0 2581.0000n 0 2581.1000n {vdd} 2654.2000n {vdd}
++ 2654.3000n 0
 + )
 vreset_src reset_src 0 pwl(
 + 0.0000n {vdd} 12.0000n {vdd} 12.1000n 0
@@ -155,10 +144,8 @@ vin_p vin_p_src 0 pwl(
 + 1305.1000n 0.587812 1330.0000n 0.587812 1330.1000n 0.688397 1355.0000n 0.688397 1355.1000n 0.880599 1380.0000n 0.880599 1380.1000n 0.833165 1405.0000n 0.833165
 + 1405.1000n 0.814349 1430.0000n 0.814349 1430.1000n 0.646958 1455.0000n 0.646958 1455.1000n 0.743443 1480.0000n 0.743443 1480.1000n 0.741712 1505.0000n 0.741712
 + 1505.1000n 1.01464 1530.0000n 1.01464 1530.1000n 0.929196 1555.0000n 0.929196 1555.1000n 0.994171 1580.0000n 0.994171 1580.1000n 1.21262 1605.0000n 1.21262
-+ 1605.1000n 0.835678 1630.0000n 0.835678 1630.1000n 1.05397 1655.0000n 1.05397 1655.1000n 0.580132 1680.0000n 0.580132 1680.1000n 1.11233 1705.0000n 1.11233
-+ 1705.1000n 0.809325 1730.0000n 0.809325 1730.1000n 1.22082 1755.0000n 1.22082 1755.1000n 0.911879 1780.0000n 0.911879 1780.1000n 0.695342 1805.0000n 0.695342
-+ 1805.1000n 0.807136 2055.0000n 0.807136 2055.1000n 0.673107 2305.0000n 0.673107 2305.1000n 1.00571 2555.0000n 1.00571 2555.1000n 0.964056 2805.0000n 0.964056
-+ 2805.1000n 0.981973 3055.0000n 0.981973 3055.1000n 0.978987 3305.0000n 0.978987 3305.1000n 0.644799 3555.0000n 0.644799 3555.1000n 0.570204
++ 1605.1000n 0.835678 1630.0000n 0.835678 1630.1000n 1.05397 1655.0000n 1.05397 1655.1000n 0.580132 1905.0000n 0.580132 1905.1000n 1.11233 2155.0000n 1.11233
++ 2155.1000n 0.809325 2405.0000n 0.809325 2405.1000n 1.22082
 + )
 vin_n vin_n_src 0 pwl(
 + 0.0000n 0.837149 30.0000n 0.837149 30.1000n 0.647304 55.0000n 0.647304 55.1000n 0.752536 80.0000n 0.752536 80.1000n 0.892196 105.0000n 0.892196
@@ -177,10 +164,8 @@ vin_n vin_n_src 0 pwl(
 + 1305.1000n 1.21219 1330.0000n 1.21219 1330.1000n 1.1116 1355.0000n 1.1116 1355.1000n 0.919401 1380.0000n 0.919401 1380.1000n 0.966835 1405.0000n 0.966835
 + 1405.1000n 0.985652 1430.0000n 0.985652 1430.1000n 1.15304 1455.0000n 1.15304 1455.1000n 1.05656 1480.0000n 1.05656 1480.1000n 1.05829 1505.0000n 1.05829
 + 1505.1000n 0.785365 1530.0000n 0.785365 1530.1000n 0.870804 1555.0000n 0.870804 1555.1000n 0.805829 1580.0000n 0.805829 1580.1000n 0.587376 1605.0000n 0.587376
-+ 1605.1000n 0.964322 1630.0000n 0.964322 1630.1000n 0.746034 1655.0000n 0.746034 1655.1000n 1.21987 1680.0000n 1.21987 1680.1000n 0.687666 1705.0000n 0.687666
-+ 1705.1000n 0.990676 1730.0000n 0.990676 1730.1000n 0.579176 1755.0000n 0.579176 1755.1000n 0.888122 1780.0000n 0.888122 1780.1000n 1.10466 1805.0000n 1.10466
-+ 1805.1000n 0.992865 2055.0000n 0.992865 2055.1000n 1.12689 2305.0000n 1.12689 2305.1000n 0.794285 2555.0000n 0.794285 2555.1000n 0.835944 2805.0000n 0.835944
-+ 2805.1000n 0.818028 3055.0000n 0.818028 3055.1000n 0.821013 3305.0000n 0.821013 3305.1000n 1.1552 3555.0000n 1.1552 3555.1000n 1.2298
++ 1605.1000n 0.964322 1630.0000n 0.964322 1630.1000n 0.746034 1655.0000n 0.746034 1655.1000n 1.21987 1905.0000n 1.21987 1905.1000n 0.687666 2155.0000n 0.687666
++ 2155.1000n 0.990676 2405.0000n 0.990676 2405.1000n 0.579176
 + )
 vup_p up_p_src 0 pwl(
 + 0.0000n 0 30.0000n 0 30.1000n {vdd} 80.0000n {vdd} 80.1000n 0 130.0000n 0 130.1000n {vdd} 180.0000n {vdd}
@@ -190,8 +175,7 @@ vup_p up_p_src 0 pwl(
 + 805.1000n 0 1005.0000n 0 1005.1000n {vdd} 1030.0000n {vdd} 1030.1000n 0 1080.0000n 0 1080.1000n {vdd} 1105.0000n {vdd}
 + 1105.1000n 0 1180.0000n 0 1180.1000n {vdd} 1280.0000n {vdd} 1280.1000n 0 1505.0000n 0 1505.1000n {vdd} 1530.0000n {vdd}
 + 1530.1000n 0 1555.0000n 0 1555.1000n {vdd} 1605.0000n {vdd} 1605.1000n 0 1630.0000n 0 1630.1000n {vdd} 1655.0000n {vdd}
-+ 1655.1000n 0 1680.0000n 0 1680.1000n {vdd} 1705.0000n {vdd} 1705.1000n 0 1730.0000n 0 1730.1000n {vdd} 1755.0000n {vdd}
-+ 1755.1000n 0 2305.0000n 0 2305.1000n {vdd} 2555.0000n {vdd} 2555.1000n 0
++ 1655.1000n 0 1905.0000n 0 1905.1000n {vdd} 2155.0000n {vdd} 2155.1000n 0 2405.0000n 0 2405.1000n {vdd}
 + )
 vdown_p down_p_src 0 pwl(
 + 0.0000n 0 180.0000n 0 180.1000n {vdd} 205.0000n {vdd} 205.1000n 0 305.0000n 0 305.1000n {vdd} 330.0000n {vdd}
@@ -200,9 +184,8 @@ vdown_p down_p_src 0 pwl(
 + 830.1000n 0 855.0000n 0 855.1000n {vdd} 930.0000n {vdd} 930.1000n 0 955.0000n 0 955.1000n {vdd} 980.0000n {vdd}
 + 980.1000n 0 1055.0000n 0 1055.1000n {vdd} 1080.0000n {vdd} 1080.1000n 0 1105.0000n 0 1105.1000n {vdd} 1130.0000n {vdd}
 + 1130.1000n 0 1155.0000n 0 1155.1000n {vdd} 1180.0000n {vdd} 1180.1000n 0 1280.0000n 0 1280.1000n {vdd} 1355.0000n {vdd}
-+ 1355.1000n 0 1430.0000n 0 1430.1000n {vdd} 1505.0000n {vdd} 1505.1000n 0 1655.0000n 0 1655.1000n {vdd} 1680.0000n {vdd}
-+ 1680.1000n 0 1705.0000n 0 1705.1000n {vdd} 1730.0000n {vdd} 1730.1000n 0 1780.0000n 0 1780.1000n {vdd} 2305.0000n {vdd}
-+ 2305.1000n 0 3305.0000n 0 3305.1000n {vdd}
++ 1355.1000n 0 1430.0000n 0 1430.1000n {vdd} 1505.0000n {vdd} 1505.1000n 0 1655.0000n 0 1655.1000n {vdd} 1905.0000n {vdd}
++ 1905.1000n 0 2155.0000n 0 2155.1000n {vdd} 2405.0000n {vdd} 2405.1000n 0
 + )
 vup_n up_n_src 0 pwl(
 + 0.0000n 0 180.0000n 0 180.1000n {vdd} 205.0000n {vdd} 205.1000n 0 305.0000n 0 305.1000n {vdd} 330.0000n {vdd}
@@ -211,9 +194,8 @@ vup_n up_n_src 0 pwl(
 + 830.1000n 0 855.0000n 0 855.1000n {vdd} 930.0000n {vdd} 930.1000n 0 955.0000n 0 955.1000n {vdd} 980.0000n {vdd}
 + 980.1000n 0 1055.0000n 0 1055.1000n {vdd} 1080.0000n {vdd} 1080.1000n 0 1105.0000n 0 1105.1000n {vdd} 1130.0000n {vdd}
 + 1130.1000n 0 1155.0000n 0 1155.1000n {vdd} 1180.0000n {vdd} 1180.1000n 0 1280.0000n 0 1280.1000n {vdd} 1355.0000n {vdd}
-+ 1355.1000n 0 1430.0000n 0 1430.1000n {vdd} 1505.0000n {vdd} 1505.1000n 0 1655.0000n 0 1655.1000n {vdd} 1680.0000n {vdd}
-+ 1680.1000n 0 1705.0000n 0 1705.1000n {vdd} 1730.0000n {vdd} 1730.1000n 0 1780.0000n 0 1780.1000n {vdd} 2305.0000n {vdd}
-+ 2305.1000n 0 3305.0000n 0 3305.1000n {vdd}
++ 1355.1000n 0 1430.0000n 0 1430.1000n {vdd} 1505.0000n {vdd} 1505.1000n 0 1655.0000n 0 1655.1000n {vdd} 1905.0000n {vdd}
++ 1905.1000n 0 2155.0000n 0 2155.1000n {vdd} 2405.0000n {vdd} 2405.1000n 0
 + )
 vdown_n down_n_src 0 pwl(
 + 0.0000n 0 30.0000n 0 30.1000n {vdd} 80.0000n {vdd} 80.1000n 0 130.0000n 0 130.1000n {vdd} 180.0000n {vdd}
@@ -223,6 +205,5 @@ vdown_n down_n_src 0 pwl(
 + 805.1000n 0 1005.0000n 0 1005.1000n {vdd} 1030.0000n {vdd} 1030.1000n 0 1080.0000n 0 1080.1000n {vdd} 1105.0000n {vdd}
 + 1105.1000n 0 1180.0000n 0 1180.1000n {vdd} 1280.0000n {vdd} 1280.1000n 0 1505.0000n 0 1505.1000n {vdd} 1530.0000n {vdd}
 + 1530.1000n 0 1555.0000n 0 1555.1000n {vdd} 1605.0000n {vdd} 1605.1000n 0 1630.0000n 0 1630.1000n {vdd} 1655.0000n {vdd}
-+ 1655.1000n 0 1680.0000n 0 1680.1000n {vdd} 1705.0000n {vdd} 1705.1000n 0 1730.0000n 0 1730.1000n {vdd} 1755.0000n {vdd}
-+ 1755.1000n 0 2305.0000n 0 2305.1000n {vdd} 2555.0000n {vdd} 2555.1000n 0
++ 1655.1000n 0 1905.0000n 0 1905.1000n {vdd} 2155.0000n {vdd} 2155.1000n 0 2405.0000n 0 2405.1000n {vdd}
 + )

@@ -1,5 +1,5 @@
 * regulation timing and MDAC stimulus, written by tests/cases/make_stimulus.py (seed 20261219); do not edit
-.param stim_start=5e-09 stim_stop=3.405e-06 stim_first_load=24 stim_cycles=136
+.param stim_start=5e-09 stim_stop=3.255e-06 stim_first_load=18 stim_cycles=130
 vclk_src clk_src 0 pwl(
 + 0.0000n 0 5.0000n 0 5.1000n {vdd} 17.5000n {vdd} 17.6000n 0 30.0000n 0 30.1000n {vdd} 42.5000n {vdd}
 + 42.6000n 0 55.0000n 0 55.1000n {vdd} 67.5000n {vdd} 67.6000n 0 80.0000n 0 80.1000n {vdd} 92.5000n {vdd}
@@ -66,13 +66,13 @@ vclk_src clk_src 0 pwl(
 + 3092.6000n 0 3105.0000n 0 3105.1000n {vdd} 3117.5000n {vdd} 3117.6000n 0 3130.0000n 0 3130.1000n {vdd} 3142.5000n {vdd}
 + 3142.6000n 0 3155.0000n 0 3155.1000n {vdd} 3167.5000n {vdd} 3167.6000n 0 3180.0000n 0 3180.1000n {vdd} 3192.5000n {vdd}
 + 3192.6000n 0 3205.0000n 0 3205.1000n {vdd} 3217.5000n {vdd} 3217.6000n 0 3230.0000n 0 3230.1000n {vdd} 3242.5000n {vdd}
-+ 3242.6000n 0 3255.0000n 0 3255.1000n {vdd} 3267.5000n {vdd} 3267.6000n 0 3280.0000n 0 3280.1000n {vdd} 3292.5000n {vdd}
-+ 3292.6000n 0 3305.0000n 0 3305.1000n {vdd} 3317.5000n {vdd} 3317.6000n 0 3330.0000n 0 3330.1000n {vdd} 3342.5000n {vdd}
-+ 3342.6000n 0 3355.0000n 0 3355.1000n {vdd} 3367.5000n {vdd} 3367.6000n 0 3380.0000n 0 3380.1000n {vdd} 3392.5000n {vdd}
-+ 3392.6000n 0
++ 3242.6000n 0
 + )
 vtrack_src track_src 0 pwl(
-+ 0.0000n {vdd} 617.4000n {vdd} 617.5000n 0 630.3000n 0 630.4000n {vdd} 642.4000n {vdd} 642.5000n 0 655.3000n 0
++ 0.0000n {vdd} 467.4000n {vdd} 467.5000n 0 480.3000n 0 480.4000n {vdd} 492.4000n {vdd} 492.5000n 0 505.3000n 0
++ 505.4000n {vdd} 517.4000n {vdd} 517.5000n 0 530.3000n 0 530.4000n {vdd} 542.4000n {vdd} 542.5000n 0 555.3000n 0
++ 555.4000n {vdd} 567.4000n {vdd} 567.5000n 0 580.3000n 0 580.4000n {vdd} 592.4000n {vdd} 592.5000n 0 605.3000n 0
++ 605.4000n {vdd} 617.4000n {vdd} 617.5000n 0 630.3000n 0 630.4000n {vdd} 642.4000n {vdd} 642.5000n 0 655.3000n 0
 + 655.4000n {vdd} 667.4000n {vdd} 667.5000n 0 680.3000n 0 680.4000n {vdd} 692.4000n {vdd} 692.5000n 0 705.3000n 0
 + 705.4000n {vdd} 717.4000n {vdd} 717.5000n 0 730.3000n 0 730.4000n {vdd} 742.4000n {vdd} 742.5000n 0 755.3000n 0
 + 755.4000n {vdd} 767.4000n {vdd} 767.5000n 0 780.3000n 0 780.4000n {vdd} 792.4000n {vdd} 792.5000n 0 805.3000n 0
@@ -124,13 +124,13 @@ vtrack_src track_src 0 pwl(
 + 3055.4000n {vdd} 3067.4000n {vdd} 3067.5000n 0 3080.3000n 0 3080.4000n {vdd} 3092.4000n {vdd} 3092.5000n 0 3105.3000n 0
 + 3105.4000n {vdd} 3117.4000n {vdd} 3117.5000n 0 3130.3000n 0 3130.4000n {vdd} 3142.4000n {vdd} 3142.5000n 0 3155.3000n 0
 + 3155.4000n {vdd} 3167.4000n {vdd} 3167.5000n 0 3180.3000n 0 3180.4000n {vdd} 3192.4000n {vdd} 3192.5000n 0 3205.3000n 0
-+ 3205.4000n {vdd} 3217.4000n {vdd} 3217.5000n 0 3230.3000n 0 3230.4000n {vdd} 3242.4000n {vdd} 3242.5000n 0 3255.3000n 0
-+ 3255.4000n {vdd} 3267.4000n {vdd} 3267.5000n 0 3280.3000n 0 3280.4000n {vdd} 3292.4000n {vdd} 3292.5000n 0 3305.3000n 0
-+ 3305.4000n {vdd} 3317.4000n {vdd} 3317.5000n 0 3330.3000n 0 3330.4000n {vdd} 3342.4000n {vdd} 3342.5000n 0 3355.3000n 0
-+ 3355.4000n {vdd} 3367.4000n {vdd} 3367.5000n 0 3380.3000n 0 3380.4000n {vdd} 3392.4000n {vdd} 3392.5000n 0
++ 3205.4000n {vdd} 3217.4000n {vdd} 3217.5000n 0 3230.3000n 0 3230.4000n {vdd} 3242.4000n {vdd} 3242.5000n 0
 + )
 vamp_src amp_src 0 pwl(
-+ 0.0000n 0 617.6000n 0 617.7000n {vdd} 622.4000n {vdd} 622.5000n 0 642.6000n 0 642.7000n {vdd} 647.4000n {vdd}
++ 0.0000n 0 467.6000n 0 467.7000n {vdd} 472.4000n {vdd} 472.5000n 0 492.6000n 0 492.7000n {vdd} 497.4000n {vdd}
++ 497.5000n 0 517.6000n 0 517.7000n {vdd} 522.4000n {vdd} 522.5000n 0 542.6000n 0 542.7000n {vdd} 547.4000n {vdd}
++ 547.5000n 0 567.6000n 0 567.7000n {vdd} 572.4000n {vdd} 572.5000n 0 592.6000n 0 592.7000n {vdd} 597.4000n {vdd}
++ 597.5000n 0 617.6000n 0 617.7000n {vdd} 622.4000n {vdd} 622.5000n 0 642.6000n 0 642.7000n {vdd} 647.4000n {vdd}
 + 647.5000n 0 667.6000n 0 667.7000n {vdd} 672.4000n {vdd} 672.5000n 0 692.6000n 0 692.7000n {vdd} 697.4000n {vdd}
 + 697.5000n 0 717.6000n 0 717.7000n {vdd} 722.4000n {vdd} 722.5000n 0 742.6000n 0 742.7000n {vdd} 747.4000n {vdd}
 + 747.5000n 0 767.6000n 0 767.7000n {vdd} 772.4000n {vdd} 772.5000n 0 792.6000n 0 792.7000n {vdd} 797.4000n {vdd}
@@ -183,13 +183,13 @@ vamp_src amp_src 0 pwl(
 + 3097.5000n 0 3117.6000n 0 3117.7000n {vdd} 3122.4000n {vdd} 3122.5000n 0 3142.6000n 0 3142.7000n {vdd} 3147.4000n {vdd}
 + 3147.5000n 0 3167.6000n 0 3167.7000n {vdd} 3172.4000n {vdd} 3172.5000n 0 3192.6000n 0 3192.7000n {vdd} 3197.4000n {vdd}
 + 3197.5000n 0 3217.6000n 0 3217.7000n {vdd} 3222.4000n {vdd} 3222.5000n 0 3242.6000n 0 3242.7000n {vdd} 3247.4000n {vdd}
-+ 3247.5000n 0 3267.6000n 0 3267.7000n {vdd} 3272.4000n {vdd} 3272.5000n 0 3292.6000n 0 3292.7000n {vdd} 3297.4000n {vdd}
-+ 3297.5000n 0 3317.6000n 0 3317.7000n {vdd} 3322.4000n {vdd} 3322.5000n 0 3342.6000n 0 3342.7000n {vdd} 3347.4000n {vdd}
-+ 3347.5000n 0 3367.6000n 0 3367.7000n {vdd} 3372.4000n {vdd} 3372.5000n 0 3392.6000n 0 3392.7000n {vdd} 3397.4000n {vdd}
-+ 3397.5000n 0
++ 3247.5000n 0
 + )
 vfine_src fine_src 0 pwl(
-+ 0.0000n 0 622.6000n 0 622.7000n {vdd} 629.9200n {vdd} 630.0200n 0 647.6000n 0 647.7000n {vdd} 654.9200n {vdd}
++ 0.0000n 0 472.6000n 0 472.7000n {vdd} 479.9200n {vdd} 480.0200n 0 497.6000n 0 497.7000n {vdd} 504.9200n {vdd}
++ 505.0200n 0 522.6000n 0 522.7000n {vdd} 529.9200n {vdd} 530.0200n 0 547.6000n 0 547.7000n {vdd} 554.9200n {vdd}
++ 555.0200n 0 572.6000n 0 572.7000n {vdd} 579.9200n {vdd} 580.0200n 0 597.6000n 0 597.7000n {vdd} 604.9200n {vdd}
++ 605.0200n 0 622.6000n 0 622.7000n {vdd} 629.9200n {vdd} 630.0200n 0 647.6000n 0 647.7000n {vdd} 654.9200n {vdd}
 + 655.0200n 0 672.6000n 0 672.7000n {vdd} 679.9200n {vdd} 680.0200n 0 697.6000n 0 697.7000n {vdd} 704.9200n {vdd}
 + 705.0200n 0 722.6000n 0 722.7000n {vdd} 729.9200n {vdd} 730.0200n 0 747.6000n 0 747.7000n {vdd} 754.9200n {vdd}
 + 755.0200n 0 772.6000n 0 772.7000n {vdd} 779.9200n {vdd} 780.0200n 0 797.6000n 0 797.7000n {vdd} 804.9200n {vdd}
@@ -242,10 +242,7 @@ vfine_src fine_src 0 pwl(
 + 3105.0200n 0 3122.6000n 0 3122.7000n {vdd} 3129.9200n {vdd} 3130.0200n 0 3147.6000n 0 3147.7000n {vdd} 3154.9200n {vdd}
 + 3155.0200n 0 3172.6000n 0 3172.7000n {vdd} 3179.9200n {vdd} 3180.0200n 0 3197.6000n 0 3197.7000n {vdd} 3204.9200n {vdd}
 + 3205.0200n 0 3222.6000n 0 3222.7000n {vdd} 3229.9200n {vdd} 3230.0200n 0 3247.6000n 0 3247.7000n {vdd} 3254.9200n {vdd}
-+ 3255.0200n 0 3272.6000n 0 3272.7000n {vdd} 3279.9200n {vdd} 3280.0200n 0 3297.6000n 0 3297.7000n {vdd} 3304.9200n {vdd}
-+ 3305.0200n 0 3322.6000n 0 3322.7000n {vdd} 3329.9200n {vdd} 3330.0200n 0 3347.6000n 0 3347.7000n {vdd} 3354.9200n {vdd}
-+ 3355.0200n 0 3372.6000n 0 3372.7000n {vdd} 3379.9200n {vdd} 3380.0200n 0 3397.6000n 0 3397.7000n {vdd} 3404.9200n {vdd}
-+ 3405.0200n 0
++ 3255.0200n 0
 + )
 vreset_src reset_src 0 pwl(
 + 0.0000n {vdd} 12.0000n {vdd} 12.1000n 0
@@ -283,8 +280,7 @@ vin_p vin_p_src 0 pwl(
 + 2905.1000n 0.944497 2930.0000n 0.944497 2930.1000n 0.968216 2955.0000n 0.968216 2955.1000n 0.660981 2980.0000n 0.660981 2980.1000n 0.913956 3005.0000n 0.913956
 + 3005.1000n 0.712676 3030.0000n 0.712676 3030.1000n 0.767214 3055.0000n 0.767214 3055.1000n 0.925231 3080.0000n 0.925231 3080.1000n 1.09618 3105.0000n 1.09618
 + 3105.1000n 0.972834 3130.0000n 0.972834 3130.1000n 0.613173 3155.0000n 0.613173 3155.1000n 1.01026 3180.0000n 1.01026 3180.1000n 0.851937 3205.0000n 0.851937
-+ 3205.1000n 0.562221 3230.0000n 0.562221 3230.1000n 0.964972 3255.0000n 0.964972 3255.1000n 0.951489 3280.0000n 0.951489 3280.1000n 0.949919 3305.0000n 0.949919
-+ 3305.1000n 1.2284 3330.0000n 1.2284 3330.1000n 0.958294 3355.0000n 0.958294 3355.1000n 0.900598 3380.0000n 0.900598 3380.1000n 0.870912
++ 3205.1000n 0.562221 3230.0000n 0.562221 3230.1000n 0.964972
 + )
 vin_n vin_n_src 0 pwl(
 + 0.0000n 0.837149 30.0000n 0.837149 30.1000n 0.647304 55.0000n 0.647304 55.1000n 0.752536 80.0000n 0.752536 80.1000n 0.892196 105.0000n 0.892196
@@ -319,8 +315,7 @@ vin_n vin_n_src 0 pwl(
 + 2905.1000n 0.855503 2930.0000n 0.855503 2930.1000n 0.831785 2955.0000n 0.831785 2955.1000n 1.13902 2980.0000n 1.13902 2980.1000n 0.886044 3005.0000n 0.886044
 + 3005.1000n 1.08733 3030.0000n 1.08733 3030.1000n 1.03279 3055.0000n 1.03279 3055.1000n 0.874769 3080.0000n 0.874769 3080.1000n 0.703816 3105.0000n 0.703816
 + 3105.1000n 0.827167 3130.0000n 0.827167 3130.1000n 1.18683 3155.0000n 1.18683 3155.1000n 0.789737 3180.0000n 0.789737 3180.1000n 0.948063 3205.0000n 0.948063
-+ 3205.1000n 1.23778 3230.0000n 1.23778 3230.1000n 0.835028 3255.0000n 0.835028 3255.1000n 0.848511 3280.0000n 0.848511 3280.1000n 0.850081 3305.0000n 0.850081
-+ 3305.1000n 0.571602 3330.0000n 0.571602 3330.1000n 0.841706 3355.0000n 0.841706 3355.1000n 0.899402 3380.0000n 0.899402 3380.1000n 0.929088
++ 3205.1000n 1.23778 3230.0000n 1.23778 3230.1000n 0.835028
 + )
 vup_p up_p_src 0 pwl(
 + 0.0000n 0 30.0000n 0 30.1000n {vdd} 80.0000n {vdd} 80.1000n 0 130.0000n 0 130.1000n {vdd} 180.0000n {vdd}
@@ -337,7 +332,7 @@ vup_p up_p_src 0 pwl(
 + 2505.1000n 0 2530.0000n 0 2530.1000n {vdd} 2580.0000n {vdd} 2580.1000n 0 2655.0000n 0 2655.1000n {vdd} 2705.0000n {vdd}
 + 2705.1000n 0 2805.0000n 0 2805.1000n {vdd} 2855.0000n {vdd} 2855.1000n 0 2880.0000n 0 2880.1000n {vdd} 2905.0000n {vdd}
 + 2905.1000n 0 3080.0000n 0 3080.1000n {vdd} 3105.0000n {vdd} 3105.1000n 0 3155.0000n 0 3155.1000n {vdd} 3180.0000n {vdd}
-+ 3180.1000n 0 3305.0000n 0 3305.1000n {vdd} 3330.0000n {vdd} 3330.1000n 0
++ 3180.1000n 0
 + )
 vdown_p down_p_src 0 pwl(
 + 0.0000n 0 180.0000n 0 180.1000n {vdd} 205.0000n {vdd} 205.1000n 0 305.0000n 0 305.1000n {vdd} 330.0000n {vdd}
@@ -390,5 +385,5 @@ vdown_n down_n_src 0 pwl(
 + 2505.1000n 0 2530.0000n 0 2530.1000n {vdd} 2580.0000n {vdd} 2580.1000n 0 2655.0000n 0 2655.1000n {vdd} 2705.0000n {vdd}
 + 2705.1000n 0 2805.0000n 0 2805.1000n {vdd} 2855.0000n {vdd} 2855.1000n 0 2880.0000n 0 2880.1000n {vdd} 2905.0000n {vdd}
 + 2905.1000n 0 3080.0000n 0 3080.1000n {vdd} 3105.0000n {vdd} 3105.1000n 0 3155.0000n 0 3155.1000n {vdd} 3180.0000n {vdd}
-+ 3180.1000n 0 3305.0000n 0 3305.1000n {vdd} 3330.0000n {vdd} 3330.1000n 0
++ 3180.1000n 0
 + )

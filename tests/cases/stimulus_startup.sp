@@ -1,5 +1,5 @@
 * startup timing and MDAC stimulus, written by tests/cases/make_stimulus.py (seed 20261219); do not edit
-.param stim_start=5e-09 stim_stop=4.005e-06 stim_first_load=24 stim_cycles=160
+.param stim_start=5e-09 stim_stop=3.505e-06 stim_first_load=18 stim_cycles=140
 vclk_src clk_src 0 pwl(
 + 0.0000n 0 5.0000n 0 5.1000n {vdd} 17.5000n {vdd} 17.6000n 0 30.0000n 0 30.1000n {vdd} 42.5000n {vdd}
 + 42.6000n 0 55.0000n 0 55.1000n {vdd} 67.5000n {vdd} 67.6000n 0 80.0000n 0 80.1000n {vdd} 92.5000n {vdd}
@@ -71,20 +71,13 @@ vclk_src clk_src 0 pwl(
 + 3342.6000n 0 3355.0000n 0 3355.1000n {vdd} 3367.5000n {vdd} 3367.6000n 0 3380.0000n 0 3380.1000n {vdd} 3392.5000n {vdd}
 + 3392.6000n 0 3405.0000n 0 3405.1000n {vdd} 3417.5000n {vdd} 3417.6000n 0 3430.0000n 0 3430.1000n {vdd} 3442.5000n {vdd}
 + 3442.6000n 0 3455.0000n 0 3455.1000n {vdd} 3467.5000n {vdd} 3467.6000n 0 3480.0000n 0 3480.1000n {vdd} 3492.5000n {vdd}
-+ 3492.6000n 0 3505.0000n 0 3505.1000n {vdd} 3517.5000n {vdd} 3517.6000n 0 3530.0000n 0 3530.1000n {vdd} 3542.5000n {vdd}
-+ 3542.6000n 0 3555.0000n 0 3555.1000n {vdd} 3567.5000n {vdd} 3567.6000n 0 3580.0000n 0 3580.1000n {vdd} 3592.5000n {vdd}
-+ 3592.6000n 0 3605.0000n 0 3605.1000n {vdd} 3617.5000n {vdd} 3617.6000n 0 3630.0000n 0 3630.1000n {vdd} 3642.5000n {vdd}
-+ 3642.6000n 0 3655.0000n 0 3655.1000n {vdd} 3667.5000n {vdd} 3667.6000n 0 3680.0000n 0 3680.1000n {vdd} 3692.5000n {vdd}
-+ 3692.6000n 0 3705.0000n 0 3705.1000n {vdd} 3717.5000n {vdd} 3717.6000n 0 3730.0000n 0 3730.1000n {vdd} 3742.5000n {vdd}
-+ 3742.6000n 0 3755.0000n 0 3755.1000n {vdd} 3767.5000n {vdd} 3767.6000n 0 3780.0000n 0 3780.1000n {vdd} 3792.5000n {vdd}
-+ 3792.6000n 0 3805.0000n 0 3805.1000n {vdd} 3817.5000n {vdd} 3817.6000n 0 3830.0000n 0 3830.1000n {vdd} 3842.5000n {vdd}
-+ 3842.6000n 0 3855.0000n 0 3855.1000n {vdd} 3867.5000n {vdd} 3867.6000n 0 3880.0000n 0 3880.1000n {vdd} 3892.5000n {vdd}
-+ 3892.6000n 0 3905.0000n 0 3905.1000n {vdd} 3917.5000n {vdd} 3917.6000n 0 3930.0000n 0 3930.1000n {vdd} 3942.5000n {vdd}
-+ 3942.6000n 0 3955.0000n 0 3955.1000n {vdd} 3967.5000n {vdd} 3967.6000n 0 3980.0000n 0 3980.1000n {vdd} 3992.5000n {vdd}
-+ 3992.6000n 0
++ 3492.6000n 0
 + )
 vtrack_src track_src 0 pwl(
-+ 0.0000n {vdd} 617.4000n {vdd} 617.5000n 0 630.3000n 0 630.4000n {vdd} 642.4000n {vdd} 642.5000n 0 655.3000n 0
++ 0.0000n {vdd} 467.4000n {vdd} 467.5000n 0 480.3000n 0 480.4000n {vdd} 492.4000n {vdd} 492.5000n 0 505.3000n 0
++ 505.4000n {vdd} 517.4000n {vdd} 517.5000n 0 530.3000n 0 530.4000n {vdd} 542.4000n {vdd} 542.5000n 0 555.3000n 0
++ 555.4000n {vdd} 567.4000n {vdd} 567.5000n 0 580.3000n 0 580.4000n {vdd} 592.4000n {vdd} 592.5000n 0 605.3000n 0
++ 605.4000n {vdd} 617.4000n {vdd} 617.5000n 0 630.3000n 0 630.4000n {vdd} 642.4000n {vdd} 642.5000n 0 655.3000n 0
 + 655.4000n {vdd} 667.4000n {vdd} 667.5000n 0 680.3000n 0 680.4000n {vdd} 692.4000n {vdd} 692.5000n 0 705.3000n 0
 + 705.4000n {vdd} 717.4000n {vdd} 717.5000n 0 730.3000n 0 730.4000n {vdd} 742.4000n {vdd} 742.5000n 0 755.3000n 0
 + 755.4000n {vdd} 767.4000n {vdd} 767.5000n 0 780.3000n 0 780.4000n {vdd} 792.4000n {vdd} 792.5000n 0 805.3000n 0
@@ -141,20 +134,13 @@ vtrack_src track_src 0 pwl(
 + 3305.4000n {vdd} 3317.4000n {vdd} 3317.5000n 0 3330.3000n 0 3330.4000n {vdd} 3342.4000n {vdd} 3342.5000n 0 3355.3000n 0
 + 3355.4000n {vdd} 3367.4000n {vdd} 3367.5000n 0 3380.3000n 0 3380.4000n {vdd} 3392.4000n {vdd} 3392.5000n 0 3405.3000n 0
 + 3405.4000n {vdd} 3417.4000n {vdd} 3417.5000n 0 3430.3000n 0 3430.4000n {vdd} 3442.4000n {vdd} 3442.5000n 0 3455.3000n 0
-+ 3455.4000n {vdd} 3467.4000n {vdd} 3467.5000n 0 3480.3000n 0 3480.4000n {vdd} 3492.4000n {vdd} 3492.5000n 0 3505.3000n 0
-+ 3505.4000n {vdd} 3517.4000n {vdd} 3517.5000n 0 3530.3000n 0 3530.4000n {vdd} 3542.4000n {vdd} 3542.5000n 0 3555.3000n 0
-+ 3555.4000n {vdd} 3567.4000n {vdd} 3567.5000n 0 3580.3000n 0 3580.4000n {vdd} 3592.4000n {vdd} 3592.5000n 0 3605.3000n 0
-+ 3605.4000n {vdd} 3617.4000n {vdd} 3617.5000n 0 3630.3000n 0 3630.4000n {vdd} 3642.4000n {vdd} 3642.5000n 0 3655.3000n 0
-+ 3655.4000n {vdd} 3667.4000n {vdd} 3667.5000n 0 3680.3000n 0 3680.4000n {vdd} 3692.4000n {vdd} 3692.5000n 0 3705.3000n 0
-+ 3705.4000n {vdd} 3717.4000n {vdd} 3717.5000n 0 3730.3000n 0 3730.4000n {vdd} 3742.4000n {vdd} 3742.5000n 0 3755.3000n 0
-+ 3755.4000n {vdd} 3767.4000n {vdd} 3767.5000n 0 3780.3000n 0 3780.4000n {vdd} 3792.4000n {vdd} 3792.5000n 0 3805.3000n 0
-+ 3805.4000n {vdd} 3817.4000n {vdd} 3817.5000n 0 3830.3000n 0 3830.4000n {vdd} 3842.4000n {vdd} 3842.5000n 0 3855.3000n 0
-+ 3855.4000n {vdd} 3867.4000n {vdd} 3867.5000n 0 3880.3000n 0 3880.4000n {vdd} 3892.4000n {vdd} 3892.5000n 0 3905.3000n 0
-+ 3905.4000n {vdd} 3917.4000n {vdd} 3917.5000n 0 3930.3000n 0 3930.4000n {vdd} 3942.4000n {vdd} 3942.5000n 0 3955.3000n 0
-+ 3955.4000n {vdd} 3967.4000n {vdd} 3967.5000n 0 3980.3000n 0 3980.4000n {vdd} 3992.4000n {vdd} 3992.5000n 0
++ 3455.4000n {vdd} 3467.4000n {vdd} 3467.5000n 0 3480.3000n 0 3480.4000n {vdd} 3492.4000n {vdd} 3492.5000n 0
 + )
 vamp_src amp_src 0 pwl(
-+ 0.0000n 0 617.6000n 0 617.7000n {vdd} 622.4000n {vdd} 622.5000n 0 642.6000n 0 642.7000n {vdd} 647.4000n {vdd}
++ 0.0000n 0 467.6000n 0 467.7000n {vdd} 472.4000n {vdd} 472.5000n 0 492.6000n 0 492.7000n {vdd} 497.4000n {vdd}
++ 497.5000n 0 517.6000n 0 517.7000n {vdd} 522.4000n {vdd} 522.5000n 0 542.6000n 0 542.7000n {vdd} 547.4000n {vdd}
++ 547.5000n 0 567.6000n 0 567.7000n {vdd} 572.4000n {vdd} 572.5000n 0 592.6000n 0 592.7000n {vdd} 597.4000n {vdd}
++ 597.5000n 0 617.6000n 0 617.7000n {vdd} 622.4000n {vdd} 622.5000n 0 642.6000n 0 642.7000n {vdd} 647.4000n {vdd}
 + 647.5000n 0 667.6000n 0 667.7000n {vdd} 672.4000n {vdd} 672.5000n 0 692.6000n 0 692.7000n {vdd} 697.4000n {vdd}
 + 697.5000n 0 717.6000n 0 717.7000n {vdd} 722.4000n {vdd} 722.5000n 0 742.6000n 0 742.7000n {vdd} 747.4000n {vdd}
 + 747.5000n 0 767.6000n 0 767.7000n {vdd} 772.4000n {vdd} 772.5000n 0 792.6000n 0 792.7000n {vdd} 797.4000n {vdd}
@@ -212,20 +198,13 @@ vamp_src amp_src 0 pwl(
 + 3347.5000n 0 3367.6000n 0 3367.7000n {vdd} 3372.4000n {vdd} 3372.5000n 0 3392.6000n 0 3392.7000n {vdd} 3397.4000n {vdd}
 + 3397.5000n 0 3417.6000n 0 3417.7000n {vdd} 3422.4000n {vdd} 3422.5000n 0 3442.6000n 0 3442.7000n {vdd} 3447.4000n {vdd}
 + 3447.5000n 0 3467.6000n 0 3467.7000n {vdd} 3472.4000n {vdd} 3472.5000n 0 3492.6000n 0 3492.7000n {vdd} 3497.4000n {vdd}
-+ 3497.5000n 0 3517.6000n 0 3517.7000n {vdd} 3522.4000n {vdd} 3522.5000n 0 3542.6000n 0 3542.7000n {vdd} 3547.4000n {vdd}
-+ 3547.5000n 0 3567.6000n 0 3567.7000n {vdd} 3572.4000n {vdd} 3572.5000n 0 3592.6000n 0 3592.7000n {vdd} 3597.4000n {vdd}
-+ 3597.5000n 0 3617.6000n 0 3617.7000n {vdd} 3622.4000n {vdd} 3622.5000n 0 3642.6000n 0 3642.7000n {vdd} 3647.4000n {vdd}
-+ 3647.5000n 0 3667.6000n 0 3667.7000n {vdd} 3672.4000n {vdd} 3672.5000n 0 3692.6000n 0 3692.7000n {vdd} 3697.4000n {vdd}
-+ 3697.5000n 0 3717.6000n 0 3717.7000n {vdd} 3722.4000n {vdd} 3722.5000n 0 3742.6000n 0 3742.7000n {vdd} 3747.4000n {vdd}
-+ 3747.5000n 0 3767.6000n 0 3767.7000n {vdd} 3772.4000n {vdd} 3772.5000n 0 3792.6000n 0 3792.7000n {vdd} 3797.4000n {vdd}
-+ 3797.5000n 0 3817.6000n 0 3817.7000n {vdd} 3822.4000n {vdd} 3822.5000n 0 3842.6000n 0 3842.7000n {vdd} 3847.4000n {vdd}
-+ 3847.5000n 0 3867.6000n 0 3867.7000n {vdd} 3872.4000n {vdd} 3872.5000n 0 3892.6000n 0 3892.7000n {vdd} 3897.4000n {vdd}
-+ 3897.5000n 0 3917.6000n 0 3917.7000n {vdd} 3922.4000n {vdd} 3922.5000n 0 3942.6000n 0 3942.7000n {vdd} 3947.4000n {vdd}
-+ 3947.5000n 0 3967.6000n 0 3967.7000n {vdd} 3972.4000n {vdd} 3972.5000n 0 3992.6000n 0 3992.7000n {vdd} 3997.4000n {vdd}
-+ 3997.5000n 0
++ 3497.5000n 0
 + )
 vfine_src fine_src 0 pwl(
-+ 0.0000n 0 622.6000n 0 622.7000n {vdd} 629.9200n {vdd} 630.0200n 0 647.6000n 0 647.7000n {vdd} 654.9200n {vdd}
++ 0.0000n 0 472.6000n 0 472.7000n {vdd} 479.9200n {vdd} 480.0200n 0 497.6000n 0 497.7000n {vdd} 504.9200n {vdd}
++ 505.0200n 0 522.6000n 0 522.7000n {vdd} 529.9200n {vdd} 530.0200n 0 547.6000n 0 547.7000n {vdd} 554.9200n {vdd}
++ 555.0200n 0 572.6000n 0 572.7000n {vdd} 579.9200n {vdd} 580.0200n 0 597.6000n 0 597.7000n {vdd} 604.9200n {vdd}
++ 605.0200n 0 622.6000n 0 622.7000n {vdd} 629.9200n {vdd} 630.0200n 0 647.6000n 0 647.7000n {vdd} 654.9200n {vdd}
 + 655.0200n 0 672.6000n 0 672.7000n {vdd} 679.9200n {vdd} 680.0200n 0 697.6000n 0 697.7000n {vdd} 704.9200n {vdd}
 + 705.0200n 0 722.6000n 0 722.7000n {vdd} 729.9200n {vdd} 730.0200n 0 747.6000n 0 747.7000n {vdd} 754.9200n {vdd}
 + 755.0200n 0 772.6000n 0 772.7000n {vdd} 779.9200n {vdd} 780.0200n 0 797.6000n 0 797.7000n {vdd} 804.9200n {vdd}
@@ -283,17 +262,7 @@ vfine_src fine_src 0 pwl(
 + 3355.0200n 0 3372.6000n 0 3372.7000n {vdd} 3379.9200n {vdd} 3380.0200n 0 3397.6000n 0 3397.7000n {vdd} 3404.9200n {vdd}
 + 3405.0200n 0 3422.6000n 0 3422.7000n {vdd} 3429.9200n {vdd} 3430.0200n 0 3447.6000n 0 3447.7000n {vdd} 3454.9200n {vdd}
 + 3455.0200n 0 3472.6000n 0 3472.7000n {vdd} 3479.9200n {vdd} 3480.0200n 0 3497.6000n 0 3497.7000n {vdd} 3504.9200n {vdd}
-+ 3505.0200n 0 3522.6000n 0 3522.7000n {vdd} 3529.9200n {vdd} 3530.0200n 0 3547.6000n 0 3547.7000n {vdd} 3554.9200n {vdd}
-+ 3555.0200n 0 3572.6000n 0 3572.7000n {vdd} 3579.9200n {vdd} 3580.0200n 0 3597.6000n 0 3597.7000n {vdd} 3604.9200n {vdd}
-+ 3605.0200n 0 3622.6000n 0 3622.7000n {vdd} 3629.9200n {vdd} 3630.0200n 0 3647.6000n 0 3647.7000n {vdd} 3654.9200n {vdd}
-+ 3655.0200n 0 3672.6000n 0 3672.7000n {vdd} 3679.9200n {vdd} 3680.0200n 0 3697.6000n 0 3697.7000n {vdd} 3704.9200n {vdd}
-+ 3705.0200n 0 3722.6000n 0 3722.7000n {vdd} 3729.9200n {vdd} 3730.0200n 0 3747.6000n 0 3747.7000n {vdd} 3754.9200n {vdd}
-+ 3755.0200n 0 3772.6000n 0 3772.7000n {vdd} 3779.9200n {vdd} 3780.0200n 0 3797.6000n 0 3797.7000n {vdd} 3804.9200n {vdd}
-+ 3805.0200n 0 3822.6000n 0 3822.7000n {vdd} 3829.9200n {vdd} 3830.0200n 0 3847.6000n 0 3847.7000n {vdd} 3854.9200n {vdd}
-+ 3855.0200n 0 3872.6000n 0 3872.7000n {vdd} 3879.9200n {vdd} 3880.0200n 0 3897.6000n 0 3897.7000n {vdd} 3904.9200n {vdd}
-+ 3905.0200n 0 3922.6000n 0 3922.7000n {vdd} 3929.9200n {vdd} 3930.0200n 0 3947.6000n 0 3947.7000n {vdd} 3954.9200n {vdd}
-+ 3955.0200n 0 3972.6000n 0 3972.7000n {vdd} 3979.9200n {vdd} 3980.0200n 0 3997.6000n 0 3997.7000n {vdd} 4004.9200n {vdd}
-+ 4005.0200n 0
++ 3505.0200n 0
 + )
 vreset_src reset_src 0 pwl(
 + 0.0000n {vdd} 12.0000n {vdd} 12.1000n 0
@@ -333,12 +302,7 @@ vin_p vin_p_src 0 pwl(
 + 3105.1000n 0.972834 3130.0000n 0.972834 3130.1000n 0.613173 3155.0000n 0.613173 3155.1000n 1.01026 3180.0000n 1.01026 3180.1000n 0.851937 3205.0000n 0.851937
 + 3205.1000n 0.562221 3230.0000n 0.562221 3230.1000n 0.964972 3255.0000n 0.964972 3255.1000n 0.951489 3280.0000n 0.951489 3280.1000n 0.949919 3305.0000n 0.949919
 + 3305.1000n 1.2284 3330.0000n 1.2284 3330.1000n 0.958294 3355.0000n 0.958294 3355.1000n 0.900598 3380.0000n 0.900598 3380.1000n 0.870912 3405.0000n 0.870912
-+ 3405.1000n 0.654699 3430.0000n 0.654699 3430.1000n 0.62259 3455.0000n 0.62259 3455.1000n 1.17578 3480.0000n 1.17578 3480.1000n 1.24327 3505.0000n 1.24327
-+ 3505.1000n 1.20205 3530.0000n 1.20205 3530.1000n 0.927713 3555.0000n 0.927713 3555.1000n 0.852364 3580.0000n 0.852364 3580.1000n 0.663465 3605.0000n 0.663465
-+ 3605.1000n 1.13949 3630.0000n 1.13949 3630.1000n 0.803262 3655.0000n 0.803262 3655.1000n 0.924038 3680.0000n 0.924038 3680.1000n 0.755886 3705.0000n 0.755886
-+ 3705.1000n 0.709917 3730.0000n 0.709917 3730.1000n 0.975555 3755.0000n 0.975555 3755.1000n 0.650957 3780.0000n 0.650957 3780.1000n 0.578169 3805.0000n 0.578169
-+ 3805.1000n 0.720157 3830.0000n 0.720157 3830.1000n 1.03964 3855.0000n 1.03964 3855.1000n 1.02328 3880.0000n 1.02328 3880.1000n 1.09671 3905.0000n 1.09671
-+ 3905.1000n 1.01794 3930.0000n 1.01794 3930.1000n 0.781869 3955.0000n 0.781869 3955.1000n 1.04577 3980.0000n 1.04577 3980.1000n 1.00917
++ 3405.1000n 0.654699 3430.0000n 0.654699 3430.1000n 0.62259 3455.0000n 0.62259 3455.1000n 1.17578 3480.0000n 1.17578 3480.1000n 1.24327
 + )
 vin_n vin_n_src 0 pwl(
 + 0.0000n 0.837149 30.0000n 0.837149 30.1000n 0.647304 55.0000n 0.647304 55.1000n 0.752536 80.0000n 0.752536 80.1000n 0.892196 105.0000n 0.892196
@@ -375,12 +339,7 @@ vin_n vin_n_src 0 pwl(
 + 3105.1000n 0.827167 3130.0000n 0.827167 3130.1000n 1.18683 3155.0000n 1.18683 3155.1000n 0.789737 3180.0000n 0.789737 3180.1000n 0.948063 3205.0000n 0.948063
 + 3205.1000n 1.23778 3230.0000n 1.23778 3230.1000n 0.835028 3255.0000n 0.835028 3255.1000n 0.848511 3280.0000n 0.848511 3280.1000n 0.850081 3305.0000n 0.850081
 + 3305.1000n 0.571602 3330.0000n 0.571602 3330.1000n 0.841706 3355.0000n 0.841706 3355.1000n 0.899402 3380.0000n 0.899402 3380.1000n 0.929088 3405.0000n 0.929088
-+ 3405.1000n 1.1453 3430.0000n 1.1453 3430.1000n 1.17741 3455.0000n 1.17741 3455.1000n 0.624218 3480.0000n 0.624218 3480.1000n 0.556734 3505.0000n 0.556734
-+ 3505.1000n 0.597955 3530.0000n 0.597955 3530.1000n 0.872287 3555.0000n 0.872287 3555.1000n 0.947636 3580.0000n 0.947636 3580.1000n 1.13654 3605.0000n 1.13654
-+ 3605.1000n 0.66051 3630.0000n 0.66051 3630.1000n 0.996738 3655.0000n 0.996738 3655.1000n 0.875962 3680.0000n 0.875962 3680.1000n 1.04411 3705.0000n 1.04411
-+ 3705.1000n 1.09008 3730.0000n 1.09008 3730.1000n 0.824445 3755.0000n 0.824445 3755.1000n 1.14904 3780.0000n 1.14904 3780.1000n 1.22183 3805.0000n 1.22183
-+ 3805.1000n 1.07984 3830.0000n 1.07984 3830.1000n 0.760359 3855.0000n 0.760359 3855.1000n 0.776716 3880.0000n 0.776716 3880.1000n 0.703287 3905.0000n 0.703287
-+ 3905.1000n 0.782057 3930.0000n 0.782057 3930.1000n 1.01813 3955.0000n 1.01813 3955.1000n 0.754228 3980.0000n 0.754228 3980.1000n 0.790829
++ 3405.1000n 1.1453 3430.0000n 1.1453 3430.1000n 1.17741 3455.0000n 1.17741 3455.1000n 0.624218 3480.0000n 0.624218 3480.1000n 0.556734
 + )
 vup_p up_p_src 0 pwl(
 + 0.0000n 0 30.0000n 0 30.1000n {vdd} 80.0000n {vdd} 80.1000n 0 130.0000n 0 130.1000n {vdd} 180.0000n {vdd}
@@ -397,9 +356,7 @@ vup_p up_p_src 0 pwl(
 + 2505.1000n 0 2530.0000n 0 2530.1000n {vdd} 2580.0000n {vdd} 2580.1000n 0 2655.0000n 0 2655.1000n {vdd} 2705.0000n {vdd}
 + 2705.1000n 0 2805.0000n 0 2805.1000n {vdd} 2855.0000n {vdd} 2855.1000n 0 2880.0000n 0 2880.1000n {vdd} 2905.0000n {vdd}
 + 2905.1000n 0 3080.0000n 0 3080.1000n {vdd} 3105.0000n {vdd} 3105.1000n 0 3155.0000n 0 3155.1000n {vdd} 3180.0000n {vdd}
-+ 3180.1000n 0 3305.0000n 0 3305.1000n {vdd} 3330.0000n {vdd} 3330.1000n 0 3455.0000n 0 3455.1000n {vdd} 3530.0000n {vdd}
-+ 3530.1000n 0 3605.0000n 0 3605.1000n {vdd} 3630.0000n {vdd} 3630.1000n 0 3830.0000n 0 3830.1000n {vdd} 3930.0000n {vdd}
-+ 3930.1000n 0 3955.0000n 0 3955.1000n {vdd}
++ 3180.1000n 0 3305.0000n 0 3305.1000n {vdd} 3330.0000n {vdd} 3330.1000n 0 3455.0000n 0 3455.1000n {vdd}
 + )
 vdown_p down_p_src 0 pwl(
 + 0.0000n 0 180.0000n 0 180.1000n {vdd} 205.0000n {vdd} 205.1000n 0 305.0000n 0 305.1000n {vdd} 330.0000n {vdd}
@@ -417,10 +374,7 @@ vdown_p down_p_src 0 pwl(
 + 2730.1000n 0 2780.0000n 0 2780.1000n {vdd} 2805.0000n {vdd} 2805.1000n 0 2855.0000n 0 2855.1000n {vdd} 2880.0000n {vdd}
 + 2880.1000n 0 2955.0000n 0 2955.1000n {vdd} 2980.0000n {vdd} 2980.1000n 0 3005.0000n 0 3005.1000n {vdd} 3055.0000n {vdd}
 + 3055.1000n 0 3130.0000n 0 3130.1000n {vdd} 3155.0000n {vdd} 3155.1000n 0 3205.0000n 0 3205.1000n {vdd} 3230.0000n {vdd}
-+ 3230.1000n 0 3405.0000n 0 3405.1000n {vdd} 3455.0000n {vdd} 3455.1000n 0 3580.0000n 0 3580.1000n {vdd} 3605.0000n {vdd}
-+ 3605.1000n 0 3630.0000n 0 3630.1000n {vdd} 3655.0000n {vdd} 3655.1000n 0 3680.0000n 0 3680.1000n {vdd} 3730.0000n {vdd}
-+ 3730.1000n 0 3755.0000n 0 3755.1000n {vdd} 3830.0000n {vdd} 3830.1000n 0 3930.0000n 0 3930.1000n {vdd} 3955.0000n {vdd}
-+ 3955.1000n 0
++ 3230.1000n 0 3405.0000n 0 3405.1000n {vdd} 3455.0000n {vdd} 3455.1000n 0
 + )
 vup_n up_n_src 0 pwl(
 + 0.0000n 0 180.0000n 0 180.1000n {vdd} 205.0000n {vdd} 205.1000n 0 305.0000n 0 305.1000n {vdd} 330.0000n {vdd}
@@ -438,10 +392,7 @@ vup_n up_n_src 0 pwl(
 + 2730.1000n 0 2780.0000n 0 2780.1000n {vdd} 2805.0000n {vdd} 2805.1000n 0 2855.0000n 0 2855.1000n {vdd} 2880.0000n {vdd}
 + 2880.1000n 0 2955.0000n 0 2955.1000n {vdd} 2980.0000n {vdd} 2980.1000n 0 3005.0000n 0 3005.1000n {vdd} 3055.0000n {vdd}
 + 3055.1000n 0 3130.0000n 0 3130.1000n {vdd} 3155.0000n {vdd} 3155.1000n 0 3205.0000n 0 3205.1000n {vdd} 3230.0000n {vdd}
-+ 3230.1000n 0 3405.0000n 0 3405.1000n {vdd} 3455.0000n {vdd} 3455.1000n 0 3580.0000n 0 3580.1000n {vdd} 3605.0000n {vdd}
-+ 3605.1000n 0 3630.0000n 0 3630.1000n {vdd} 3655.0000n {vdd} 3655.1000n 0 3680.0000n 0 3680.1000n {vdd} 3730.0000n {vdd}
-+ 3730.1000n 0 3755.0000n 0 3755.1000n {vdd} 3830.0000n {vdd} 3830.1000n 0 3930.0000n 0 3930.1000n {vdd} 3955.0000n {vdd}
-+ 3955.1000n 0
++ 3230.1000n 0 3405.0000n 0 3405.1000n {vdd} 3455.0000n {vdd} 3455.1000n 0
 + )
 vdown_n down_n_src 0 pwl(
 + 0.0000n 0 30.0000n 0 30.1000n {vdd} 80.0000n {vdd} 80.1000n 0 130.0000n 0 130.1000n {vdd} 180.0000n {vdd}
@@ -458,7 +409,5 @@ vdown_n down_n_src 0 pwl(
 + 2505.1000n 0 2530.0000n 0 2530.1000n {vdd} 2580.0000n {vdd} 2580.1000n 0 2655.0000n 0 2655.1000n {vdd} 2705.0000n {vdd}
 + 2705.1000n 0 2805.0000n 0 2805.1000n {vdd} 2855.0000n {vdd} 2855.1000n 0 2880.0000n 0 2880.1000n {vdd} 2905.0000n {vdd}
 + 2905.1000n 0 3080.0000n 0 3080.1000n {vdd} 3105.0000n {vdd} 3105.1000n 0 3155.0000n 0 3155.1000n {vdd} 3180.0000n {vdd}
-+ 3180.1000n 0 3305.0000n 0 3305.1000n {vdd} 3330.0000n {vdd} 3330.1000n 0 3455.0000n 0 3455.1000n {vdd} 3530.0000n {vdd}
-+ 3530.1000n 0 3605.0000n 0 3605.1000n {vdd} 3630.0000n {vdd} 3630.1000n 0 3830.0000n 0 3830.1000n {vdd} 3930.0000n {vdd}
-+ 3930.1000n 0 3955.0000n 0 3955.1000n {vdd}
++ 3180.1000n 0 3305.0000n 0 3305.1000n {vdd} 3330.0000n {vdd} 3330.1000n 0 3455.0000n 0 3455.1000n {vdd}
 + )

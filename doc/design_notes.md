@@ -50,6 +50,25 @@ two stages are used.
 4 fF to each clean-cell capacitor, so the largest clean packet is 44 fC at tt (`packet`)
 against the 43 fC that the ripple budget assumed. No row judges it yet; the ripple rows do.
 
+**The phase generator sat at mid-rail at ss_cold.** The first slim version set its latch with
+clk, ready and run in one gate, and with run low the loop through the slow end-of-packet stage
+had a mid-rail operating point. The transient started there and lost the first packet
+(packet_source_fc 38 fC at ss_cold). run is now in series with both branches of the start gate,
+so a low run forces the latch clear and the loop has one operating point.
+
+**The clean C_M packet was 15% too large (50 fC against 44).** Connect fell only 0.1 ns before
+prepare rose, and the slow turn-off of the connect switch let the top-plate clamp drain the
+reservoir. prepare now rises slowly (0.5 to 1.2 ns after connect falls), and the cells' connect
+gates turn off fast and on slowly.
+
+**A kicked bottom plate went 225 mV past the rails at ss_cold**, partly from a fast switch
+turn-on against a modest bottom driver and partly from a connect edge so slow that the kick
+came before the switch conducted. The connect gate is back to a 0.15 um PMOS stack and the
+bottom drivers are wider (108 mV at ss_cold, `packet`).
+
+**The C_M bottom plate of an unselected cell rose 125 mV above VDD**, coupled from the kick edge
+through the kick PMOS. The PMOS that holds an unselected bottom plate is 1 um wide.
+
 ## Comparators
 
 **The held decision biased the next one.** The set-reset latch that holds `above` loaded the
@@ -66,13 +85,40 @@ only while the sampling switches are open and are back before they close.
 **dach droops during a kick**, because the plates draw their charge from the reference input, so
 thresholds come out about 1% compressed. The trim bench measures with the droop in place.
 
-**Step and range.** With 227 units on each gate the step was 2.73 to 2.78 mV and the range only
-40.9 mV at tt (`trim`). The gate now holds 215 units (211 in comparator_pmos), giving 2.86 to
-2.93 mV and 42.8 mV at tt.
+**Step and range.** With 227 units of the 2 x 2 um MIM on each gate the step was 2.73 to
+2.78 mV and the range only 40.9 mV at tt (`trim`). The gate was then cut to 215 units, and in
+the slimmed cell below the unit is a 1.36 x 1.36 um MIM with about 1.1 pF on each gate, which
+gives 2.85 to 2.87 mV and 43.4 mV at tt.
 
-**VREFcm tracking at ss_cold.** The tracking path of comparator_nmos at 0.9 V was 9.3 kOhm. Wider
-select and sampling switches brought it to 4.1 kOhm (`pairs`, ss_cold), still about 9 ns against
-2.16 pF.
+**VREFcm tracking at ss_cold.** The tracking path of comparator_nmos at 0.9 V was 9.3 kOhm
+against 2.16 pF, about 20 ns. Wider switches and half the gate capacitance were the fix.
+
+**The first cut had 198 devices a comparator**, most of them in a decode that chose sense-side
+or ref-side plates and in an eight-stage delay line. Each comparator now has 110: the clock
+phases come from three gates that each wait for the previous phase (track opens, then kick,
+then eval), and each plate has one gate with a shared kick signal for each sign.
+
+**Plates had not settled at eval** in the first slim version, so the gate shift was a tenth of
+its value. The shared plate drive signals are stronger and eval comes from a long-channel stage
+(l = 2 um in comparator_nmos, 1.2 um in comparator_pmos), which gives about 46 mV for 16 units.
+
+**A trim change pushed charge into the sense pin.** A shared plate per bit rested at dacl or dach
+depending on the sign bit, so each change of trim4 put about 50 fC onto the sampled gate while
+tracking, which moved a 50 pF reservoir by 1 mV and failed a resolve case at ss_cold. Up and down
+plates are separate and always rest at the same level.
+
+**At ss_cold the upper trim range was only 26 to 29 mV.** The plates that drop from dach to dacl
+for codes above 16 were pulled down through two series nfet_01v8 devices whose sources sit at
+dacl (0.55 V), which left them about 0.2 V of overdrive at 1.62 V and -40 C, so the plates had not
+settled at eval. These pull-downs, and the one of the null half-step plate, are nfet_01v8_lvt at
+twice the width (`trim`, ss_cold: trips at codes 0 and 31 of -43.4 and +44.2 mV for
+comparator_nmos at 1.25 V).
+
+**Trim bench edge cases.** A fixed search window missed the comparator_pmos code-0 trip, because
+its -0.7 mV code-16 trip moves the window, and the first decision after the operating point can
+be wrong. The windows allow for the code-16 trip and the first decision is ignored. The coarse
+window is 7 mV either side of the trip predicted from the gate shift, and the fine window spans
+more than one coarse step.
 
 ## Whole circuit
 
@@ -80,6 +126,13 @@ select and sampling switches brought it to 4.1 kOhm (`pairs`, ss_cold), still ab
 showed 117 s of netlist expansion and about 55 ms a time point at about 585 time points a
 cycle, which puts the whole run near 70 minutes. The first cut had about 1650 transistors in the
 buffer and 230 in the bench and controller drivers, twice the plan's 800. The blocks are being
-cut back (comparators from 198 devices, phase generators from 60, packet cells from 50), the
+cut back (comparators from 198 devices to 110, phase generators from 60 to 26, packet cells from 50 to 30, load_select from 57 to 33), the
 controller's trim and arm drivers are inv_1, and the bench's input and code steps share the
 clock edge's breakpoint.
+
+**The decks stepped at 50 ps.** With `.tran 50p`, ngspice caps the step at tstep, so every
+cycle took about 566 time points whether anything moved or not. A 200 ns copy of the null deck
+took 182 s of analysis; with `.tran 1n` it took 64 s for 1443 time points, and the step is set by
+the truncation error. trtol made no difference once the cap was gone, and gear integration was
+slower. The whole-circuit and null decks use a 1 ns tstep, and the KLU solver halves the factor
+time.
