@@ -38,3 +38,10 @@ pytest:
 # main regulation bench at the typical corner
 regulation: rtl
 	signoff sim signoff/okerep.toml regulation --corner tt
+
+# Comparator null with mismatch, 16 fixed-seed samples at one corner (about
+# 11 CPU minutes a sample, so it runs outside CI). The deck is benches/null.sp;
+# its bench entry lives in benches/null_sweep.toml.
+CORNER ?= tt
+null: rtl
+	signoff sim benches/null_sweep.toml null --corner $(CORNER) --samples 16

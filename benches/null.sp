@@ -2,11 +2,13 @@ Okerep comparator offsets before and after the start-up null
 .include $ROOT/cells/controller.sp
 .include $ROOT/tests/cases/stimulus_null.sp
 
-* First run: the controller nulls the five comparators, then the sense inputs
-* ramp by 0.1 mV a cycle about their references. Second run, same sample:
-* reset is held and null never reaches the comparators, so the trims stay at
-* code 16 and a 3 mV-a-cycle ramp finds the raw offsets to +/-1.5 mV.
-.param hold=0 ramp_low=-3m ramp_high=3m ramp_start=455n ramp_stop=1.955u
+* The bench first holds the controller in reset and keeps null from the
+* comparators, so the trims sit at code 16 and a 4.5 mV-a-cycle ramp finds
+* the raw offsets (55 to 555 ns). It then releases reset at 580 ns, the
+* controller nulls the comparators, and from 1.03 us the sense inputs ramp by
+* 0.1 mV a cycle over +/-2 mV, so a residual beyond 2 mV is never found and
+* voids the run. One transient holds both, because the co-simulated
+* controller can't be started twice in one ngspice session.
 
 vdd_ip vdd 0 {vdd}
 vdd_bench vddb 0 {vdd}
@@ -22,9 +24,9 @@ vrefcm_src vrefcm_s 0 {vrefcm}
 rrefcm vrefcm_s vrefcm_in 200
 crefcm vrefcm_in 0 10p
 
-* clock, reset and the hold that keeps the controller out of the second run
-vhold hold 0 {hold*vdd}
-vfree free 0 {(1-hold)*vdd}
+* clock, reset and the hold that keeps the controller out of the raw ramp
+vhold hold 0 pwl(0 {vdd} 580n {vdd} 580.1n 0)
+vfree free 0 pwl(0 0 580n 0 580.1n {vdd})
 xclk1 clk_src 0 0 vddb vddb clk_b sky130_fd_sc_hd__inv_2
 xclk2 clk_b 0 0 vddb vddb clk sky130_fd_sc_hd__inv_8
 xreset1 reset_src hold 0 0 vddb vddb reset_held sky130_fd_sc_hd__or2_2
@@ -32,19 +34,19 @@ xreset2 reset_held 0 0 vddb vddb reset sky130_fd_sc_hd__buf_2
 xnull nulling_control free 0 0 vddb vddb nulling sky130_fd_sc_hd__and2_2
 
 * sense inputs: a reservoir driven by the reference plus the ramp
-vramp0 sense_s0 vrefp_s pwl(0 {ramp_low} {ramp_start} {ramp_low} {ramp_stop} {ramp_high})
+vramp0 sense_s0 vrefp_s pwl(0 -45m 55n -45m 555n 45m 560n -2m 1.03u -2m 2.03u 2m)
 rsense0 sense_s0 sense0 1k
 xres0 sense0 0 reservoir c=50e-12
-vramp1 sense_s1 vrefp_s pwl(0 {ramp_low} {ramp_start} {ramp_low} {ramp_stop} {ramp_high})
+vramp1 sense_s1 vrefp_s pwl(0 -45m 55n -45m 555n 45m 560n -2m 1.03u -2m 2.03u 2m)
 rsense1 sense_s1 sense1 1k
 xres1 sense1 0 reservoir c=50e-12
-vramp2 sense_s2 vrefn_s pwl(0 {ramp_low} {ramp_start} {ramp_low} {ramp_stop} {ramp_high})
+vramp2 sense_s2 vrefn_s pwl(0 -45m 55n -45m 555n 45m 560n -2m 1.03u -2m 2.03u 2m)
 rsense2 sense_s2 sense2 1k
 xres2 sense2 0 reservoir c=50e-12
-vramp3 sense_s3 vrefn_s pwl(0 {ramp_low} {ramp_start} {ramp_low} {ramp_stop} {ramp_high})
+vramp3 sense_s3 vrefn_s pwl(0 -45m 55n -45m 555n 45m 560n -2m 1.03u -2m 2.03u 2m)
 rsense3 sense_s3 sense3 1k
 xres3 sense3 0 reservoir c=50e-12
-vramp4 sense_s4 vrefcm_s pwl(0 {ramp_low} {ramp_start} {ramp_low} {ramp_stop} {ramp_high})
+vramp4 sense_s4 vrefcm_s pwl(0 -45m 55n -45m 555n 45m 560n -2m 1.03u -2m 2.03u 2m)
 rsense4 sense_s4 sense4 1k
 xres4 sense4 0 reservoir c=50e-12
 
@@ -68,7 +70,7 @@ xctl clk reset above0 above1 above2 above3 above4 nulling_control
 + trim4_4 trim4_3 trim4_2 trim4_1 trim4_0
 + arm0 arm1 arm2 arm3 arm4 run ready vddb 0 controller
 
-.tran 1n 1.98u
+.tran 1n 2.06u
 
 .control
 set wr_singlescale
@@ -83,24 +85,7 @@ let diff1 = v(sense1) - v(vrefp_in)
 let diff2 = v(sense2) - v(vrefn_in)
 let diff3 = v(sense3) - v(vrefn_in)
 let diff4 = v(sense4) - v(vrefcm_in)
-wrdata null_nulled.data clk diff0 diff1 diff2 diff3 diff4 above0 above1 above2 above3 above4
-+ trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
-+ trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
-+ trim4_4 trim4_3 trim4_2 trim4_1 trim4_0
-
-alterparam hold=1
-alterparam ramp_low=-48m
-alterparam ramp_high=48m
-alterparam ramp_start=55n
-alterparam ramp_stop=855n
-reset
-tran 1n 880n
-let diff0 = v(sense0) - v(vrefp_in)
-let diff1 = v(sense1) - v(vrefp_in)
-let diff2 = v(sense2) - v(vrefn_in)
-let diff3 = v(sense3) - v(vrefn_in)
-let diff4 = v(sense4) - v(vrefcm_in)
-wrdata null_raw.data clk diff0 diff1 diff2 diff3 diff4 above0 above1 above2 above3 above4
+wrdata null.data clk diff0 diff1 diff2 diff3 diff4 above0 above1 above2 above3 above4
 + trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
 + trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
 + trim4_4 trim4_3 trim4_2 trim4_1 trim4_0

@@ -13,12 +13,13 @@
 
 * Input thresholds
 * One threshold, because a bridge between in_low and in_high reports x, and 1 to x to 0 is two
-* falling edges in Verilog. The 100 ps delay keeps every input event later than the analog step
-* that found its crossing, since d_cosim cannot step Icarus back (it reports a time reversal).
+* falling edges in Verilog. The 1.1 ns delay is longer than the decks' largest step (1 ns), so
+* every input event lands after the analog step that found its crossing, since d_cosim cannot
+* step Icarus back (it reports a time reversal).
 asense [%vd(clk vss) %vd(reset vss) %vd(above0 vss) %vd(above1 vss)
 + %vd(above2 vss) %vd(above3 vss) %vd(above4 vss)]
 + [d_clk d_reset d_above0 d_above1 d_above2 d_above3 d_above4] sense
-.model sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
+.model sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1.1n fall_delay=1.1n
 
 * Logic, outputs inverted to suit the output inverters
 acontrol [d_clk d_reset d_above0 d_above1 d_above2 d_above3 d_above4]

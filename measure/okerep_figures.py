@@ -218,13 +218,13 @@ def rising_edges(waves, column, threshold):
     return edges
 
 
-def trip_points(waves, vdd, ramp_from, comparators=5):
-    """Input at which each comparator's decision first turns above on a rising ramp.
+def trip_points(waves, vdd, ramp_from, ramp_to=None, comparators=5):
+    """Input at which each comparator's decision first turns above on a rising ramp from ramp_from to ramp_to.
 
     A decision is taken at a rising clock edge and read half a period later, at the next
     falling edge. The trip is the mean of the inputs at the last below and the first above.
     """
-    edges = [time for time in rising_edges(waves, "clk", vdd / 2) if time >= ramp_from]
+    edges = [time for time in rising_edges(waves, "clk", vdd / 2) if time >= ramp_from and (ramp_to is None or time <= ramp_to)]
     if len(edges) < 3:
         raise BadData("fewer than three clock edges after the ramp starts")
     trips = []
@@ -252,10 +252,11 @@ def trim_codes(waves, vdd, time, comparators=5):
     return codes
 
 
-def null_figures(nulled, raw, vdd, nulled_ramp_from, raw_ramp_from):
-    after = trip_points(nulled, vdd, nulled_ramp_from)
-    before = trip_points(raw, vdd, raw_ramp_from)
-    codes = trim_codes(nulled, vdd, nulled_ramp_from)
+def null_figures(nulled, raw, vdd, nulled_ramp, raw_ramp):
+    """Offsets after and before the null; each ramp is (start, end) in seconds."""
+    after = trip_points(nulled, vdd, *nulled_ramp)
+    before = trip_points(raw, vdd, *raw_ramp)
+    codes = trim_codes(nulled, vdd, nulled_ramp[0])
     figures = {"offset_after_null_mv": max(map(abs, after)) * 1e3, "offset_before_null_mv": max(map(abs, before)) * 1e3}
     for index, replica in enumerate(SLICES):
         figures[f"{replica}_code"] = codes[index]
@@ -280,8 +281,10 @@ def main(argv=None):
     parser.add_argument("--first", type=int, default=34)
     parser.add_argument("--count", type=int, default=96)
     parser.add_argument("--codes", default="tests/cases/mdac_stimulus.txt")
-    parser.add_argument("--ramp-from", type=float, nargs=2, default=(455e-9, 55e-9),
-                        help="start of the ramp in the nulled and in the raw run (s)")
+    parser.add_argument("--nulled-ramp", type=float, nargs=2, default=(1.03e-6, 2.03e-6),
+                        help="start and end of the ramp after the null (s)")
+    parser.add_argument("--raw-ramp", type=float, nargs=2, default=(55e-9, 555e-9),
+                        help="start and end of the ramp before the null (s)")
     arguments = parser.parse_args(argv)
     try:
         folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR", "."))
@@ -290,7 +293,8 @@ def main(argv=None):
         targets = {"vrefp_dirty": references["vrefp"], "vrefp_clean": references["vrefp"], "vrefn_dirty": references["vrefn"],
                    "vrefn_clean": references["vrefn"], "vrefcm": references["vrefcm"]}
         if arguments.bench == "null":
-            figures = null_figures(Waves(folder / "null_nulled.data"), Waves(folder / "null_raw.data"), vdd, *arguments.ramp_from)
+            waves = Waves(folder / "null.data")
+            figures = null_figures(waves, waves, vdd, arguments.nulled_ramp, arguments.raw_ramp)
         elif arguments.bench == "regulation":
             waves = Waves(folder / "regulation.data")
             figures = regulation(waves, arguments.start, arguments.period, arguments.first, arguments.count, targets, vdd,

@@ -221,7 +221,7 @@ def test_null_figures_pick_the_largest_magnitude_in_either_order(tmp_path):
     for offsets, expected in (([0.0015, -0.0004, 0.0, 0.0, 0.0], 1.5), ([0.0004, -0.0019, 0.0, 0.0, 0.0], 1.9)):
         nulled = ramp_waves(tmp_path, "nulled.data", offsets, codes=codes)
         raw = ramp_waves(tmp_path, "raw.data", [value * 10 for value in offsets], slope=1e-3, start=50e-9, base=-50e-3)
-        result = figures.null_figures(nulled, raw, VDD, 100e-9, 50e-9)
+        result = figures.null_figures(nulled, raw, VDD, (100e-9, None), (50e-9, None))
         assert result["offset_after_null_mv"] == pytest.approx(expected, abs=0.06)
         assert result["offset_before_null_mv"] == pytest.approx(expected * 10, abs=0.6)
         assert [result[f"{name}_code"] for name in figures.SLICES] == list(codes)
@@ -234,3 +234,11 @@ def test_trip_fails_when_a_comparator_never_turns(tmp_path):
     early = ramp_waves(tmp_path, "b.data", [0.0, -0.010, 0.0, 0.0, 0.0])
     with pytest.raises(figures.BadData):
         figures.trip_points(early, VDD, 100e-9)
+
+
+def test_trip_is_only_sought_within_its_ramp(tmp_path):
+    # comparator 2 turns at +1.5 mV, which the ramp from -5 mV reaches 65 cycles after its start
+    waves = ramp_waves(tmp_path, "a.data", [0.0, 0.0, 0.0015, 0.0, 0.0])
+    assert figures.trip_points(waves, VDD, 100e-9, 100e-9 + 70 * 25e-9)[2] == pytest.approx(0.0015, abs=0.06e-3)
+    with pytest.raises(figures.BadData):
+        figures.trip_points(waves, VDD, 100e-9, 100e-9 + 60 * 25e-9)

@@ -1,5 +1,5 @@
 * null timing and MDAC stimulus, written by tests/cases/make_stimulus.py (seed 20261219); do not edit
-.param stim_start=5e-09 stim_stop=2.005e-06 stim_first_load=1000000000 stim_cycles=80
+.param stim_start=5e-09 stim_stop=2.105e-06 stim_first_load=1000000000 stim_cycles=84
 vclk_src clk_src 0 pwl(
 + 0.0000n 0 5.0000n 0 5.1000n {vdd} 17.5000n {vdd} 17.6000n 0 30.0000n 0 30.1000n {vdd} 42.5000n {vdd}
 + 42.6000n 0 55.0000n 0 55.1000n {vdd} 67.5000n {vdd} 67.6000n 0 80.0000n 0 80.1000n {vdd} 92.5000n {vdd}
@@ -41,7 +41,9 @@ vclk_src clk_src 0 pwl(
 + 1842.6000n 0 1855.0000n 0 1855.1000n {vdd} 1867.5000n {vdd} 1867.6000n 0 1880.0000n 0 1880.1000n {vdd} 1892.5000n {vdd}
 + 1892.6000n 0 1905.0000n 0 1905.1000n {vdd} 1917.5000n {vdd} 1917.6000n 0 1930.0000n 0 1930.1000n {vdd} 1942.5000n {vdd}
 + 1942.6000n 0 1955.0000n 0 1955.1000n {vdd} 1967.5000n {vdd} 1967.6000n 0 1980.0000n 0 1980.1000n {vdd} 1992.5000n {vdd}
-+ 1992.6000n 0
++ 1992.6000n 0 2005.0000n 0 2005.1000n {vdd} 2017.5000n {vdd} 2017.6000n 0 2030.0000n 0 2030.1000n {vdd} 2042.5000n {vdd}
++ 2042.6000n 0 2055.0000n 0 2055.1000n {vdd} 2067.5000n {vdd} 2067.6000n 0 2080.0000n 0 2080.1000n {vdd} 2092.5000n {vdd}
++ 2092.6000n 0
 + )
 vtrack_src track_src 0 pwl(
 + 0.0000n {vdd}
@@ -75,7 +77,8 @@ vin_p vin_p_src 0 pwl(
 + 1605.1000n 0.835678 1630.0000n 0.835678 1630.1000n 1.05397 1655.0000n 1.05397 1655.1000n 0.580132 1680.0000n 0.580132 1680.1000n 1.11233 1705.0000n 1.11233
 + 1705.1000n 0.809325 1730.0000n 0.809325 1730.1000n 1.22082 1755.0000n 1.22082 1755.1000n 0.911879 1780.0000n 0.911879 1780.1000n 0.695342 1805.0000n 0.695342
 + 1805.1000n 0.807136 1830.0000n 0.807136 1830.1000n 0.673107 1855.0000n 0.673107 1855.1000n 1.00571 1880.0000n 1.00571 1880.1000n 0.964056 1905.0000n 0.964056
-+ 1905.1000n 0.981973 1930.0000n 0.981973 1930.1000n 0.978987 1955.0000n 0.978987 1955.1000n 0.644799 1980.0000n 0.644799 1980.1000n 0.570204
++ 1905.1000n 0.981973 1930.0000n 0.981973 1930.1000n 0.978987 1955.0000n 0.978987 1955.1000n 0.644799 1980.0000n 0.644799 1980.1000n 0.570204 2005.0000n 0.570204
++ 2005.1000n 0.649736 2030.0000n 0.649736 2030.1000n 1.00671 2055.0000n 1.00671 2055.1000n 0.994176 2080.0000n 0.994176 2080.1000n 0.977697
 + )
 vin_n vin_n_src 0 pwl(
 + 0.0000n 0.837149 30.0000n 0.837149 30.1000n 0.647304 55.0000n 0.647304 55.1000n 0.752536 80.0000n 0.752536 80.1000n 0.892196 105.0000n 0.892196
@@ -97,7 +100,8 @@ vin_n vin_n_src 0 pwl(
 + 1605.1000n 0.964322 1630.0000n 0.964322 1630.1000n 0.746034 1655.0000n 0.746034 1655.1000n 1.21987 1680.0000n 1.21987 1680.1000n 0.687666 1705.0000n 0.687666
 + 1705.1000n 0.990676 1730.0000n 0.990676 1730.1000n 0.579176 1755.0000n 0.579176 1755.1000n 0.888122 1780.0000n 0.888122 1780.1000n 1.10466 1805.0000n 1.10466
 + 1805.1000n 0.992865 1830.0000n 0.992865 1830.1000n 1.12689 1855.0000n 1.12689 1855.1000n 0.794285 1880.0000n 0.794285 1880.1000n 0.835944 1905.0000n 0.835944
-+ 1905.1000n 0.818028 1930.0000n 0.818028 1930.1000n 0.821013 1955.0000n 0.821013 1955.1000n 1.1552 1980.0000n 1.1552 1980.1000n 1.2298
++ 1905.1000n 0.818028 1930.0000n 0.818028 1930.1000n 0.821013 1955.0000n 0.821013 1955.1000n 1.1552 1980.0000n 1.1552 1980.1000n 1.2298 2005.0000n 1.2298
++ 2005.1000n 1.15027 2030.0000n 1.15027 2030.1000n 0.793289 2055.0000n 0.793289 2055.1000n 0.805824 2080.0000n 0.805824 2080.1000n 0.822303
 + )
 vup_p up_p_src 0 pwl(
 + 0.0000n 0 30.0000n 0 30.1000n {vdd} 80.0000n {vdd} 80.1000n 0 130.0000n 0 130.1000n {vdd} 180.0000n {vdd}
@@ -108,7 +112,8 @@ vup_p up_p_src 0 pwl(
 + 1105.1000n 0 1180.0000n 0 1180.1000n {vdd} 1280.0000n {vdd} 1280.1000n 0 1505.0000n 0 1505.1000n {vdd} 1530.0000n {vdd}
 + 1530.1000n 0 1555.0000n 0 1555.1000n {vdd} 1605.0000n {vdd} 1605.1000n 0 1630.0000n 0 1630.1000n {vdd} 1655.0000n {vdd}
 + 1655.1000n 0 1680.0000n 0 1680.1000n {vdd} 1705.0000n {vdd} 1705.1000n 0 1730.0000n 0 1730.1000n {vdd} 1755.0000n {vdd}
-+ 1755.1000n 0 1855.0000n 0 1855.1000n {vdd} 1880.0000n {vdd} 1880.1000n 0
++ 1755.1000n 0 1855.0000n 0 1855.1000n {vdd} 1880.0000n {vdd} 1880.1000n 0 2030.0000n 0 2030.1000n {vdd} 2080.0000n {vdd}
++ 2080.1000n 0
 + )
 vdown_p down_p_src 0 pwl(
 + 0.0000n 0 180.0000n 0 180.1000n {vdd} 205.0000n {vdd} 205.1000n 0 305.0000n 0 305.1000n {vdd} 330.0000n {vdd}
@@ -119,7 +124,7 @@ vdown_p down_p_src 0 pwl(
 + 1130.1000n 0 1155.0000n 0 1155.1000n {vdd} 1180.0000n {vdd} 1180.1000n 0 1280.0000n 0 1280.1000n {vdd} 1355.0000n {vdd}
 + 1355.1000n 0 1430.0000n 0 1430.1000n {vdd} 1505.0000n {vdd} 1505.1000n 0 1655.0000n 0 1655.1000n {vdd} 1680.0000n {vdd}
 + 1680.1000n 0 1705.0000n 0 1705.1000n {vdd} 1730.0000n {vdd} 1730.1000n 0 1780.0000n 0 1780.1000n {vdd} 1855.0000n {vdd}
-+ 1855.1000n 0 1955.0000n 0 1955.1000n {vdd}
++ 1855.1000n 0 1955.0000n 0 1955.1000n {vdd} 2030.0000n {vdd} 2030.1000n 0
 + )
 vup_n up_n_src 0 pwl(
 + 0.0000n 0 180.0000n 0 180.1000n {vdd} 205.0000n {vdd} 205.1000n 0 305.0000n 0 305.1000n {vdd} 330.0000n {vdd}
@@ -130,7 +135,7 @@ vup_n up_n_src 0 pwl(
 + 1130.1000n 0 1155.0000n 0 1155.1000n {vdd} 1180.0000n {vdd} 1180.1000n 0 1280.0000n 0 1280.1000n {vdd} 1355.0000n {vdd}
 + 1355.1000n 0 1430.0000n 0 1430.1000n {vdd} 1505.0000n {vdd} 1505.1000n 0 1655.0000n 0 1655.1000n {vdd} 1680.0000n {vdd}
 + 1680.1000n 0 1705.0000n 0 1705.1000n {vdd} 1730.0000n {vdd} 1730.1000n 0 1780.0000n 0 1780.1000n {vdd} 1855.0000n {vdd}
-+ 1855.1000n 0 1955.0000n 0 1955.1000n {vdd}
++ 1855.1000n 0 1955.0000n 0 1955.1000n {vdd} 2030.0000n {vdd} 2030.1000n 0
 + )
 vdown_n down_n_src 0 pwl(
 + 0.0000n 0 30.0000n 0 30.1000n {vdd} 80.0000n {vdd} 80.1000n 0 130.0000n 0 130.1000n {vdd} 180.0000n {vdd}
@@ -141,5 +146,6 @@ vdown_n down_n_src 0 pwl(
 + 1105.1000n 0 1180.0000n 0 1180.1000n {vdd} 1280.0000n {vdd} 1280.1000n 0 1505.0000n 0 1505.1000n {vdd} 1530.0000n {vdd}
 + 1530.1000n 0 1555.0000n 0 1555.1000n {vdd} 1605.0000n {vdd} 1605.1000n 0 1630.0000n 0 1630.1000n {vdd} 1655.0000n {vdd}
 + 1655.1000n 0 1680.0000n 0 1680.1000n {vdd} 1705.0000n {vdd} 1705.1000n 0 1730.0000n 0 1730.1000n {vdd} 1755.0000n {vdd}
-+ 1755.1000n 0 1855.0000n 0 1855.1000n {vdd} 1880.0000n {vdd} 1880.1000n 0
++ 1755.1000n 0 1855.0000n 0 1855.1000n {vdd} 1880.0000n {vdd} 1880.1000n 0 2030.0000n 0 2030.1000n {vdd} 2080.0000n {vdd}
++ 2080.1000n 0
 + )
