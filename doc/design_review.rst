@@ -33,7 +33,8 @@ First review
      - serious
      - Levels at (k - 16) steps with code 16 at zero, step 2.6 to 3.2 mV at every
        corner, and the search lowers the threshold by half a step and keeps its result.
-     - ``null`` offset rows; ``trim`` step, range and null-shift rows at every corner
+     - ``null`` offset rows (``make null``, outside CI); ``trim`` step, range and
+       null-shift rows at every corner
    * - 3
      - "Result plus one" wraps from 31 to 0 at the end of the code.
      - serious
@@ -55,8 +56,8 @@ First review
        about 0.4 mV of offset that the null never sees.
      - minor
      - Matched input networks on both comparator inputs.
-     - ``clean_mean_error`` on ``regulation``; ``null`` drives the sense input through
-       the same network
+     - ``clean_mean_error`` on ``regulation``; ``null`` (``make null``) drives the sense
+       input through a reservoir as in the slice
    * - 7
      - The dirty sawtooth makes a single-sample settling figure a coin toss.
      - serious
@@ -71,8 +72,9 @@ First review
    * - 9
      - The CI budget was short by about 40%.
      - minor
-     - 16 mismatch samples, a 60-minute limit on the start-up bench, and the time of
-       each signoff run printed by CI.
+     - 16 mismatch samples and the time of each signoff run printed by CI. The first
+       cut still misses the budget: a whole-circuit run takes about 45 CPU minutes and a
+       null sample about 10, so the null bench runs outside CI as ``make null``.
      - ``.ci/run``
    * - 10
      - VREFcm overshoots 110 to 121 mV at ff_cold with three cycles of release latency.

@@ -21,7 +21,17 @@ TARGETS = {"vpc": 1.25, "vnc": 0.55, "vcm": 0.9}
 LABELS = {"vpc": "VREFP clean", "vnc": "VREFN clean", "vcm": "VREFcm"}
 
 
-def regulation_plot(data, out, start=5e-9, period=25e-9, first=40, count=96):
+def finish(figure, axes, xlabel, ylabel, title, out):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def regulation_plot(data, out, start=5e-9, period=25e-9, first=34, count=96):
     waves = figures.Waves(data)
     times = figures.sample_times(start, period, first, count, figures.CLEAN_SAMPLE)
     cycles = list(range(first, first + count))
@@ -29,13 +39,7 @@ def regulation_plot(data, out, start=5e-9, period=25e-9, first=40, count=96):
     for column, target in TARGETS.items():
         errors = [(waves.at(column, time) - target) * 1e3 for time in times]
         axes.plot(cycles, errors, marker=".", linewidth=0.8, label=LABELS[column])
-    axes.set_xlabel("cycle (40 MS/s)")
-    axes.set_ylabel("error at 24.9 ns (mV)")
-    axes.set_title("Clean replicas under live MDAC load")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axes, "cycle (40 MS/s)", "error at 24.9 ns (mV)", "Clean replicas under live MDAC load", out)
 
 
 def startup_plot(data, out):
@@ -44,13 +48,7 @@ def startup_plot(data, out):
     names = ("VREFP dirty", "VREFP clean", "VREFN dirty", "VREFN clean", "VREFcm")
     for index, name in enumerate(names):
         axes.plot([time * 1e6 for time in waves.time], waves[f"res{index}"], linewidth=0.8, label=name)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("reservoir (V)")
-    axes.set_title("Start-up from 0 V")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axes, "time (us)", "reservoir (V)", "Start-up from 0 V", out)
 
 
 def main():

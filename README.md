@@ -29,7 +29,29 @@ controller nulls the five comparators' offsets at start-up and then releases the
 
 ## Results
 
-@@RESULTS@@
+These figures come from one run of `.ci/run` on a clean clone of commit 6cd2709 (2026-12-20), on
+the schematic with estimated wire loads. At tt the regulation rows were judged by signoff and met.
+The runs at the other corners were voided by co-simulation errors (see below), so their figures
+were read from the same runs' waveforms with `measure/okerep_figures.py` and are not signed off.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Clean error, worst of VREFP, VREFN clean and VREFcm (mV) | 1.15 | 0.40 | 0.72 | 1.56 | 3 |
+| Clean differential ripple (uV rms) | 179 | 150 | 146 | 171 | 300 |
+| Mean error of the clean replicas (mV) | 0.92 | 0.09 | 0.53 | 1.34 | 2 |
+| Dirty error at the switch to clean (mV) | 4.4 | 6.6 | 4.2 | 4.4 | 40 |
+| Packet-cell nodes beyond the rails, regulation (mV) | 128 | 131 | 125 | 146 | 300 |
+| Power at 40 MS/s (uW) | 251 | | | | 600 |
+| Start-up crossing after the null (us) | 1.01 | 1.53 | 1.61 | 0.65 | 3 |
+| Start-up overshoot (mV) | 20 | 11 | 7 | 27 | 150 |
+
+The full table of that run is in [doc/results.md](doc/results.md), and
+[doc/datasheet.md](doc/datasheet.md) describes the design. Two things keep rows open. First,
+ngspice logs a time reversal when it rejects a step after the co-simulated controller has moved on,
+and that voids the run. Second, the start-up deck waits for `ready`, which comes after 3.5 us.
+`signoff/pending` lists every open row and every part that is not built yet: the real-number
+model, the controller's flow and bench, the drawn slice, the planted faults, and the comparator
+offsets with mismatch, which run outside CI (`make null`).
 
 ## Use
 
@@ -40,6 +62,11 @@ The main regulation bench at the typical corner:
 The project's tests (figure measurements, stimulus, controller logic):
 
     make test
+
+The comparator offsets with mismatch (16 fixed-seed samples at one corner, several CPU hours)
+run outside CI:
+
+    make null CORNER=tt
 
 `make all` builds what the benches need (the controller image that ngspice co-simulates, and a
 check that the generated stimulus is current). CI runs `.ci/run`, which builds, runs

@@ -136,3 +136,33 @@ took 182 s of analysis; with `.tran 1n` it took 64 s for 1443 time points, and t
 the truncation error. trtol made no difference once the cap was gone, and gear integration was
 slower. The whole-circuit and null decks use a 1 ns tstep, and the KLU solver halves the factor
 time.
+
+**d_cosim reported time reversal again with 1 ns steps.** The 100 ps input delay of the
+controller's bridges was shorter than the new largest step, so an input event could land inside
+a step that ngspice had already accepted. The input delay is 1.1 ns. The controller samples at
+the falling edge, 12.5 ns after the decisions, so the extra delay costs nothing.
+
+**The null bench could not run its raw-offset pass after `reset`.** Icarus's VVP image can't be
+started twice in one ngspice session ("This VVP simulation has already run"), so a second
+transient ran without the controller. The bench now does both passes in one transient: the raw
+ramp first, with the controller held in reset and null kept from the comparators by a bench
+gate, then the null and the fine ramp.
+
+**The null bench does not fit CI.** One sample of five comparators and the controller takes
+about 10 CPU minutes for 2.06 us (`make null`, tt, one nominal sample), so the 48 runs of the
+offset row take about 8 CPU hours. The bench runs outside CI as `make null`, and the offset row
+is open.
+
+**Time reversals voided most whole-circuit runs in CI.** With the 1.1 ns input delay the
+regulation run at tt was clean, but the runs at ss_cold, ss_hot and ff_cold, and every start-up
+run, logged time reversals during the null search, about 75 ns apart. The reversal comes from a
+step that ngspice rejects after the co-simulated controller has already moved on, which no input
+delay prevents. The figures read from those waveforms meet their limits, and the rows stay open
+until the co-simulation runs clean. Keeping the controller's input and output events away from
+rejected steps is the next fix to try, for example by timing the controller from the bench's
+digital clock.
+
+**The start-up deck voided itself.** It measured when `ready` rose, and `ready` waits until every
+clean replica has walked its overshoot back, which at tt takes longer than the 3.5 us run (VREFN
+clean was still 0.3 mV high). A failed measure voids the run, so the crossing and overshoot rows
+got no figure although the waveforms meet them. The ready time must become an optional measure.

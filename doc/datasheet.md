@@ -1,0 +1,93 @@
+# Okerep datasheet
+
+Okerep buffers VREFP, VREFN and VREFcm for the MDAC sub-DAC of a 40 MS/s pipelined ADC. The
+input references only set the targets: the sub-DAC charge comes from on-chip MIM reservoirs that
+five discrete-time loops keep topped up. VREFP and VREFN each have a dirty replica, which drives
+the sub-DAC during the first part of amplification (the dirty window), and a clean replica,
+which takes over for the rest (the clean window), so the clean reservoirs only see the small
+residue that the dirty replica leaves. VREFcm has one clean replica.
+
+## How a loop works
+
+At every rising clock edge a double-tail comparator samples its reservoir against the input
+reference, with its own offset trimmed out. Its decision (`above`) goes to a phase generator,
+which runs one packet through the slice's charge-pump cell while the MDAC tracks:
+
+1. prepare opens, connect joins the cell's top plate to the reservoir;
+2. kick moves the bottom plate by VDD, so the cell pumps C_P(2VDD - VREF) in or C_M(VDD + VREF) out;
+3. connect opens, prepare clamps the top plate again, and kick returns.
+
+A decision that comes after the clock has fallen skips the cycle, so the reservoirs are quiet
+when the MDAC uses them. The dirty loops move charge one way only (VREFP sources, VREFN sinks),
+because the MDAC always pulls from VREFP and pushes into VREFN. The clean loops move a packet
+either way and dither by about half a packet.
+
+| Slice | Target | Packet | Reservoir | Precharge |
+|---|---|---|---|---|
+| vrefp_dirty | 1.25 V | packet_source, 100 fF | 50 pF | 16 kOhm |
+| vrefp_clean | 1.25 V | packet_cell, 10 fF up, 12.5 fF down | 200 pF | 4 kOhm |
+| vrefn_dirty | 0.55 V | packet_sink, 100 fF | 50 pF | 40 kOhm |
+| vrefn_clean | 0.55 V | packet_cell | 200 pF | 10 kOhm |
+| vrefcm | 0.90 V | packet_cell | 100 pF | 12.5 kOhm |
+
+C_P and C_M of the clean cell differ on purpose. At tt, VDD equals VREFP plus VREFN, and equal
+capacitors would make the VREFP and VREFN loops move equal packets and lock in step.
+
+## Start-up
+
+Reset holds `nulling` high, with no clock needed, so every precharge latch is clear. After reset
+the controller runs the five offset searches side by side, 16 cycles of three votes per bit.
+It then takes one decision per slice with the trim eight steps (about 22 mV) lower, arms the
+precharge of every slice that reads below, and releases the loops. Each precharge switch opens
+on its slice's first `above`. `ready` comes once every slice has read above, and every clean
+slice has also read below after that, so it is never reported during the clean overshoot.
+
+The clock must stay at 40 MS/s until `ready`. Precharge is stopped by a decision per cycle, so
+a slower clock during start-up lets the reservoirs overshoot by hundreds of mV. After `ready`
+the clock may slow down, and the power follows it.
+
+## Interface
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | sample clock; the rising edge starts MDAC track and the comparator decisions |
+| amp, fine | in | dirty and clean windows of the sub-DAC, never overlapping |
+| up_p, down_p, up_n, down_n | in | sub-DAC codes of each side (up selects VREFP, down VREFN, neither VREFcm) |
+| dac_p, dac_n | out | sub-DAC bottom-plate nodes |
+| vrefp_in, vrefn_in, vrefcm_in | in | input references (the trim DAC also swings between vrefn_in and vrefp_in) |
+| nulling, run, arm0..4, trim0_4..trim4_0 | in | from okerep_control |
+| above0..4 | out | to okerep_control |
+| vrefp_dirty, vrefp_clean, vrefn_dirty, vrefn_clean, vrefcm | out | the five reservoirs |
+
+okerep_control (rtl/okerep_control.sv) runs on the falling clock edge:
+
+| Signal | Function |
+|---|---|
+| reset | asynchronous, active high; holds nulling high and the trims at 16 |
+| above[4:0] | decisions, slice order vrefp_dirty, vrefp_clean, vrefn_dirty, vrefn_clean, vrefcm |
+| nulling | high from reset to the end of the search |
+| trim[slice][4:0] | threshold code, level (k - 16) steps of about 2.85 mV |
+| arm[4:0] | one-cycle pulse that sets a slice's precharge latch |
+| run | releases the loops |
+| ready | start-up done, held until reset |
+
+## Results
+
+The figures of every row, with the run that made them, are in [results.md](results.md), and
+the README sums them up. The curves below are the tt regulation and start-up runs of that same
+CI run (commit 6cd2709), drawn by `doc/make_plots.py`. VREFN clean sits about 0.9 mV low at tt,
+because comparator_pmos keeps a trip of about -0.7 mV at code 16 that is within half a trim
+step, so the null leaves it.
+
+![Clean replicas at tt](regulation_tt.png)
+
+![Start-up from 0 V at tt](startup_tt.png)
+
+## Limits of this first cut
+
+Every figure comes from the schematic with estimated wire loads, and the VREFP clean slice is
+not drawn yet. The runs at ss_cold, ss_hot and ff_cold, and every start-up run, were voided by
+co-simulation time reversals or by the start-up deck's wait for `ready`, so their figures were
+read from the waveforms and are not signed off. The comparator offsets with mismatch come from `make null`, which runs outside CI
+because its 48 runs take several CPU hours. The real-number model, the controller's flow and
+its bench around the model are not built yet; `signoff/pending` lists them.
