@@ -66,7 +66,7 @@ okerep_control (rtl/okerep_control.sv) runs on the falling clock edge:
 | reset | asynchronous, active high; holds nulling high and the trims at 16 |
 | above[4:0] | decisions, slice order vrefp_dirty, vrefp_clean, vrefn_dirty, vrefn_clean, vrefcm |
 | nulling | high from reset to the end of the search |
-| trim[slice][4:0] | threshold code, level (k - 16) steps of about 2.85 mV |
+| trim[slice][4:0] | threshold code, level (k - 16) steps of 2.79 to 2.90 mV over the corners (trim bench, CI run of 6cd2709) |
 | arm[4:0] | one-cycle pulse that sets a slice's precharge latch |
 | run | releases the loops |
 | ready | start-up done, held until reset |

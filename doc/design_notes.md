@@ -114,6 +114,11 @@ settled at eval. These pull-downs, and the one of the null half-step plate, are 
 twice the width (`trim`, ss_cold: trips at codes 0 and 31 of -43.4 and +44.2 mV for
 comparator_nmos at 1.25 V).
 
+**comparator_pmos keeps about -0.7 mV at code 16.** Without mismatch its trip sits that far from
+zero (`trim`, tt), so a 1 mV input of that sign found no decision in `resolve` at ff_cold. The
+null removes it within half a step, which is why VREFN clean sits 0.9 mV low in `regulation` at
+tt. The cause in the input network or latch is not found yet.
+
 **Trim bench edge cases.** A fixed search window missed the comparator_pmos code-0 trip, because
 its -0.7 mV code-16 trip moves the window, and the first decision after the operating point can
 be wrong. The windows allow for the code-16 trip and the first decision is ignored. The coarse
