@@ -6,9 +6,9 @@ Okerep comparator offsets before and after the start-up null
 * comparators, so the trims sit at code 16 and a 4.5 mV-a-cycle ramp finds
 * the raw offsets (55 to 555 ns). It then releases reset at 580 ns, the
 * controller nulls the comparators, and from 1.03 us the sense inputs ramp by
-* 0.1 mV a cycle over +/-2 mV, so a residual beyond 2 mV is never found and
-* voids the run. One transient holds both, because the co-simulated
-* controller can't be started twice in one ngspice session.
+* 0.2 mV a cycle over +/-2.2 mV, so a residual beyond that is never found and
+* fails the run. One transient holds both, so the raw and nulled figures
+* share one mismatch draw.
 
 vdd_ip vdd 0 {vdd}
 vdd_bench vddb 0 {vdd}
@@ -34,19 +34,19 @@ xreset2 reset_held 0 0 vddb vddb reset sky130_fd_sc_hd__buf_2
 xnull nulling_control free 0 0 vddb vddb nulling sky130_fd_sc_hd__and2_2
 
 * sense inputs: a reservoir driven by the reference plus the ramp
-vramp0 sense_s0 vrefp_s pwl(0 -45m 55n -45m 555n 45m 560n -2m 1.03u -2m 2.03u 2m)
+vramp0 sense_s0 vrefp_s pwl(0 -45m 55n -45m 555n 45m 560n -2.2m 1.03u -2.2m 1.58u 2.2m)
 rsense0 sense_s0 sense0 1k
 xres0 sense0 0 reservoir c=50e-12
-vramp1 sense_s1 vrefp_s pwl(0 -45m 55n -45m 555n 45m 560n -2m 1.03u -2m 2.03u 2m)
+vramp1 sense_s1 vrefp_s pwl(0 -45m 55n -45m 555n 45m 560n -2.2m 1.03u -2.2m 1.58u 2.2m)
 rsense1 sense_s1 sense1 1k
 xres1 sense1 0 reservoir c=50e-12
-vramp2 sense_s2 vrefn_s pwl(0 -45m 55n -45m 555n 45m 560n -2m 1.03u -2m 2.03u 2m)
+vramp2 sense_s2 vrefn_s pwl(0 -45m 55n -45m 555n 45m 560n -2.2m 1.03u -2.2m 1.58u 2.2m)
 rsense2 sense_s2 sense2 1k
 xres2 sense2 0 reservoir c=50e-12
-vramp3 sense_s3 vrefn_s pwl(0 -45m 55n -45m 555n 45m 560n -2m 1.03u -2m 2.03u 2m)
+vramp3 sense_s3 vrefn_s pwl(0 -45m 55n -45m 555n 45m 560n -2.2m 1.03u -2.2m 1.58u 2.2m)
 rsense3 sense_s3 sense3 1k
 xres3 sense3 0 reservoir c=50e-12
-vramp4 sense_s4 vrefcm_s pwl(0 -45m 55n -45m 555n 45m 560n -2m 1.03u -2m 2.03u 2m)
+vramp4 sense_s4 vrefcm_s pwl(0 -45m 55n -45m 555n 45m 560n -2.2m 1.03u -2.2m 1.58u 2.2m)
 rsense4 sense_s4 sense4 1k
 xres4 sense4 0 reservoir c=50e-12
 
@@ -70,7 +70,7 @@ xctl clk reset above0 above1 above2 above3 above4 nulling_control
 + trim4_4 trim4_3 trim4_2 trim4_1 trim4_0
 + arm0 arm1 arm2 arm3 arm4 run ready vddb 0 controller
 
-.tran 1n 2.06u
+.tran 1n {stim_stop}
 
 .control
 set wr_singlescale

@@ -1,4 +1,11 @@
 Packet charge and phase order of the charge-delivery cells
+* The cells come in by .include, so the block configurations of packet_cell and
+* phase_generator can run this deck with the other cells as schematics.
+.include $ROOT/cells/phase_generator.sp
+.include $ROOT/cells/packet_cell.sp
+.include $ROOT/cells/packet_source.sp
+.include $ROOT/cells/packet_sink.sp
+.include $ROOT/cells/reservoir.sp
 
 * supplies
 * The pu phase generator has its own source, so its power can be read.
@@ -113,7 +120,8 @@ let clean_up_max_fc = max(max(q_pu, q_nu), q_cu)
 let clean_down_min_fc = min(min(q_pd, q_nd), q_cd)
 let clean_down_max_fc = max(max(q_pd, q_nd), q_cd)
 
-* phase gaps at half supply, ns
+* phase order at half supply, ns
+* prepare falls, connect rises, kick rises, connect falls, prepare rises, kick falls
 let vhalf = vecmax(v(vdd))/2
 let phase_gap = 1
 meas tran pf_src when v(prepare_src)=vhalf fall=1 from=11n
@@ -122,65 +130,68 @@ meas tran kr_src when v(kick_src)=vhalf rise=1 from=11n
 meas tran cf_src when v(connect_src)=vhalf fall=1 from=11n
 meas tran pr_src when v(prepare_src)=vhalf rise=1 from=11n
 meas tran kf_src when v(kick_src)=vhalf fall=1 from=11n
-let phase_gap = min(phase_gap, min(min(cr_src-pf_src, kr_src-cr_src), min(pr_src-cf_src, kf_src-pr_src)))
+let phase_gap = min(phase_gap, min(min(cr_src-pf_src, kr_src-cr_src), min(cf_src-kr_src, min(pr_src-cf_src, kf_src-pr_src))))
 meas tran pf_snk when v(prepare_snk)=vhalf fall=1 from=11n
 meas tran cr_snk when v(connect_snk)=vhalf rise=1 from=11n
 meas tran kr_snk when v(kick_snk)=vhalf rise=1 from=11n
 meas tran cf_snk when v(connect_snk)=vhalf fall=1 from=11n
 meas tran pr_snk when v(prepare_snk)=vhalf rise=1 from=11n
 meas tran kf_snk when v(kick_snk)=vhalf fall=1 from=11n
-let phase_gap = min(phase_gap, min(min(cr_snk-pf_snk, kr_snk-cr_snk), min(pr_snk-cf_snk, kf_snk-pr_snk)))
+let phase_gap = min(phase_gap, min(min(cr_snk-pf_snk, kr_snk-cr_snk), min(cf_snk-kr_snk, min(pr_snk-cf_snk, kf_snk-pr_snk))))
 meas tran pf_pu when v(prepare_pu)=vhalf fall=1 from=11n
 meas tran cr_pu when v(connect_pu)=vhalf rise=1 from=11n
 meas tran kr_pu when v(kick_pu)=vhalf rise=1 from=11n
 meas tran cf_pu when v(connect_pu)=vhalf fall=1 from=11n
 meas tran pr_pu when v(prepare_pu)=vhalf rise=1 from=11n
 meas tran kf_pu when v(kick_pu)=vhalf fall=1 from=11n
-let phase_gap = min(phase_gap, min(min(cr_pu-pf_pu, kr_pu-cr_pu), min(pr_pu-cf_pu, kf_pu-pr_pu)))
+let phase_gap = min(phase_gap, min(min(cr_pu-pf_pu, kr_pu-cr_pu), min(cf_pu-kr_pu, min(pr_pu-cf_pu, kf_pu-pr_pu))))
 meas tran pf_pd when v(prepare_pd)=vhalf fall=1 from=11n
 meas tran cr_pd when v(connect_pd)=vhalf rise=1 from=11n
 meas tran kr_pd when v(kick_pd)=vhalf rise=1 from=11n
 meas tran cf_pd when v(connect_pd)=vhalf fall=1 from=11n
 meas tran pr_pd when v(prepare_pd)=vhalf rise=1 from=11n
 meas tran kf_pd when v(kick_pd)=vhalf fall=1 from=11n
-let phase_gap = min(phase_gap, min(min(cr_pd-pf_pd, kr_pd-cr_pd), min(pr_pd-cf_pd, kf_pd-pr_pd)))
+let phase_gap = min(phase_gap, min(min(cr_pd-pf_pd, kr_pd-cr_pd), min(cf_pd-kr_pd, min(pr_pd-cf_pd, kf_pd-pr_pd))))
 meas tran pf_nu when v(prepare_nu)=vhalf fall=1 from=11n
 meas tran cr_nu when v(connect_nu)=vhalf rise=1 from=11n
 meas tran kr_nu when v(kick_nu)=vhalf rise=1 from=11n
 meas tran cf_nu when v(connect_nu)=vhalf fall=1 from=11n
 meas tran pr_nu when v(prepare_nu)=vhalf rise=1 from=11n
 meas tran kf_nu when v(kick_nu)=vhalf fall=1 from=11n
-let phase_gap = min(phase_gap, min(min(cr_nu-pf_nu, kr_nu-cr_nu), min(pr_nu-cf_nu, kf_nu-pr_nu)))
+let phase_gap = min(phase_gap, min(min(cr_nu-pf_nu, kr_nu-cr_nu), min(cf_nu-kr_nu, min(pr_nu-cf_nu, kf_nu-pr_nu))))
 meas tran pf_nd when v(prepare_nd)=vhalf fall=1 from=11n
 meas tran cr_nd when v(connect_nd)=vhalf rise=1 from=11n
 meas tran kr_nd when v(kick_nd)=vhalf rise=1 from=11n
 meas tran cf_nd when v(connect_nd)=vhalf fall=1 from=11n
 meas tran pr_nd when v(prepare_nd)=vhalf rise=1 from=11n
 meas tran kf_nd when v(kick_nd)=vhalf fall=1 from=11n
-let phase_gap = min(phase_gap, min(min(cr_nd-pf_nd, kr_nd-cr_nd), min(pr_nd-cf_nd, kf_nd-pr_nd)))
+let phase_gap = min(phase_gap, min(min(cr_nd-pf_nd, kr_nd-cr_nd), min(cf_nd-kr_nd, min(pr_nd-cf_nd, kf_nd-pr_nd))))
 meas tran pf_cu when v(prepare_cu)=vhalf fall=1 from=11n
 meas tran cr_cu when v(connect_cu)=vhalf rise=1 from=11n
 meas tran kr_cu when v(kick_cu)=vhalf rise=1 from=11n
 meas tran cf_cu when v(connect_cu)=vhalf fall=1 from=11n
 meas tran pr_cu when v(prepare_cu)=vhalf rise=1 from=11n
 meas tran kf_cu when v(kick_cu)=vhalf fall=1 from=11n
-let phase_gap = min(phase_gap, min(min(cr_cu-pf_cu, kr_cu-cr_cu), min(pr_cu-cf_cu, kf_cu-pr_cu)))
+let phase_gap = min(phase_gap, min(min(cr_cu-pf_cu, kr_cu-cr_cu), min(cf_cu-kr_cu, min(pr_cu-cf_cu, kf_cu-pr_cu))))
 meas tran pf_cd when v(prepare_cd)=vhalf fall=1 from=11n
 meas tran cr_cd when v(connect_cd)=vhalf rise=1 from=11n
 meas tran kr_cd when v(kick_cd)=vhalf rise=1 from=11n
 meas tran cf_cd when v(connect_cd)=vhalf fall=1 from=11n
 meas tran pr_cd when v(prepare_cd)=vhalf rise=1 from=11n
 meas tran kf_cd when v(kick_cd)=vhalf fall=1 from=11n
-let phase_gap = min(phase_gap, min(min(cr_cd-pf_cd, kr_cd-cr_cd), min(pr_cd-cf_cd, kf_cd-pr_cd)))
-let phase_gap_ns = phase_gap*1e9
+let phase_gap = min(phase_gap, min(min(cr_cd-pf_cd, kr_cd-cr_cd), min(cf_cd-kr_cd, min(pr_cd-cf_cd, kf_cd-pr_cd))))
+let order_margin_ns = phase_gap*1e9
 let connect_ns = (cf_pu-cr_pu)*1e9
 
 * furthest any plate goes past a rail, mV
+* dirty cells first, then packet_cell alone
 let beyond = 0
 let beyond = max(beyond, max(vecmax(v(xcell_src.top_p)-v(vdd)), vecmax(-v(xcell_src.top_p))))
 let beyond = max(beyond, max(vecmax(v(xcell_src.bottom_p)-v(vdd)), vecmax(-v(xcell_src.bottom_p))))
 let beyond = max(beyond, max(vecmax(v(xcell_snk.top_m)-v(vdd)), vecmax(-v(xcell_snk.top_m))))
 let beyond = max(beyond, max(vecmax(v(xcell_snk.bottom_m)-v(vdd)), vecmax(-v(xcell_snk.bottom_m))))
+let dirty_node_beyond_mv = max(beyond, 0)*1e3
+let beyond = 0
 let beyond = max(beyond, max(vecmax(v(xcell_pu.top_p)-v(vdd)), vecmax(-v(xcell_pu.top_p))))
 let beyond = max(beyond, max(vecmax(v(xcell_pu.bottom_p)-v(vdd)), vecmax(-v(xcell_pu.bottom_p))))
 let beyond = max(beyond, max(vecmax(v(xcell_pu.top_m)-v(vdd)), vecmax(-v(xcell_pu.top_m))))
@@ -218,7 +229,8 @@ echo "clean_up_max_fc = $&clean_up_max_fc"
 echo "clean_down_min_fc = $&clean_down_min_fc"
 echo "clean_down_max_fc = $&clean_down_max_fc"
 echo "packet_node_beyond_mv = $&packet_node_beyond_mv"
-echo "phase_gap_ns = $&phase_gap_ns"
+echo "dirty_node_beyond_mv = $&dirty_node_beyond_mv"
+echo "order_margin_ns = $&order_margin_ns"
 echo "connect_ns = $&connect_ns"
 echo "phase_power_uw = $&phase_power_uw"
 .endc

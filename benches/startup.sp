@@ -1,4 +1,7 @@
-Okerep start-up from 0 V through the null, precharge and into regulation
+Okerep start-up from 0 V through the null and precharge
+* The run ends about 2.5 us in, once every reservoir has crossed and peaked.
+* ready comes much later, after each clean overshoot is walked back, and is
+* timed on the model.
 .include $ROOT/cells/okerep.sp
 .include $ROOT/cells/controller.sp
 .include $ROOT/tests/cases/stimulus_startup.sp
@@ -9,7 +12,7 @@ Okerep start-up from 0 V through the null, precharge and into regulation
 .tran 1n {stim_stop}
 
 .control
-save vrefp_dirty vrefp_clean vrefn_dirty vrefn_clean vrefcm vrefp_in vrefn_in vrefcm_in reset nulling ready
+save vrefp_dirty vrefp_clean vrefn_dirty vrefn_clean vrefcm vrefp_in vrefn_in vrefcm_in reset nulling
 save xdut.xcell0.top_p xdut.xcell0.bottom_p xdut.xcell1.top_p xdut.xcell1.bottom_p xdut.xcell1.top_m xdut.xcell1.bottom_m xdut.xcell2.top_m xdut.xcell2.bottom_m xdut.xcell3.top_p xdut.xcell3.bottom_p xdut.xcell3.top_m xdut.xcell3.bottom_m xdut.xcell4.top_p xdut.xcell4.bottom_p xdut.xcell4.top_m xdut.xcell4.bottom_m
 run
 
@@ -40,7 +43,4 @@ let pk13 = v(xdut.xcell4.bottom_p)
 let pk14 = v(xdut.xcell4.top_m)
 let pk15 = v(xdut.xcell4.bottom_m)
 wrdata startup.data res0 res1 res2 res3 res4 refp refn refcm reset nulling pk0 pk1 pk2 pk3 pk4 pk5 pk6 pk7 pk8 pk9 pk10 pk11 pk12 pk13 pk14 pk15
-meas tran ready_us when v(ready)=0.9 rise=1
-let ready_time_us = ready_us*1e6
-print ready_time_us
 .endc

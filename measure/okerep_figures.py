@@ -11,6 +11,7 @@ from pathlib import Path
 # Sample points as fractions of the clock period, from the rising edge
 CLEAN_SAMPLE = 0.996      # end of fine settling (24.9 ns at 40 MS/s)
 DIRTY_SAMPLE = 0.694      # end of the dirty window, just before the switch to clean
+PEAK_MARGIN = 100e-9      # a start-up peak must lie this far before the end of the run
 
 SLICES = ("vrefp_dirty", "vrefp_clean", "vrefn_dirty", "vrefn_clean", "vrefcm")
 
@@ -184,7 +185,12 @@ def startup(waves, targets, vdd, reference_inputs):
     for index, replica in enumerate(SLICES):
         column, target = f"res{index}", targets[replica]
         crossing = rising_crossing(waves, column, target, after=null_end)
-        peak = max(value for time, value in zip(waves.time, waves[column]) if time >= crossing)
+        peak_time, peak = max(((time, value) for time, value in zip(waves.time, waves[column]) if time >= crossing),
+                              key=lambda point: point[1])
+        # The deck ends soon after the last crossing, so a reservoir still rising at the end has no
+        # peak yet and its overshoot would read low.
+        if peak_time > waves.time[-1] - PEAK_MARGIN:
+            raise BadData(f"{column} still rises within {PEAK_MARGIN * 1e9:.0f} ns of the end of the run")
         crossings.append(crossing - null_end)
         overshoots.append(peak - target)
         figures[f"{replica}_crossing_us"] = (crossing - null_end) * 1e6
@@ -281,7 +287,7 @@ def main(argv=None):
     parser.add_argument("--first", type=int, default=34)
     parser.add_argument("--count", type=int, default=96)
     parser.add_argument("--codes", default="tests/cases/mdac_stimulus.txt")
-    parser.add_argument("--nulled-ramp", type=float, nargs=2, default=(1.03e-6, 2.03e-6),
+    parser.add_argument("--nulled-ramp", type=float, nargs=2, default=(1.03e-6, 1.58e-6),
                         help="start and end of the ramp after the null (s)")
     parser.add_argument("--raw-ramp", type=float, nargs=2, default=(55e-9, 555e-9),
                         help="start and end of the ramp before the null (s)")

@@ -135,6 +135,17 @@ def test_startup_fails_when_a_reservoir_never_crosses(tmp_path):
         figures.startup(startup_waves(tmp_path, slopes), TARGETS, VDD, {"refp": 1.25, "refn": 0.55, "refcm": 0.9})
 
 
+def test_startup_fails_when_a_reservoir_still_rises_at_the_end(tmp_path):
+    slopes = [1.25e6, 1.25e6, 0.55e6, 0.25e6, 0.9e6]
+    waves = startup_waves(tmp_path, slopes, overshoot=0.05)
+    # VREFN clean reaches its target at 2.4 us and holds; the run is cut 50 ns later
+    cut = tmp_path / "cut.data"
+    lines = (tmp_path / "startup.data").read_text().split("\n")
+    cut.write_text("\n".join(lines[:1 + 2451]) + "\n")
+    with pytest.raises(figures.BadData):
+        figures.startup(figures.Waves(cut), TARGETS, VDD, {"refp": 1.25, "refn": 0.55, "refcm": 0.9})
+
+
 def test_precharge_on_time(tmp_path):
     # Switch gate low for 40 ns after the null, and low during the null too, which does not count.
     gate = lambda time, row: 0.0 if (20e-9 < time < 100e-9 or 300e-9 <= time < 340e-9) else VDD

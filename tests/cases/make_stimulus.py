@@ -23,9 +23,9 @@ FINE = (0.704, 0.9968)
 PROFILES = {
     # name: list of (cycles, period), first cycle with live load, reset release
     "regulation": ([(130, 25e-9)], 18, 12e-9),
-    "startup": ([(140, 25e-9)], 18, 12e-9),
+    "startup": ([(100, 25e-9)], 18, 12e-9),
     "rates": ([(66, 25e-9), (4, 250e-9)], 18, 12e-9),
-    "null": ([(84, 25e-9)], 10**9, 12e-9),
+    "null": ([(64, 25e-9)], 10**9, 12e-9),
 }
 
 
@@ -110,6 +110,9 @@ def deck(profile, table):
         pwl("vup_n", "up_n_src", level_train(starts, ["vdd" if value < 0 else 0.0 for value in code])),
         pwl("vdown_n", "down_n_src", level_train(starts, ["vdd" if value > 0 else 0.0 for value in code])),
     ]
+    # The null bench has no MDAC, and each unused PWL corner would still be a breakpoint.
+    if profile == "null":
+        lines = [line for line in lines if not line.startswith(("vtrack", "vamp", "vfine", "vin_", "vup", "vdown"))]
     return "\n".join(lines) + "\n"
 
 

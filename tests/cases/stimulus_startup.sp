@@ -1,5 +1,5 @@
 * startup timing and MDAC stimulus, written by tests/cases/make_stimulus.py (seed 20261219); do not edit
-.param stim_start=5e-09 stim_stop=3.505e-06 stim_first_load=18 stim_cycles=140
+.param stim_start=5e-09 stim_stop=2.505e-06 stim_first_load=18 stim_cycles=100
 vclk_src clk_src 0 pwl(
 + 0.0000n 0 5.0000n 0 5.1000n {vdd} 17.5000n {vdd} 17.6000n 0 30.0000n 0 30.1000n {vdd} 42.5000n {vdd}
 + 42.6000n 0 55.0000n 0 55.1000n {vdd} 67.5000n {vdd} 67.6000n 0 80.0000n 0 80.1000n {vdd} 92.5000n {vdd}
@@ -51,27 +51,7 @@ vclk_src clk_src 0 pwl(
 + 2342.6000n 0 2355.0000n 0 2355.1000n {vdd} 2367.5000n {vdd} 2367.6000n 0 2380.0000n 0 2380.1000n {vdd} 2392.5000n {vdd}
 + 2392.6000n 0 2405.0000n 0 2405.1000n {vdd} 2417.5000n {vdd} 2417.6000n 0 2430.0000n 0 2430.1000n {vdd} 2442.5000n {vdd}
 + 2442.6000n 0 2455.0000n 0 2455.1000n {vdd} 2467.5000n {vdd} 2467.6000n 0 2480.0000n 0 2480.1000n {vdd} 2492.5000n {vdd}
-+ 2492.6000n 0 2505.0000n 0 2505.1000n {vdd} 2517.5000n {vdd} 2517.6000n 0 2530.0000n 0 2530.1000n {vdd} 2542.5000n {vdd}
-+ 2542.6000n 0 2555.0000n 0 2555.1000n {vdd} 2567.5000n {vdd} 2567.6000n 0 2580.0000n 0 2580.1000n {vdd} 2592.5000n {vdd}
-+ 2592.6000n 0 2605.0000n 0 2605.1000n {vdd} 2617.5000n {vdd} 2617.6000n 0 2630.0000n 0 2630.1000n {vdd} 2642.5000n {vdd}
-+ 2642.6000n 0 2655.0000n 0 2655.1000n {vdd} 2667.5000n {vdd} 2667.6000n 0 2680.0000n 0 2680.1000n {vdd} 2692.5000n {vdd}
-+ 2692.6000n 0 2705.0000n 0 2705.1000n {vdd} 2717.5000n {vdd} 2717.6000n 0 2730.0000n 0 2730.1000n {vdd} 2742.5000n {vdd}
-+ 2742.6000n 0 2755.0000n 0 2755.1000n {vdd} 2767.5000n {vdd} 2767.6000n 0 2780.0000n 0 2780.1000n {vdd} 2792.5000n {vdd}
-+ 2792.6000n 0 2805.0000n 0 2805.1000n {vdd} 2817.5000n {vdd} 2817.6000n 0 2830.0000n 0 2830.1000n {vdd} 2842.5000n {vdd}
-+ 2842.6000n 0 2855.0000n 0 2855.1000n {vdd} 2867.5000n {vdd} 2867.6000n 0 2880.0000n 0 2880.1000n {vdd} 2892.5000n {vdd}
-+ 2892.6000n 0 2905.0000n 0 2905.1000n {vdd} 2917.5000n {vdd} 2917.6000n 0 2930.0000n 0 2930.1000n {vdd} 2942.5000n {vdd}
-+ 2942.6000n 0 2955.0000n 0 2955.1000n {vdd} 2967.5000n {vdd} 2967.6000n 0 2980.0000n 0 2980.1000n {vdd} 2992.5000n {vdd}
-+ 2992.6000n 0 3005.0000n 0 3005.1000n {vdd} 3017.5000n {vdd} 3017.6000n 0 3030.0000n 0 3030.1000n {vdd} 3042.5000n {vdd}
-+ 3042.6000n 0 3055.0000n 0 3055.1000n {vdd} 3067.5000n {vdd} 3067.6000n 0 3080.0000n 0 3080.1000n {vdd} 3092.5000n {vdd}
-+ 3092.6000n 0 3105.0000n 0 3105.1000n {vdd} 3117.5000n {vdd} 3117.6000n 0 3130.0000n 0 3130.1000n {vdd} 3142.5000n {vdd}
-+ 3142.6000n 0 3155.0000n 0 3155.1000n {vdd} 3167.5000n {vdd} 3167.6000n 0 3180.0000n 0 3180.1000n {vdd} 3192.5000n {vdd}
-+ 3192.6000n 0 3205.0000n 0 3205.1000n {vdd} 3217.5000n {vdd} 3217.6000n 0 3230.0000n 0 3230.1000n {vdd} 3242.5000n {vdd}
-+ 3242.6000n 0 3255.0000n 0 3255.1000n {vdd} 3267.5000n {vdd} 3267.6000n 0 3280.0000n 0 3280.1000n {vdd} 3292.5000n {vdd}
-+ 3292.6000n 0 3305.0000n 0 3305.1000n {vdd} 3317.5000n {vdd} 3317.6000n 0 3330.0000n 0 3330.1000n {vdd} 3342.5000n {vdd}
-+ 3342.6000n 0 3355.0000n 0 3355.1000n {vdd} 3367.5000n {vdd} 3367.6000n 0 3380.0000n 0 3380.1000n {vdd} 3392.5000n {vdd}
-+ 3392.6000n 0 3405.0000n 0 3405.1000n {vdd} 3417.5000n {vdd} 3417.6000n 0 3430.0000n 0 3430.1000n {vdd} 3442.5000n {vdd}
-+ 3442.6000n 0 3455.0000n 0 3455.1000n {vdd} 3467.5000n {vdd} 3467.6000n 0 3480.0000n 0 3480.1000n {vdd} 3492.5000n {vdd}
-+ 3492.6000n 0
++ 2492.6000n 0
 + )
 vtrack_src track_src 0 pwl(
 + 0.0000n {vdd} 467.4000n {vdd} 467.5000n 0 480.3000n 0 480.4000n {vdd} 492.4000n {vdd} 492.5000n 0 505.3000n 0
@@ -114,27 +94,7 @@ vtrack_src track_src 0 pwl(
 + 2305.4000n {vdd} 2317.4000n {vdd} 2317.5000n 0 2330.3000n 0 2330.4000n {vdd} 2342.4000n {vdd} 2342.5000n 0 2355.3000n 0
 + 2355.4000n {vdd} 2367.4000n {vdd} 2367.5000n 0 2380.3000n 0 2380.4000n {vdd} 2392.4000n {vdd} 2392.5000n 0 2405.3000n 0
 + 2405.4000n {vdd} 2417.4000n {vdd} 2417.5000n 0 2430.3000n 0 2430.4000n {vdd} 2442.4000n {vdd} 2442.5000n 0 2455.3000n 0
-+ 2455.4000n {vdd} 2467.4000n {vdd} 2467.5000n 0 2480.3000n 0 2480.4000n {vdd} 2492.4000n {vdd} 2492.5000n 0 2505.3000n 0
-+ 2505.4000n {vdd} 2517.4000n {vdd} 2517.5000n 0 2530.3000n 0 2530.4000n {vdd} 2542.4000n {vdd} 2542.5000n 0 2555.3000n 0
-+ 2555.4000n {vdd} 2567.4000n {vdd} 2567.5000n 0 2580.3000n 0 2580.4000n {vdd} 2592.4000n {vdd} 2592.5000n 0 2605.3000n 0
-+ 2605.4000n {vdd} 2617.4000n {vdd} 2617.5000n 0 2630.3000n 0 2630.4000n {vdd} 2642.4000n {vdd} 2642.5000n 0 2655.3000n 0
-+ 2655.4000n {vdd} 2667.4000n {vdd} 2667.5000n 0 2680.3000n 0 2680.4000n {vdd} 2692.4000n {vdd} 2692.5000n 0 2705.3000n 0
-+ 2705.4000n {vdd} 2717.4000n {vdd} 2717.5000n 0 2730.3000n 0 2730.4000n {vdd} 2742.4000n {vdd} 2742.5000n 0 2755.3000n 0
-+ 2755.4000n {vdd} 2767.4000n {vdd} 2767.5000n 0 2780.3000n 0 2780.4000n {vdd} 2792.4000n {vdd} 2792.5000n 0 2805.3000n 0
-+ 2805.4000n {vdd} 2817.4000n {vdd} 2817.5000n 0 2830.3000n 0 2830.4000n {vdd} 2842.4000n {vdd} 2842.5000n 0 2855.3000n 0
-+ 2855.4000n {vdd} 2867.4000n {vdd} 2867.5000n 0 2880.3000n 0 2880.4000n {vdd} 2892.4000n {vdd} 2892.5000n 0 2905.3000n 0
-+ 2905.4000n {vdd} 2917.4000n {vdd} 2917.5000n 0 2930.3000n 0 2930.4000n {vdd} 2942.4000n {vdd} 2942.5000n 0 2955.3000n 0
-+ 2955.4000n {vdd} 2967.4000n {vdd} 2967.5000n 0 2980.3000n 0 2980.4000n {vdd} 2992.4000n {vdd} 2992.5000n 0 3005.3000n 0
-+ 3005.4000n {vdd} 3017.4000n {vdd} 3017.5000n 0 3030.3000n 0 3030.4000n {vdd} 3042.4000n {vdd} 3042.5000n 0 3055.3000n 0
-+ 3055.4000n {vdd} 3067.4000n {vdd} 3067.5000n 0 3080.3000n 0 3080.4000n {vdd} 3092.4000n {vdd} 3092.5000n 0 3105.3000n 0
-+ 3105.4000n {vdd} 3117.4000n {vdd} 3117.5000n 0 3130.3000n 0 3130.4000n {vdd} 3142.4000n {vdd} 3142.5000n 0 3155.3000n 0
-+ 3155.4000n {vdd} 3167.4000n {vdd} 3167.5000n 0 3180.3000n 0 3180.4000n {vdd} 3192.4000n {vdd} 3192.5000n 0 3205.3000n 0
-+ 3205.4000n {vdd} 3217.4000n {vdd} 3217.5000n 0 3230.3000n 0 3230.4000n {vdd} 3242.4000n {vdd} 3242.5000n 0 3255.3000n 0
-+ 3255.4000n {vdd} 3267.4000n {vdd} 3267.5000n 0 3280.3000n 0 3280.4000n {vdd} 3292.4000n {vdd} 3292.5000n 0 3305.3000n 0
-+ 3305.4000n {vdd} 3317.4000n {vdd} 3317.5000n 0 3330.3000n 0 3330.4000n {vdd} 3342.4000n {vdd} 3342.5000n 0 3355.3000n 0
-+ 3355.4000n {vdd} 3367.4000n {vdd} 3367.5000n 0 3380.3000n 0 3380.4000n {vdd} 3392.4000n {vdd} 3392.5000n 0 3405.3000n 0
-+ 3405.4000n {vdd} 3417.4000n {vdd} 3417.5000n 0 3430.3000n 0 3430.4000n {vdd} 3442.4000n {vdd} 3442.5000n 0 3455.3000n 0
-+ 3455.4000n {vdd} 3467.4000n {vdd} 3467.5000n 0 3480.3000n 0 3480.4000n {vdd} 3492.4000n {vdd} 3492.5000n 0
++ 2455.4000n {vdd} 2467.4000n {vdd} 2467.5000n 0 2480.3000n 0 2480.4000n {vdd} 2492.4000n {vdd} 2492.5000n 0
 + )
 vamp_src amp_src 0 pwl(
 + 0.0000n 0 467.6000n 0 467.7000n {vdd} 472.4000n {vdd} 472.5000n 0 492.6000n 0 492.7000n {vdd} 497.4000n {vdd}
@@ -178,27 +138,7 @@ vamp_src amp_src 0 pwl(
 + 2347.5000n 0 2367.6000n 0 2367.7000n {vdd} 2372.4000n {vdd} 2372.5000n 0 2392.6000n 0 2392.7000n {vdd} 2397.4000n {vdd}
 + 2397.5000n 0 2417.6000n 0 2417.7000n {vdd} 2422.4000n {vdd} 2422.5000n 0 2442.6000n 0 2442.7000n {vdd} 2447.4000n {vdd}
 + 2447.5000n 0 2467.6000n 0 2467.7000n {vdd} 2472.4000n {vdd} 2472.5000n 0 2492.6000n 0 2492.7000n {vdd} 2497.4000n {vdd}
-+ 2497.5000n 0 2517.6000n 0 2517.7000n {vdd} 2522.4000n {vdd} 2522.5000n 0 2542.6000n 0 2542.7000n {vdd} 2547.4000n {vdd}
-+ 2547.5000n 0 2567.6000n 0 2567.7000n {vdd} 2572.4000n {vdd} 2572.5000n 0 2592.6000n 0 2592.7000n {vdd} 2597.4000n {vdd}
-+ 2597.5000n 0 2617.6000n 0 2617.7000n {vdd} 2622.4000n {vdd} 2622.5000n 0 2642.6000n 0 2642.7000n {vdd} 2647.4000n {vdd}
-+ 2647.5000n 0 2667.6000n 0 2667.7000n {vdd} 2672.4000n {vdd} 2672.5000n 0 2692.6000n 0 2692.7000n {vdd} 2697.4000n {vdd}
-+ 2697.5000n 0 2717.6000n 0 2717.7000n {vdd} 2722.4000n {vdd} 2722.5000n 0 2742.6000n 0 2742.7000n {vdd} 2747.4000n {vdd}
-+ 2747.5000n 0 2767.6000n 0 2767.7000n {vdd} 2772.4000n {vdd} 2772.5000n 0 2792.6000n 0 2792.7000n {vdd} 2797.4000n {vdd}
-+ 2797.5000n 0 2817.6000n 0 2817.7000n {vdd} 2822.4000n {vdd} 2822.5000n 0 2842.6000n 0 2842.7000n {vdd} 2847.4000n {vdd}
-+ 2847.5000n 0 2867.6000n 0 2867.7000n {vdd} 2872.4000n {vdd} 2872.5000n 0 2892.6000n 0 2892.7000n {vdd} 2897.4000n {vdd}
-+ 2897.5000n 0 2917.6000n 0 2917.7000n {vdd} 2922.4000n {vdd} 2922.5000n 0 2942.6000n 0 2942.7000n {vdd} 2947.4000n {vdd}
-+ 2947.5000n 0 2967.6000n 0 2967.7000n {vdd} 2972.4000n {vdd} 2972.5000n 0 2992.6000n 0 2992.7000n {vdd} 2997.4000n {vdd}
-+ 2997.5000n 0 3017.6000n 0 3017.7000n {vdd} 3022.4000n {vdd} 3022.5000n 0 3042.6000n 0 3042.7000n {vdd} 3047.4000n {vdd}
-+ 3047.5000n 0 3067.6000n 0 3067.7000n {vdd} 3072.4000n {vdd} 3072.5000n 0 3092.6000n 0 3092.7000n {vdd} 3097.4000n {vdd}
-+ 3097.5000n 0 3117.6000n 0 3117.7000n {vdd} 3122.4000n {vdd} 3122.5000n 0 3142.6000n 0 3142.7000n {vdd} 3147.4000n {vdd}
-+ 3147.5000n 0 3167.6000n 0 3167.7000n {vdd} 3172.4000n {vdd} 3172.5000n 0 3192.6000n 0 3192.7000n {vdd} 3197.4000n {vdd}
-+ 3197.5000n 0 3217.6000n 0 3217.7000n {vdd} 3222.4000n {vdd} 3222.5000n 0 3242.6000n 0 3242.7000n {vdd} 3247.4000n {vdd}
-+ 3247.5000n 0 3267.6000n 0 3267.7000n {vdd} 3272.4000n {vdd} 3272.5000n 0 3292.6000n 0 3292.7000n {vdd} 3297.4000n {vdd}
-+ 3297.5000n 0 3317.6000n 0 3317.7000n {vdd} 3322.4000n {vdd} 3322.5000n 0 3342.6000n 0 3342.7000n {vdd} 3347.4000n {vdd}
-+ 3347.5000n 0 3367.6000n 0 3367.7000n {vdd} 3372.4000n {vdd} 3372.5000n 0 3392.6000n 0 3392.7000n {vdd} 3397.4000n {vdd}
-+ 3397.5000n 0 3417.6000n 0 3417.7000n {vdd} 3422.4000n {vdd} 3422.5000n 0 3442.6000n 0 3442.7000n {vdd} 3447.4000n {vdd}
-+ 3447.5000n 0 3467.6000n 0 3467.7000n {vdd} 3472.4000n {vdd} 3472.5000n 0 3492.6000n 0 3492.7000n {vdd} 3497.4000n {vdd}
-+ 3497.5000n 0
++ 2497.5000n 0
 + )
 vfine_src fine_src 0 pwl(
 + 0.0000n 0 472.6000n 0 472.7000n {vdd} 479.9200n {vdd} 480.0200n 0 497.6000n 0 497.7000n {vdd} 504.9200n {vdd}
@@ -242,27 +182,7 @@ vfine_src fine_src 0 pwl(
 + 2355.0200n 0 2372.6000n 0 2372.7000n {vdd} 2379.9200n {vdd} 2380.0200n 0 2397.6000n 0 2397.7000n {vdd} 2404.9200n {vdd}
 + 2405.0200n 0 2422.6000n 0 2422.7000n {vdd} 2429.9200n {vdd} 2430.0200n 0 2447.6000n 0 2447.7000n {vdd} 2454.9200n {vdd}
 + 2455.0200n 0 2472.6000n 0 2472.7000n {vdd} 2479.9200n {vdd} 2480.0200n 0 2497.6000n 0 2497.7000n {vdd} 2504.9200n {vdd}
-+ 2505.0200n 0 2522.6000n 0 2522.7000n {vdd} 2529.9200n {vdd} 2530.0200n 0 2547.6000n 0 2547.7000n {vdd} 2554.9200n {vdd}
-+ 2555.0200n 0 2572.6000n 0 2572.7000n {vdd} 2579.9200n {vdd} 2580.0200n 0 2597.6000n 0 2597.7000n {vdd} 2604.9200n {vdd}
-+ 2605.0200n 0 2622.6000n 0 2622.7000n {vdd} 2629.9200n {vdd} 2630.0200n 0 2647.6000n 0 2647.7000n {vdd} 2654.9200n {vdd}
-+ 2655.0200n 0 2672.6000n 0 2672.7000n {vdd} 2679.9200n {vdd} 2680.0200n 0 2697.6000n 0 2697.7000n {vdd} 2704.9200n {vdd}
-+ 2705.0200n 0 2722.6000n 0 2722.7000n {vdd} 2729.9200n {vdd} 2730.0200n 0 2747.6000n 0 2747.7000n {vdd} 2754.9200n {vdd}
-+ 2755.0200n 0 2772.6000n 0 2772.7000n {vdd} 2779.9200n {vdd} 2780.0200n 0 2797.6000n 0 2797.7000n {vdd} 2804.9200n {vdd}
-+ 2805.0200n 0 2822.6000n 0 2822.7000n {vdd} 2829.9200n {vdd} 2830.0200n 0 2847.6000n 0 2847.7000n {vdd} 2854.9200n {vdd}
-+ 2855.0200n 0 2872.6000n 0 2872.7000n {vdd} 2879.9200n {vdd} 2880.0200n 0 2897.6000n 0 2897.7000n {vdd} 2904.9200n {vdd}
-+ 2905.0200n 0 2922.6000n 0 2922.7000n {vdd} 2929.9200n {vdd} 2930.0200n 0 2947.6000n 0 2947.7000n {vdd} 2954.9200n {vdd}
-+ 2955.0200n 0 2972.6000n 0 2972.7000n {vdd} 2979.9200n {vdd} 2980.0200n 0 2997.6000n 0 2997.7000n {vdd} 3004.9200n {vdd}
-+ 3005.0200n 0 3022.6000n 0 3022.7000n {vdd} 3029.9200n {vdd} 3030.0200n 0 3047.6000n 0 3047.7000n {vdd} 3054.9200n {vdd}
-+ 3055.0200n 0 3072.6000n 0 3072.7000n {vdd} 3079.9200n {vdd} 3080.0200n 0 3097.6000n 0 3097.7000n {vdd} 3104.9200n {vdd}
-+ 3105.0200n 0 3122.6000n 0 3122.7000n {vdd} 3129.9200n {vdd} 3130.0200n 0 3147.6000n 0 3147.7000n {vdd} 3154.9200n {vdd}
-+ 3155.0200n 0 3172.6000n 0 3172.7000n {vdd} 3179.9200n {vdd} 3180.0200n 0 3197.6000n 0 3197.7000n {vdd} 3204.9200n {vdd}
-+ 3205.0200n 0 3222.6000n 0 3222.7000n {vdd} 3229.9200n {vdd} 3230.0200n 0 3247.6000n 0 3247.7000n {vdd} 3254.9200n {vdd}
-+ 3255.0200n 0 3272.6000n 0 3272.7000n {vdd} 3279.9200n {vdd} 3280.0200n 0 3297.6000n 0 3297.7000n {vdd} 3304.9200n {vdd}
-+ 3305.0200n 0 3322.6000n 0 3322.7000n {vdd} 3329.9200n {vdd} 3330.0200n 0 3347.6000n 0 3347.7000n {vdd} 3354.9200n {vdd}
-+ 3355.0200n 0 3372.6000n 0 3372.7000n {vdd} 3379.9200n {vdd} 3380.0200n 0 3397.6000n 0 3397.7000n {vdd} 3404.9200n {vdd}
-+ 3405.0200n 0 3422.6000n 0 3422.7000n {vdd} 3429.9200n {vdd} 3430.0200n 0 3447.6000n 0 3447.7000n {vdd} 3454.9200n {vdd}
-+ 3455.0200n 0 3472.6000n 0 3472.7000n {vdd} 3479.9200n {vdd} 3480.0200n 0 3497.6000n 0 3497.7000n {vdd} 3504.9200n {vdd}
-+ 3505.0200n 0
++ 2505.0200n 0
 + )
 vreset_src reset_src 0 pwl(
 + 0.0000n {vdd} 12.0000n {vdd} 12.1000n 0
@@ -292,17 +212,7 @@ vin_p vin_p_src 0 pwl(
 + 2105.1000n 0.973521 2130.0000n 0.973521 2130.1000n 0.593949 2155.0000n 0.593949 2155.1000n 0.961168 2180.0000n 0.961168 2180.1000n 1.11978 2205.0000n 1.11978
 + 2205.1000n 0.600612 2230.0000n 0.600612 2230.1000n 0.863583 2255.0000n 0.863583 2255.1000n 1.16858 2280.0000n 1.16858 2280.1000n 0.924806 2305.0000n 0.924806
 + 2305.1000n 1.23768 2330.0000n 1.23768 2330.1000n 1.04891 2355.0000n 1.04891 2355.1000n 1.04674 2380.0000n 1.04674 2380.1000n 0.690276 2405.0000n 0.690276
-+ 2405.1000n 0.78566 2430.0000n 0.78566 2430.1000n 1.0875 2455.0000n 1.0875 2455.1000n 1.22582 2480.0000n 1.22582 2480.1000n 1.17976 2505.0000n 1.17976
-+ 2505.1000n 0.787327 2530.0000n 0.787327 2530.1000n 1.0585 2555.0000n 1.0585 2555.1000n 1.03193 2580.0000n 1.03193 2580.1000n 0.688866 2605.0000n 0.688866
-+ 2605.1000n 0.932902 2630.0000n 0.932902 2630.1000n 0.786826 2655.0000n 0.786826 2655.1000n 1.11696 2680.0000n 1.11696 2680.1000n 1.13 2705.0000n 1.13
-+ 2705.1000n 0.602165 2730.0000n 0.602165 2730.1000n 0.817586 2755.0000n 0.817586 2755.1000n 0.880887 2780.0000n 0.880887 2780.1000n 0.683608 2805.0000n 0.683608
-+ 2805.1000n 0.996127 2830.0000n 0.996127 2830.1000n 0.990453 2855.0000n 0.990453 2855.1000n 0.690169 2880.0000n 0.690169 2880.1000n 0.993327 2905.0000n 0.993327
-+ 2905.1000n 0.944497 2930.0000n 0.944497 2930.1000n 0.968216 2955.0000n 0.968216 2955.1000n 0.660981 2980.0000n 0.660981 2980.1000n 0.913956 3005.0000n 0.913956
-+ 3005.1000n 0.712676 3030.0000n 0.712676 3030.1000n 0.767214 3055.0000n 0.767214 3055.1000n 0.925231 3080.0000n 0.925231 3080.1000n 1.09618 3105.0000n 1.09618
-+ 3105.1000n 0.972834 3130.0000n 0.972834 3130.1000n 0.613173 3155.0000n 0.613173 3155.1000n 1.01026 3180.0000n 1.01026 3180.1000n 0.851937 3205.0000n 0.851937
-+ 3205.1000n 0.562221 3230.0000n 0.562221 3230.1000n 0.964972 3255.0000n 0.964972 3255.1000n 0.951489 3280.0000n 0.951489 3280.1000n 0.949919 3305.0000n 0.949919
-+ 3305.1000n 1.2284 3330.0000n 1.2284 3330.1000n 0.958294 3355.0000n 0.958294 3355.1000n 0.900598 3380.0000n 0.900598 3380.1000n 0.870912 3405.0000n 0.870912
-+ 3405.1000n 0.654699 3430.0000n 0.654699 3430.1000n 0.62259 3455.0000n 0.62259 3455.1000n 1.17578 3480.0000n 1.17578 3480.1000n 1.24327
++ 2405.1000n 0.78566 2430.0000n 0.78566 2430.1000n 1.0875 2455.0000n 1.0875 2455.1000n 1.22582 2480.0000n 1.22582 2480.1000n 1.17976
 + )
 vin_n vin_n_src 0 pwl(
 + 0.0000n 0.837149 30.0000n 0.837149 30.1000n 0.647304 55.0000n 0.647304 55.1000n 0.752536 80.0000n 0.752536 80.1000n 0.892196 105.0000n 0.892196
@@ -329,17 +239,7 @@ vin_n vin_n_src 0 pwl(
 + 2105.1000n 0.82648 2130.0000n 0.82648 2130.1000n 1.20605 2155.0000n 1.20605 2155.1000n 0.838832 2180.0000n 0.838832 2180.1000n 0.680225 2205.0000n 0.680225
 + 2205.1000n 1.19939 2230.0000n 1.19939 2230.1000n 0.936418 2255.0000n 0.936418 2255.1000n 0.631417 2280.0000n 0.631417 2280.1000n 0.875194 2305.0000n 0.875194
 + 2305.1000n 0.56232 2330.0000n 0.56232 2330.1000n 0.751094 2355.0000n 0.751094 2355.1000n 0.753257 2380.0000n 0.753257 2380.1000n 1.10972 2405.0000n 1.10972
-+ 2405.1000n 1.01434 2430.0000n 1.01434 2430.1000n 0.712503 2455.0000n 0.712503 2455.1000n 0.574176 2480.0000n 0.574176 2480.1000n 0.620237 2505.0000n 0.620237
-+ 2505.1000n 1.01267 2530.0000n 1.01267 2530.1000n 0.741505 2555.0000n 0.741505 2555.1000n 0.768069 2580.0000n 0.768069 2580.1000n 1.11113 2605.0000n 1.11113
-+ 2605.1000n 0.867098 2630.0000n 0.867098 2630.1000n 1.01317 2655.0000n 1.01317 2655.1000n 0.683037 2680.0000n 0.683037 2680.1000n 0.670006 2705.0000n 0.670006
-+ 2705.1000n 1.19783 2730.0000n 1.19783 2730.1000n 0.982414 2755.0000n 0.982414 2755.1000n 0.919113 2780.0000n 0.919113 2780.1000n 1.11639 2805.0000n 1.11639
-+ 2805.1000n 0.803874 2830.0000n 0.803874 2830.1000n 0.809547 2855.0000n 0.809547 2855.1000n 1.10983 2880.0000n 1.10983 2880.1000n 0.806673 2905.0000n 0.806673
-+ 2905.1000n 0.855503 2930.0000n 0.855503 2930.1000n 0.831785 2955.0000n 0.831785 2955.1000n 1.13902 2980.0000n 1.13902 2980.1000n 0.886044 3005.0000n 0.886044
-+ 3005.1000n 1.08733 3030.0000n 1.08733 3030.1000n 1.03279 3055.0000n 1.03279 3055.1000n 0.874769 3080.0000n 0.874769 3080.1000n 0.703816 3105.0000n 0.703816
-+ 3105.1000n 0.827167 3130.0000n 0.827167 3130.1000n 1.18683 3155.0000n 1.18683 3155.1000n 0.789737 3180.0000n 0.789737 3180.1000n 0.948063 3205.0000n 0.948063
-+ 3205.1000n 1.23778 3230.0000n 1.23778 3230.1000n 0.835028 3255.0000n 0.835028 3255.1000n 0.848511 3280.0000n 0.848511 3280.1000n 0.850081 3305.0000n 0.850081
-+ 3305.1000n 0.571602 3330.0000n 0.571602 3330.1000n 0.841706 3355.0000n 0.841706 3355.1000n 0.899402 3380.0000n 0.899402 3380.1000n 0.929088 3405.0000n 0.929088
-+ 3405.1000n 1.1453 3430.0000n 1.1453 3430.1000n 1.17741 3455.0000n 1.17741 3455.1000n 0.624218 3480.0000n 0.624218 3480.1000n 0.556734
++ 2405.1000n 1.01434 2430.0000n 1.01434 2430.1000n 0.712503 2455.0000n 0.712503 2455.1000n 0.574176 2480.0000n 0.574176 2480.1000n 0.620237
 + )
 vup_p up_p_src 0 pwl(
 + 0.0000n 0 30.0000n 0 30.1000n {vdd} 80.0000n {vdd} 80.1000n 0 130.0000n 0 130.1000n {vdd} 180.0000n {vdd}
@@ -352,11 +252,7 @@ vup_p up_p_src 0 pwl(
 + 1655.1000n 0 1680.0000n 0 1680.1000n {vdd} 1705.0000n {vdd} 1705.1000n 0 1730.0000n 0 1730.1000n {vdd} 1755.0000n {vdd}
 + 1755.1000n 0 1855.0000n 0 1855.1000n {vdd} 1880.0000n {vdd} 1880.1000n 0 2030.0000n 0 2030.1000n {vdd} 2080.0000n {vdd}
 + 2080.1000n 0 2180.0000n 0 2180.1000n {vdd} 2205.0000n {vdd} 2205.1000n 0 2255.0000n 0 2255.1000n {vdd} 2280.0000n {vdd}
-+ 2280.1000n 0 2305.0000n 0 2305.1000n {vdd} 2380.0000n {vdd} 2380.1000n 0 2430.0000n 0 2430.1000n {vdd} 2505.0000n {vdd}
-+ 2505.1000n 0 2530.0000n 0 2530.1000n {vdd} 2580.0000n {vdd} 2580.1000n 0 2655.0000n 0 2655.1000n {vdd} 2705.0000n {vdd}
-+ 2705.1000n 0 2805.0000n 0 2805.1000n {vdd} 2855.0000n {vdd} 2855.1000n 0 2880.0000n 0 2880.1000n {vdd} 2905.0000n {vdd}
-+ 2905.1000n 0 3080.0000n 0 3080.1000n {vdd} 3105.0000n {vdd} 3105.1000n 0 3155.0000n 0 3155.1000n {vdd} 3180.0000n {vdd}
-+ 3180.1000n 0 3305.0000n 0 3305.1000n {vdd} 3330.0000n {vdd} 3330.1000n 0 3455.0000n 0 3455.1000n {vdd}
++ 2280.1000n 0 2305.0000n 0 2305.1000n {vdd} 2380.0000n {vdd} 2380.1000n 0 2430.0000n 0 2430.1000n {vdd}
 + )
 vdown_p down_p_src 0 pwl(
 + 0.0000n 0 180.0000n 0 180.1000n {vdd} 205.0000n {vdd} 205.1000n 0 305.0000n 0 305.1000n {vdd} 330.0000n {vdd}
@@ -369,12 +265,7 @@ vdown_p down_p_src 0 pwl(
 + 1680.1000n 0 1705.0000n 0 1705.1000n {vdd} 1730.0000n {vdd} 1730.1000n 0 1780.0000n 0 1780.1000n {vdd} 1855.0000n {vdd}
 + 1855.1000n 0 1955.0000n 0 1955.1000n {vdd} 2030.0000n {vdd} 2030.1000n 0 2130.0000n 0 2130.1000n {vdd} 2155.0000n {vdd}
 + 2155.1000n 0 2205.0000n 0 2205.1000n {vdd} 2230.0000n {vdd} 2230.1000n 0 2380.0000n 0 2380.1000n {vdd} 2430.0000n {vdd}
-+ 2430.1000n 0 2505.0000n 0 2505.1000n {vdd} 2530.0000n {vdd} 2530.1000n 0 2580.0000n 0 2580.1000n {vdd} 2605.0000n {vdd}
-+ 2605.1000n 0 2630.0000n 0 2630.1000n {vdd} 2655.0000n {vdd} 2655.1000n 0 2705.0000n 0 2705.1000n {vdd} 2730.0000n {vdd}
-+ 2730.1000n 0 2780.0000n 0 2780.1000n {vdd} 2805.0000n {vdd} 2805.1000n 0 2855.0000n 0 2855.1000n {vdd} 2880.0000n {vdd}
-+ 2880.1000n 0 2955.0000n 0 2955.1000n {vdd} 2980.0000n {vdd} 2980.1000n 0 3005.0000n 0 3005.1000n {vdd} 3055.0000n {vdd}
-+ 3055.1000n 0 3130.0000n 0 3130.1000n {vdd} 3155.0000n {vdd} 3155.1000n 0 3205.0000n 0 3205.1000n {vdd} 3230.0000n {vdd}
-+ 3230.1000n 0 3405.0000n 0 3405.1000n {vdd} 3455.0000n {vdd} 3455.1000n 0
++ 2430.1000n 0
 + )
 vup_n up_n_src 0 pwl(
 + 0.0000n 0 180.0000n 0 180.1000n {vdd} 205.0000n {vdd} 205.1000n 0 305.0000n 0 305.1000n {vdd} 330.0000n {vdd}
@@ -387,12 +278,7 @@ vup_n up_n_src 0 pwl(
 + 1680.1000n 0 1705.0000n 0 1705.1000n {vdd} 1730.0000n {vdd} 1730.1000n 0 1780.0000n 0 1780.1000n {vdd} 1855.0000n {vdd}
 + 1855.1000n 0 1955.0000n 0 1955.1000n {vdd} 2030.0000n {vdd} 2030.1000n 0 2130.0000n 0 2130.1000n {vdd} 2155.0000n {vdd}
 + 2155.1000n 0 2205.0000n 0 2205.1000n {vdd} 2230.0000n {vdd} 2230.1000n 0 2380.0000n 0 2380.1000n {vdd} 2430.0000n {vdd}
-+ 2430.1000n 0 2505.0000n 0 2505.1000n {vdd} 2530.0000n {vdd} 2530.1000n 0 2580.0000n 0 2580.1000n {vdd} 2605.0000n {vdd}
-+ 2605.1000n 0 2630.0000n 0 2630.1000n {vdd} 2655.0000n {vdd} 2655.1000n 0 2705.0000n 0 2705.1000n {vdd} 2730.0000n {vdd}
-+ 2730.1000n 0 2780.0000n 0 2780.1000n {vdd} 2805.0000n {vdd} 2805.1000n 0 2855.0000n 0 2855.1000n {vdd} 2880.0000n {vdd}
-+ 2880.1000n 0 2955.0000n 0 2955.1000n {vdd} 2980.0000n {vdd} 2980.1000n 0 3005.0000n 0 3005.1000n {vdd} 3055.0000n {vdd}
-+ 3055.1000n 0 3130.0000n 0 3130.1000n {vdd} 3155.0000n {vdd} 3155.1000n 0 3205.0000n 0 3205.1000n {vdd} 3230.0000n {vdd}
-+ 3230.1000n 0 3405.0000n 0 3405.1000n {vdd} 3455.0000n {vdd} 3455.1000n 0
++ 2430.1000n 0
 + )
 vdown_n down_n_src 0 pwl(
 + 0.0000n 0 30.0000n 0 30.1000n {vdd} 80.0000n {vdd} 80.1000n 0 130.0000n 0 130.1000n {vdd} 180.0000n {vdd}
@@ -405,9 +291,5 @@ vdown_n down_n_src 0 pwl(
 + 1655.1000n 0 1680.0000n 0 1680.1000n {vdd} 1705.0000n {vdd} 1705.1000n 0 1730.0000n 0 1730.1000n {vdd} 1755.0000n {vdd}
 + 1755.1000n 0 1855.0000n 0 1855.1000n {vdd} 1880.0000n {vdd} 1880.1000n 0 2030.0000n 0 2030.1000n {vdd} 2080.0000n {vdd}
 + 2080.1000n 0 2180.0000n 0 2180.1000n {vdd} 2205.0000n {vdd} 2205.1000n 0 2255.0000n 0 2255.1000n {vdd} 2280.0000n {vdd}
-+ 2280.1000n 0 2305.0000n 0 2305.1000n {vdd} 2380.0000n {vdd} 2380.1000n 0 2430.0000n 0 2430.1000n {vdd} 2505.0000n {vdd}
-+ 2505.1000n 0 2530.0000n 0 2530.1000n {vdd} 2580.0000n {vdd} 2580.1000n 0 2655.0000n 0 2655.1000n {vdd} 2705.0000n {vdd}
-+ 2705.1000n 0 2805.0000n 0 2805.1000n {vdd} 2855.0000n {vdd} 2855.1000n 0 2880.0000n 0 2880.1000n {vdd} 2905.0000n {vdd}
-+ 2905.1000n 0 3080.0000n 0 3080.1000n {vdd} 3105.0000n {vdd} 3105.1000n 0 3155.0000n 0 3155.1000n {vdd} 3180.0000n {vdd}
-+ 3180.1000n 0 3305.0000n 0 3305.1000n {vdd} 3330.0000n {vdd} 3330.1000n 0 3455.0000n 0 3455.1000n {vdd}
++ 2280.1000n 0 2305.0000n 0 2305.1000n {vdd} 2380.0000n {vdd} 2380.1000n 0 2430.0000n 0 2430.1000n {vdd}
 + )
