@@ -1,16 +1,23 @@
 IVERILOG ?= iverilog
 VVP ?= vvp
 
+YOSYS ?= yosys
+PYTHON ?= python3
+
 CONTROL_RTL := rtl/okerep_control.sv
+CONTROL_GATES := build/okerep_control_gates.sp
 
-.PHONY: rtl logic
+.PHONY: gates logic
 
-rtl: build/okerep_control.vvp
+# okerep_control as XSPICE gates, included by cells/controller.sp
+gates: $(CONTROL_GATES)
 
-# ngspice's d_cosim loads this image (cells/controller.sp)
-build/okerep_control.vvp: $(CONTROL_RTL) rtl/okerep_control_cosim.sv
+build/okerep_control.json: $(CONTROL_RTL) rtl/okerep_control.ys
 	mkdir -p build
-	$(IVERILOG) -g2012 -s okerep_control_cosim -o $@ $^
+	$(YOSYS) -q -l build/okerep_control_yosys.log rtl/okerep_control.ys
+
+$(CONTROL_GATES): build/okerep_control.json rtl/write_xspice.py
+	$(PYTHON) rtl/write_xspice.py $< $@
 
 logic: build/logic/okerep_control_tb.vvp
 	$(VVP) -n $<
@@ -21,7 +28,7 @@ build/logic/okerep_control_tb.vvp: $(CONTROL_RTL) tests/logic/okerep_control_tb.
 
 .PHONY: all stimulus stimulus-check test pytest regulation
 
-all: rtl stimulus-check
+all: gates stimulus-check
 
 # MDAC stimulus and bench timing; the generated files are committed
 stimulus:
@@ -30,18 +37,18 @@ stimulus:
 stimulus-check:
 	python3 tests/cases/make_stimulus.py --check
 
-test: rtl stimulus-check logic pytest
+test: gates stimulus-check logic pytest
 
 pytest:
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 # main regulation bench at the typical corner
-regulation: rtl
+regulation: gates
 	signoff sim signoff/okerep.toml regulation --corner tt
 
 # Comparator null with mismatch, 16 fixed-seed samples at one corner (about
 # 11 CPU minutes a sample, so it runs outside CI). The deck is benches/null.sp;
 # its bench entry lives in benches/null_sweep.toml.
 CORNER ?= tt
-null: rtl
+null: gates
 	signoff sim benches/null_sweep.toml null --corner $(CORNER) --samples 16

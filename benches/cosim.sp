@@ -1,4 +1,4 @@
-Okerep controller co-simulated alone, against comparators that mimic fixed offsets
+Okerep controller alone, against comparators that mimic fixed offsets
 
 .include ../cells/controller.sp
 

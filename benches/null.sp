@@ -7,8 +7,8 @@ Okerep comparator offsets before and after the start-up null
 * the raw offsets (55 to 555 ns). It then releases reset at 580 ns, the
 * controller nulls the comparators, and from 1.03 us the sense inputs ramp by
 * 0.1 mV a cycle over +/-2 mV, so a residual beyond 2 mV is never found and
-* voids the run. One transient holds both, because the co-simulated
-* controller can't be started twice in one ngspice session.
+* voids the run. One transient holds both, which also spares a second
+* netlist expansion.
 
 vdd_ip vdd 0 {vdd}
 vdd_bench vddb 0 {vdd}

@@ -1,7 +1,9 @@
-* Offset-null controller, co-simulated in Icarus
+* Offset-null controller, okerep_control as XSPICE gates
 
 * The null output is the port nulling, because ngspice leaves a subcircuit port named null
 * unconnected.
+
+.include $ROOT/build/okerep_control_gates.sp
 
 .subckt controller clk reset above0 above1 above2 above3 above4 nulling
 + trim0_4 trim0_3 trim0_2 trim0_1 trim0_0
@@ -12,31 +14,28 @@
 + arm0 arm1 arm2 arm3 arm4 run ready vdd vss
 
 * Input thresholds
-* One threshold, because a bridge between in_low and in_high reports x, and 1 to x to 0 is two
-* falling edges in Verilog. The 1.1 ns delay is longer than the decks' largest step (1 ns), so
-* every input event lands after the analog step that found its crossing, since d_cosim cannot
-* step Icarus back (it reports a time reversal).
+* One threshold, so a slow edge gives one clean event and never an unknown state. The gates
+* roll back with a rejected analog step, so the delay need not cover the largest step.
 asense [%vd(clk vss) %vd(reset vss) %vd(above0 vss) %vd(above1 vss)
 + %vd(above2 vss) %vd(above3 vss) %vd(above4 vss)]
 + [d_clk d_reset d_above0 d_above1 d_above2 d_above3 d_above4] sense
-.model sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1.1n fall_delay=1.1n
+.model sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
-* Logic, outputs inverted to suit the output inverters
-acontrol [d_clk d_reset d_above0 d_above1 d_above2 d_above3 d_above4]
-+ [~d_null ~d_arm0 ~d_arm1 ~d_arm2 ~d_arm3 ~d_arm4 ~d_run ~d_ready
-+ ~d_trim0_4 ~d_trim0_3 ~d_trim0_2 ~d_trim0_1 ~d_trim0_0 ~d_trim1_4 ~d_trim1_3 ~d_trim1_2
-+ ~d_trim1_1 ~d_trim1_0 ~d_trim2_4 ~d_trim2_3 ~d_trim2_2 ~d_trim2_1 ~d_trim2_0 ~d_trim3_4
-+ ~d_trim3_3 ~d_trim3_2 ~d_trim3_1 ~d_trim3_0 ~d_trim4_4 ~d_trim4_3 ~d_trim4_2 ~d_trim4_1
-+ ~d_trim4_0] logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/okerep_control.vvp"] delay=10p
+* Logic (build/okerep_control_gates.sp, from rtl/write_xspice.py)
+xlogic d_clk d_reset d_above0 d_above1 d_above2 d_above3 d_above4
++ d_null d_trim0_0 d_trim0_1 d_trim0_2 d_trim0_3 d_trim0_4 d_trim1_0 d_trim1_1
++ d_trim1_2 d_trim1_3 d_trim1_4 d_trim2_0 d_trim2_1 d_trim2_2 d_trim2_3 d_trim2_4
++ d_trim3_0 d_trim3_1 d_trim3_2 d_trim3_3 d_trim3_4 d_trim4_0 d_trim4_1 d_trim4_2
++ d_trim4_3 d_trim4_4 d_arm0 d_arm1 d_arm2 d_arm3 d_arm4 d_run
++ d_ready okerep_control_gates
 
-* Rail levels for the output inverters
-alevel [d_null d_arm0 d_arm1 d_arm2 d_arm3 d_arm4
-+ d_run d_ready d_trim0_4 d_trim0_3 d_trim0_2 d_trim0_1
-+ d_trim0_0 d_trim1_4 d_trim1_3 d_trim1_2 d_trim1_1 d_trim1_0
-+ d_trim2_4 d_trim2_3 d_trim2_2 d_trim2_1 d_trim2_0 d_trim3_4
-+ d_trim3_3 d_trim3_2 d_trim3_1 d_trim3_0 d_trim4_4 d_trim4_3
-+ d_trim4_2 d_trim4_1 d_trim4_0]
+* Rail levels for the output inverters, inverted on the way in
+alevel [~d_null ~d_arm0 ~d_arm1 ~d_arm2 ~d_arm3 ~d_arm4
++ ~d_run ~d_ready ~d_trim0_4 ~d_trim0_3 ~d_trim0_2 ~d_trim0_1
++ ~d_trim0_0 ~d_trim1_4 ~d_trim1_3 ~d_trim1_2 ~d_trim1_1 ~d_trim1_0
++ ~d_trim2_4 ~d_trim2_3 ~d_trim2_2 ~d_trim2_1 ~d_trim2_0 ~d_trim3_4
++ ~d_trim3_3 ~d_trim3_2 ~d_trim3_1 ~d_trim3_0 ~d_trim4_4 ~d_trim4_3
++ ~d_trim4_2 ~d_trim4_1 ~d_trim4_0]
 + [%vd(g_null vss) %vd(g_arm0 vss) %vd(g_arm1 vss) %vd(g_arm2 vss) %vd(g_arm3 vss) %vd(g_arm4 vss)
 + %vd(g_run vss) %vd(g_ready vss) %vd(g_trim0_4 vss) %vd(g_trim0_3 vss) %vd(g_trim0_2 vss) %vd(g_trim0_1 vss)
 + %vd(g_trim0_0 vss) %vd(g_trim1_4 vss) %vd(g_trim1_3 vss) %vd(g_trim1_2 vss) %vd(g_trim1_1 vss) %vd(g_trim1_0 vss)

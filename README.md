@@ -47,8 +47,11 @@ were read from the same runs' waveforms with `measure/okerep_figures.py` and are
 
 The full table of that run is in [doc/results.md](doc/results.md), and
 [doc/datasheet.md](doc/datasheet.md) describes the design. Two things keep rows open. First,
-ngspice logs a time reversal when it rejects a step after the co-simulated controller has moved on,
-and that voids the run. Second, the start-up deck waits for `ready`, which comes after 3.5 us.
+in that run ngspice logged a time reversal when it rejected a step after the controller, then
+co-simulated in Icarus, had moved on, and that voided the run. The controller now runs in
+ngspice as XSPICE gates synthesised from the RTL, which step back with the analog solution,
+and the voided rows wait for the next CI run. Second, the start-up deck waits for `ready`,
+which comes after 3.5 us.
 `signoff/pending` lists every open row and every part that is not built yet: the real-number
 model, the controller's flow and bench, the drawn slice, the planted faults, and the comparator
 offsets with mismatch, which run outside CI (`make null`).
@@ -68,14 +71,18 @@ run outside CI:
 
     make null CORNER=tt
 
-`make all` builds what the benches need (the controller image that ngspice co-simulates, and a
-check that the generated stimulus is current). CI runs `.ci/run`, which builds, runs
+`make all` builds what the benches need (the controller's gate netlist, and a check that the
+generated stimulus is current). Yosys synthesises `rtl/okerep_control.sv` to simple gates and
+flops (`rtl/okerep_control.ys`), and `rtl/write_xspice.py` writes them as XSPICE primitives to
+`build/okerep_control_gates.sp`, which `cells/controller.sp` includes; `make gates` builds it
+alone. `make test` checks the gate netlist against the RTL cycle by cycle
+(`tests/test_control_gates.py`). CI runs `.ci/run`, which builds, runs
 `signoff run signoff/okerep.toml` whole, prints `signoff/pending` and runs `make test`.
 
 ## Sign-off
 
-The project needs the `signoff` tool on the PATH, with ngspice 45 (built with XSPICE and
-d_cosim), Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff run` judges every row
+The project needs the `signoff` tool on the PATH, with ngspice 45 (built with XSPICE),
+Yosys with read_slang, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff run` judges every row
 of `signoff/okerep.toml`, which includes the locked limits in `signoff/okerep.limits.toml`.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the open list, `signoff/pending`, which also names every part not built yet.
@@ -85,7 +92,7 @@ failed is on the open list, `signoff/pending`, which also names every part not b
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level `okerep.sp` |
-| rtl/ | the offset-null controller and its d_cosim wrapper |
+| rtl/ | the offset-null controller, its Yosys script and the writer of its XSPICE gate netlist |
 | benches/ | ngspice decks run by signoff |
 | measure/ | figures computed from the decks' waveforms |
 | tests/ | tests of the measurement, the stimulus and the controller; `tests/cases/` holds the generated MDAC stimulus |

@@ -6,27 +6,57 @@ BENCH --corner C` unless said otherwise).
 
 ## Controller and co-simulation
 
+The controller runs in ngspice as XSPICE gates. Yosys maps `rtl/okerep_control.sv` to two-input
+gates and 85 negative-edge flops with an asynchronous set or reset (`rtl/okerep_control.ys`),
+and `rtl/write_xspice.py` writes them as d_and, d_nand, d_or, d_nor, d_xnor, d_inverter and
+d_dff to `build/okerep_control_gates.sp` (545 gates, 85 flops). d_dff clocks on the rising edge,
+so one inverter turns the clock for every flop, and the reset goes straight to each flop's set
+or reset pin. Up to commit 8b41f7d the RTL ran in Icarus through d_cosim. The d_cosim notes
+below and under "Whole circuit" are history.
+
+**d_cosim could not step back.** When ngspice rejected an analog step after an input event had
+reached Icarus, the shim logged "time reversal in Icarus Shim VPI" and signoff voided the run
+(7 of the 8 whole-circuit corner runs of CI at 6cd2709). No input delay prevents it, because the
+rejected step can come after any delay. XSPICE primitives keep their state with the analog
+step and roll back with it, so the controller is now native gates and the input bridges need
+only 10 ps.
+
+**The default gate delay does not fit the half period.** XSPICE gates default to 1 ns, and the
+deepest path of the netlist is 13 gates, longer than the 12.5 ns from the falling edge to the
+next decision. Every gate has 10 ps and every flop 30 ps, so the outputs settle within about
+0.2 ns of the falling edge.
+
+**abc's ANDNOT and ORNOT have no XSPICE primitive.** Allowing them saved 16 of 630 cells, but
+the writer would need inverted ports. The map uses AND, NAND, OR, NOR, XOR and XNOR only.
+
+**Two wrong votes in one bit are a wrong bit.** The first trace stimulus flipped votes 1 and 3
+of the last bit of one slice, and both the RTL and the gates searched code 16 for a 3 mV offset.
+Each slice of the trace test (`tests/test_control_gates.py`) now gets its wrong votes in
+different bits, so the majority vote must correct every one.
+
+**The test's log scan tripped over node names.** ngspice lists every node of the initial
+solution, so nodes called `error0` looked like errors. The trace deck calls them `drift`.
+
 **A subcircuit port named `null` is never connected.** In ngspice a three-line deck gave 0 V
 on a port called `null` where 0.5 V was driven, while a top-level node of that name worked. In
 the first co-simulation run this showed as a singular matrix at the controller's output. The
 port is called `nulling` in the controller, the comparators, the precharge cell and the top
 level. `null` is also a SystemVerilog keyword, so the RTL port has the same name.
 
-**The adc_bridge band between `in_low` and `in_high` gives x.** Icarus counts 1, x, 0 as two
+**The adc_bridge band between `in_low` and `in_high` gives x.** Icarus counted 1, x, 0 as two
 falling edges, so the controller advanced twice on some edges and null fell four cycles early.
-The input bridges now switch at a single threshold of VDD/2.
+The input bridges switch at a single threshold of VDD/2, which the gate controller keeps.
 
 **d_cosim reported time reversal.** With a 10 ps input bridge delay and 20 ps steps, an input
 event landed inside a step that ngspice had already accepted, and Icarus can't step back. The
-input bridges have a 100 ps delay.
+input bridges then had a 100 ps delay.
 
-**The Icarus shim carries at most 32 bits a port.** The controller has 33 outputs, so the
-co-simulation wrapper splits them into a flags word and a trims word, still one vector on the
-SPICE side.
+**The Icarus shim carried at most 32 bits a port.** The controller has 33 outputs, so the
+co-simulation wrapper split them into a flags word and a trims word.
 
 **Icarus limits.** Variable-index writes into packed 2-D arrays and unpacked task ports were
 replaced by generate loops, masks and scalar arguments. A reset raised by an initializer gives
-no edge, so the testbench raises it at 1 ns. Checks run 1 ns after the clock edge, because a
+no edge, so the testbenches raise it at 1 ns. Checks run 1 ns after the clock edge, because a
 check at the edge raced the flops.
 
 ## Packet cells and phase generator
@@ -163,9 +193,8 @@ regulation run at tt was clean, but the runs at ss_cold, ss_hot and ff_cold, and
 run, logged time reversals during the null search, about 75 ns apart. The reversal comes from a
 step that ngspice rejects after the co-simulated controller has already moved on, which no input
 delay prevents. The figures read from those waveforms meet their limits, and the rows stay open
-until the co-simulation runs clean. Keeping the controller's input and output events away from
-rejected steps is the next fix to try, for example by timing the controller from the bench's
-digital clock.
+until the next CI run. The controller now runs as XSPICE gates (see "Controller and
+co-simulation").
 
 **The start-up deck voided itself.** It measured when `ready` rose, and `ready` waits until every
 clean replica has walked its overshoot back, which at tt takes longer than the 3.5 us run (VREFN
