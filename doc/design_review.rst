@@ -138,3 +138,85 @@ Second review
        overdrive or VDD.
      - ``trim`` rows at every corner, for comparator_nmos at 1.25 V and 0.9 V and
        comparator_pmos at 0.55 V
+
+Third review
+------------
+
+The third review read the first cut's run logs, its measured run times and the plan for closing
+the corners, and worked a lone comparator on a slow ramp in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - d_cosim cannot step Icarus back. A step that ngspice rejects after an input event
+       reached Icarus logs a time reversal and voids the run (regulation at ss_cold,
+       ss_hot and ff_cold and start-up at every corner of the first cut).
+     - serious
+     - The controller is synthesised by Yosys and simulated as native XSPICE gates and
+       flops, whose events roll back with the analog step. No bench uses d_cosim.
+     - every whole-circuit run ends without an ngspice error; gate netlist against RTL,
+       cycle by cycle (``tests/test_control_gates.py``)
+   * - 18
+     - The start-up deck waited for ready, which comes only after each clean overshoot is
+       walked back (after 3.5 us at tt), so its measure failed and voided the run.
+     - serious
+     - The deck ends at 2.5 us, once every reservoir has crossed and peaked, and the
+       figure script fails if a reservoir still rises in the last 100 ns. Ready is timed
+       on the model.
+     - ``startup`` rows at every corner
+   * - 19
+     - The CPU total of CI fails a small machine: about 540 CPU minutes, 68 minutes on
+       eight cores and far more on two.
+     - serious
+     - The start-up deck is shorter, the null sample is cut to 64 cycles with only the
+       clock and reset as stimulus, and CI prints each run's time and the CPU total.
+     - ``.ci/run``
+   * - 20
+     - A finer raw ramp in the null bench would grow a sample to about 125 cycles.
+     - serious
+     - The raw ramp stays at 4.5 mV a cycle and the residual ramp is 0.2 mV a cycle over
+       +/-2.2 mV, both in one transient of 64 cycles.
+     - ``offset_after_null`` and ``offset_before_null``, 16 samples at tt, ss_cold and
+       ss_hot
+   * - 21
+     - Device probes such as @m...[vgs] fail once a cell is extracted, since its devices
+       are renumbered and split into fingers.
+     - serious
+     - Benches read nets only; the pairs bench takes threshold and saturation voltage from
+       a same-size kit device of its own.
+     - ``pairs`` rows
+   * - 22
+     - A latch tail at minimum width slows the comparator by under 1 ns against an 8 ns
+       limit, so it cannot be the planted slow comparator.
+     - serious
+     - The planted slip is chosen by an ss_cold resolve run that shows it past 8 ns, in the
+       layout script and the schematic together.
+     - comes with the drawn slice
+   * - 23
+     - The tt ripple moves by about 8% with the loops' start state, so a ripple check
+       cannot judge a tolerance change.
+     - minor
+     - Tolerance changes are judged on packet charge, code-16 trip, DAC step and resolve
+       time, each within 1%.
+     - ``doc/design_notes.md``, simulator settings
+   * - 24
+     - Without mismatch all five searches follow one path and end at code 16, so a gate
+       netlist with two slices swapped passes a nominal comparison.
+     - minor
+     - The gate-against-RTL deck gives the five slices offsets of +39, -40, +45, -12 and
+       +3 mV and single wrong votes in different bits.
+     - ``tests/test_control_gates.py``
+   * - 25
+     - At reltol=1e-3 with a 1 ns largest step a lone comparator on a 5.2 mV-a-cycle ramp
+       decides at random, with decisions up to 11 ns late.
+     - serious
+     - trtol=1 in every bench, the cheapest setting whose trips stay within 0.1 mV of a
+       reltol=1e-5, 20 ps reference at tt and ss_cold.
+     - ``ramp`` reversals, zero for both types at every corner
