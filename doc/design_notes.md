@@ -155,6 +155,31 @@ be wrong. The windows allow for the code-16 trip and the first decision is ignor
 window is 7 mV either side of the trip predicted from the gate shift, and the fine window spans
 more than one coarse step.
 
+**The trim DAC draws up to 16.7 uA from vrefp_in.** Every plate that moves during the kick
+takes its charge from dach and gives it to dacl on the way back, so at codes 0 and 31 the five
+comparators carry 13.5 and 15.5 uA from vrefp_in into vrefn_in at tt, and 15.6 and 16.7 uA at
+ss_cold (`refcurrent`, 50 pF reservoirs at their targets). That is about 80 fC a comparator and
+cycle, and across the 200 Ohm source it lowers vrefp_in and raises vrefn_in by about 3 mV. At
+code 16 the draw is under 0.06 uA, and vrefcm_in stays under 0.01 uA at every code. The charge
+per cycle cannot fall below the gate charge of the shift (16 steps of 2.85 mV on 1.1 pF, 50 fC),
+so resizing alone cannot reach 1 uA for five comparators. The DAC needs rails of its own that
+are not the comparators' ref inputs.
+
+**The ref pin shares its kick with the DAC rail.** In the slices vrefp_in is both the ref input
+and dach of comparator_nmos, and vrefn_in both the ref input and dacl of comparator_pmos. At
+the clock edge the plate drivers and the sampling switches kick the ref pin through its 10 pF,
+while the sense pin sits on a 50 pF reservoir. Measured from just before the switches open to
+eval, the ref pin rises 1.5 mV and the reservoir 0.27 mV for comparator_nmos at VREFP, so the
+difference is -1.25 mV at tt (`kickback`, 10 mV overdrive). With dach on its own 200 Ohm and
+10 pF network it is -0.54 mV, and comparator_pmos drops from -0.62 to -0.05 mV with dacl on
+its own network. The remainder for comparator_nmos is the charge of its 16 um lvt PMOS
+sampling switches.
+
+**Decisions went the wrong way at reltol=1e-3.** With 10 mV between the pins, `kickback` at
+ss_cold saw comparator_pmos decide against the input in every cycle, and comparator_nmos in
+some. With trtol=1 added the decisions follow the input and the kick figure is 0.81 mV. At tt
+the figures agree within 0.01 mV between the two settings.
+
 ## Whole circuit
 
 **A 136-cycle regulation run did not finish within 30 minutes** at tt. A 30 ns copy of the deck
