@@ -19,7 +19,7 @@ build/logic/okerep_control_tb.vvp: $(CONTROL_RTL) tests/logic/okerep_control_tb.
 	mkdir -p build/logic
 	$(IVERILOG) -g2012 -s okerep_control_tb -o $@ $^
 
-.PHONY: all stimulus stimulus-check test pytest regulation
+.PHONY: all stimulus stimulus-check test pytest regulation null crossed
 
 all: rtl stimulus-check
 
@@ -45,3 +45,12 @@ regulation: rtl
 CORNER ?= tt
 null: rtl
 	signoff sim benches/null_sweep.toml null --corner $(CORNER) --samples 16
+
+# Block benches at the crossed corners (benches/crossed_corners.toml), outside
+# CI. The whole set is 54 runs, most of the time in trim; CROSSED=ff_hot runs one
+# crossing. Runs land in build/crossed/make, which each run empties first.
+CROSSED_CORNERS := ss_cold,ff_hot_low_supply,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_low_rc,ff_cold_high_rc
+CROSSED ?= $(CROSSED_CORNERS)
+CROSSED_BENCHES ?= packet switches precharge resolve pairs trim
+crossed:
+	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j 2 --out build/crossed/make

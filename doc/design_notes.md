@@ -171,3 +171,20 @@ digital clock.
 clean replica has walked its overshoot back, which at tt takes longer than the 3.5 us run (VREFN
 clean was still 0.3 mV high). A failed measure voids the run, so the crossing and overshoot rows
 got no figure although the waveforms meet them. The ready time must become an optional measure.
+
+## Crossed corners
+
+**The precharge switch leaked 0.84 uA when off at ff, 1.98 V and 85 C** (`precharge`,
+benches/crossed_corners.toml, ff_hot), so `null_clear_ok` read 0 although the latch had
+cleared. In the buffer that current flows into the reservoir every cycle, about 21 fC at 40 MHz.
+The switch is a 30 um pfet_01v8_hvt in place of the 20 um pfet_01v8. The off current is 0.17 nA
+at ff_hot, and the on current is 354.7 uA at ss_cold against 351.4 uA before. The clear takes
+about 0.1 ns longer.
+
+**comparator_pmos trips beyond 1 mV at hot fast corners.** Its code-16 trip is -1.42, -3.07 and
+-1.10 mV at ff 1.62 V 85 C, ff 1.98 V 85 C and fs 1.62 V 85 C (`trim`), and it follows the input
+pair's overdrive, which reaches 560 to 740 mV there (`pairs`). The resolve bench's -1 mV case
+finds no decision at those crossings. The null removes the offset in the buffer. Not fixed.
+
+**comparator_pmos has 56 mV of pair overdrive at sf, 1.62 V, -40 C** (`pairs`), against the
+100 mV row: |Vgs| 0.75 V, threshold 0.70 V. Not fixed.

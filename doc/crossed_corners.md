@@ -1,0 +1,165 @@
+# Crossed corners
+
+The locked corners pair the slow process with 1.62 V and the fast process with 1.98 V and
+-40 C. The specification allows any supply from 1.62 to 1.98 V and any temperature from -40 to
+85 C, and the kit also has the skewed processes and independent passive corners, so we ran
+each block's shortest bench once at the crossings that the locked set leaves out. These runs
+are outside CI and judge nothing for sign-off. The configuration is
+`benches/crossed_corners.toml`, and `make crossed` runs it (`make crossed CROSSED=ff_hot` for one
+crossing, `CROSSED_BENCHES=precharge` for one bench).
+
+| Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.62 | -40 | high (the locked ss_cold, kept as reference) |
+| ff_hot_low_supply | ff | 1.62 | 85 | low |
+| ff_hot | ff | 1.98 | 85 | low |
+| sf_cold | sf | 1.62 | -40 | nominal |
+| sf_hot | sf | 1.62 | 85 | nominal |
+| fs_cold | fs | 1.62 | -40 | nominal |
+| fs_hot | fs | 1.62 | 85 | nominal |
+| ss_cold_low_rc | ss | 1.62 | -40 | low |
+| ff_cold_high_rc | ff | 1.98 | -40 | high |
+
+The skewed processes keep nominal passives, because the point of those corners is the device
+skew. The references are 1.25, 0.55 and 0.9 V and the clock 40 MHz at every crossing.
+
+## How the runs were made
+
+`signoff run` does not suit this configuration. The configuration can't include the locked
+limits (included corners add up, so it would run the four locked corners as well), which fails
+the lock check, and a whole run also starts the library and stand-in checks. `signoff sim`
+runs the named benches at the named corners, prints every figure and still judges the rows, so
+`make crossed` uses it with two ngspice processes:
+
+    signoff sim benches/crossed_corners.toml packet switches precharge --corner <all nine> -j 2
+    signoff sim benches/crossed_corners.toml resolve pairs trim --corner <all nine> -j 2
+
+Both ran on commit e93fb6b. The comparator cells at that commit are the ones of 8b41f7d, so the
+comparator figures below belong to those cells and go stale when the comparators are resized.
+The precharge bench was run again after the fix described below. A trim run takes about 6 CPU
+minutes a crossing and the other benches under a minute each, so the whole set is about an hour
+of CPU.
+
+## Results
+
+A figure in bold misses its row. "none" means that the run gave no value for the row.
+
+### packet (packet_source, packet_sink, packet_cell, phase_generator)
+
+| Figure | ss_cold | ff_hot_low_supply | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_cold_high_rc | Limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| packet_source_fc | 225.9 | 172.3 | 241.7 | 197.7 | 195.9 | 195.3 | 200.4 | 171.3 | 308.1 | at least 131 |
+| packet_sink_fc | 246.7 | 185.9 | 216.4 | 214.7 | 214.4 | 215.2 | 215.7 | 187.0 | 286.6 | at least 131 |
+| packet_node_beyond_mv | 108.4 | 99.1 | 127.8 | 133.6 | 110.5 | 102.0 | 105.2 | 91.0 | 167.3 | at most 300 |
+| clean_up_min_fc | 24.3 | 17.3 | 26.8 | 20.0 | 19.4 | 19.3 | 22.5 | 16.5 | 32.9 | |
+| clean_down_max_fc | 48.6 | 32.0 | 33.2 | 40.8 | 41.4 | 41.7 | 36.4 | 35.1 | 53.8 | |
+| phase_gap_ns | 0.256 | 0.124 | 0.097 | 0.278 | 0.204 | 0.152 | 0.135 | 0.256 | 0.105 | |
+
+Every row is met. The dirty packets are smallest with low capacitors (171 fC at ss_cold_low_rc),
+still 30% above the largest MDAC load. The clean packets span 16.5 to 53.8 fC over the
+crossings, against 44 fC at tt. No row judges them, but the clean ripple grows with the largest
+packet, so ff_cold_high_rc is the crossing to watch when the regulation bench is run outside
+the locked set. The node excursion row is the 300 mV bound of the regulation and start-up rows,
+applied here to the packet bench.
+
+### switches (load_select, packet_cell connect switches)
+
+| Figure | ss_cold | ff_hot_low_supply | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_cold_high_rc | Limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ron_vrefp_ohm | 342.8 | 316.2 | 323.6 | 366.5 | 407.4 | 249.7 | 316.4 | 342.8 | 260.0 | at most 500 |
+| ron_vrefn_ohm | 241.9 | 207.9 | 115.6 | 153.5 | 205.0 | 216.2 | 266.7 | 241.9 | 59.6 | at most 500 |
+| ron_vrefcm_ohm | 1878 | 806 | 851 | 2744 | 1342 | 743 | 789 | 1878 | 868 | at most 3000 |
+| ron_connect_max_ohm | 7783 | 2583 | 1599 | 8768 | 3786 | 2793 | 2865 | 7783 | 1354 | |
+| select_gap_ps | 174.7 | 153.6 | 159.6 | 183.6 | 152.0 | 134.4 | 170.9 | 174.6 | 175.8 | |
+
+Every row is met. The VREFcm switch is closest, at 2744 Ohm at sf_cold (slow NMOS at -40 C with
+0.9 V at both ends of the transmission gate), 9% under its limit.
+
+### precharge
+
+| Figure | ss_cold | ff_hot_low_supply | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_cold_high_rc | Limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| null_clear_ok, first run | 1 | 1 | **0** | 1 | 1 | 1 | 1 | 1 | 1 | at least 1 |
+| off current after null, first run (nA) | 0.002 | 376 | 840 | 0.002 | 11.8 | 0.02 | 115 | 0.002 | 0.73 | |
+| null_clear_ok, hvt switch | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | at least 1 |
+| off current after null, hvt switch (nA) | 0.002 | 0.126 | 0.171 | 0.002 | 0.014 | 0.002 | 0.124 | 0.002 | 0.009 | |
+| precharge_current_ua, hvt switch | 354.7 | 438.1 | 540.2 | 397.6 | 377.4 | 401.9 | 379.7 | 466.1 | 432.4 | |
+| clear_ns, hvt switch | 0.486 | 0.436 | 0.407 | 0.433 | 0.492 | 0.424 | 0.488 | 0.431 | 0.410 | |
+
+The first run missed `null_clears_precharge` at ff_hot. The latch had cleared, but the 20 um
+standard-threshold PMOS switch still passed 840 nA with its gate at VDD, more than the 0.1% of
+the on current (536 nA) that the bench accepts as off, and 376 nA at ff_hot_low_supply was close
+behind. In the buffer this current would flow into the reservoirs all the time: about 21 fC a
+cycle at 40 MHz, half a clean packet, which the clean loops would have to take out every cycle.
+The switch is now a sky130_fd_pr__pfet_01v8_hvt, 30 um wide to keep its on-resistance under the
+standard switch's at ss_cold, and the off current is 0.17 nA or less at every crossing. Its larger
+gate slows the clear by about 0.1 ns, which no row judges.
+
+### resolve (comparator_nmos and comparator_pmos, 1 mV of either sign, code 16)
+
+| Figure | ss_cold | ff_hot_low_supply | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_cold_high_rc | Limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| resolve_nmos_ns | 3.55 | 2.18 | 1.60 | 2.56 | 2.44 | 2.67 | 2.73 | 3.57 | 1.28 | |
+| resolve_pmos_ns | 3.46 | **none** | **none** | 2.97 | 2.46 | 2.64 | **none** | 3.39 | 1.29 | |
+| resolve_ns | 3.55 | **none** | **none** | 2.97 | 2.46 | 2.67 | **none** | 3.57 | 1.29 | at most 8 |
+
+At ff_hot_low_supply, ff_hot and fs_hot, comparator_pmos made no decision for the 1 mV input
+below its reference, so the run gave no figure (the nmos figures above come from the same runs).
+The cause is the trip point of comparator_pmos at code 16 without mismatch, listed below with
+the trim figures: it lies at -1.42, -3.07 and -1.10 mV at those crossings, beyond the 1 mV that
+the bench applies. The three other cases decide within 2.8 ns there.
+
+### trim (comparator_nmos at 1.25 and 0.9 V, comparator_pmos at 0.55 V)
+
+| Figure | ss_cold | ff_hot_low_supply | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_cold_high_rc | Limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| trim_step_min_mv | 2.828 | 2.856 | 2.836 | 2.772 | 2.848 | 2.881 | 2.886 | 2.844 | 2.729 | at least 2.6 |
+| trim_step_max_mv | 2.896 | 2.893 | 2.859 | 2.910 | 2.895 | 2.892 | 2.892 | 2.896 | 2.816 | at most 3.2 |
+| trim_range_mv | 43.61 | 42.98 | 42.89 | 42.60 | 43.34 | 43.41 | 43.38 | 43.01 | 40.93 | at least 40 |
+| null_shift_error_mv | 0.057 | 0.116 | 0.116 | 0.081 | 0.087 | 0.080 | 0.082 | 0.113 | 0.075 | at most 0.4 |
+| trip at code 16, comparator_nmos at 1.25 V (mV) | 0.170 | 0.178 | 0.017 | 0.096 | 0.085 | 0.206 | 0.209 | 0.155 | -0.021 | |
+| trip at code 16, comparator_nmos at 0.9 V (mV) | 0.138 | -0.045 | -0.097 | 0.098 | -0.028 | -0.007 | -0.003 | 0.108 | -0.119 | |
+| trip at code 16, comparator_pmos at 0.55 V (mV) | 0.177 | -1.420 | -3.066 | 0.235 | -0.397 | -0.169 | -1.101 | -0.005 | -1.079 | |
+
+Every row is met. The range and the smallest step are tightest at ff_cold_high_rc (40.93 and
+2.73 mV), against 42.85 and 2.79 mV at the locked ff_cold with low capacitors in the CI run of
+6cd2709.
+
+### pairs (input pairs at the start of evaluation, inputs at their references)
+
+| Figure | ss_cold | ff_hot_low_supply | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_cold_high_rc | Limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pair_overdrive_nmos_mv | 121.2 | 222.1 | 231.1 | 155.8 | 226.2 | 111.3 | 189.2 | 121.5 | 155.0 | |
+| pair_overdrive_pmos_mv | 206.5 | 564.6 | 738.8 | **55.7** | 390.7 | 408.0 | 618.4 | 203.7 | 527.1 | |
+| pair_overdrive_min_mv | 121.2 | 222.1 | 231.1 | **55.7** | 226.2 | 111.3 | 189.2 | 121.5 | 155.0 | at least 100 |
+| pair_saturation_margin_mv | 1039 | 649 | 660 | 1026 | 865 | 825 | 590 | 1043 | 887 | at least 0 |
+
+The comparator_pmos pair has only 56 mV of overdrive at sf_cold: |Vgs| is 0.75 V against a
+threshold of 0.70 V (0.84 and 0.64 V at ss_cold). comparator_nmos at 0.9 V is next, at 111 mV at
+fs_cold.
+
+## Misses
+
+| Row | Crossing | Figure | Limit | Block |
+|---|---|---|---|---|
+| comparator_resolve | ff_hot_low_supply, ff_hot, fs_hot | no decision for -1 mV in comparator_pmos | at most 8 ns | comparator_pmos |
+| pair_overdrive | sf_cold | 55.7 mV (comparator_pmos) | at least 100 mV | comparator_pmos |
+| null_clears_precharge | ff_hot | 0 before the fix, 1 after | at least 1 | precharge, fixed |
+
+**comparator_pmos trip at code 16.** Without mismatch, the trip point of comparator_pmos moves
+from +0.2 mV at the cold corners to -3.1 mV at ff_hot, and it follows the overdrive of its lvt
+input pair across the crossings: 56 to 206 mV gives +0.2 to 0 mV, 390 to 410 mV gives -0.2 to
+-0.4 mV, and 530 to 740 mV gives -1.1 to -3.1 mV. With that much overdrive the pair has little
+gain at the start of evaluation, so a fixed imbalance after the pair refers to the input as
+several millivolts. Which imbalance it is (the latch, the kick coupling or the one-sided DAC
+plates on the sense gate) has not been found; the known -0.7 mV at tt is the same effect. In the
+buffer the null trims this offset away with room to spare, but the resolve bench, which applies
+1 mV at code 16, finds no decision. The fix belongs to the comparator sizing and is not made
+here.
+
+**comparator_pmos overdrive at sf_cold.** The pair's gates sit at 0.55 V and its sources at the
+tail node, so the overdrive is what the tail leaves of the supply less the lvt threshold. At
+sf_cold the tail node is lower and the threshold higher than at ss_cold, so at the moment the
+bench samples (a tenth of the swing on the sense drain) only 56 mV is left. The decision still
+comes in 2.97 ns at that crossing, and the trim step is 2.91 mV (at most 3.2). The fix belongs to
+the comparator sizing and is not made here.
