@@ -150,16 +150,33 @@ fs_cold.
 from +0.2 mV at the cold corners to -3.1 mV at ff_hot, and it follows the overdrive of its lvt
 input pair across the crossings: 56 to 206 mV gives +0.2 to 0 mV, 390 to 410 mV gives -0.2 to
 -0.4 mV, and 530 to 740 mV gives -1.1 to -3.1 mV. With that much overdrive the pair has little
-gain at the start of evaluation, so a fixed imbalance after the pair refers to the input as
-several millivolts. Which imbalance it is (the latch, the kick coupling or the one-sided DAC
-plates on the sense gate) has not been found; the known -0.7 mV at tt is the same effect. In the
-buffer the null trims this offset away with room to spare, but the resolve bench, which applies
-1 mV at code 16, finds no decision. The fix belongs to the comparator sizing and is not made
-here.
+gain when the latch decides, so any imbalance after the pair refers to the input as several
+millivolts. Most of the imbalance is the ready gate. In comparator_pmos it hangs on the latch
+outputs themselves, with out_s on the upper and out_r on the lower device of the series NMOS
+pair, so the two outputs see different loads while they regenerate. comparator_nmos takes ready
+from the buffered outputs and has no such offset. We checked this at ff_hot with copies of the
+cell in a scratch deck (the resolve bench's sources and start-up file, inputs stepped at -4, -3,
+-2, -1, -0.5, +0.5 and +1 mV, code 16 after a parked first cycle):
 
-**comparator_pmos overdrive at sf_cold.** The pair's gates sit at 0.55 V and its sources at the
-tail node, so the overdrive is what the tail leaves of the supply less the lvt threshold. At
-sf_cold the tail node is lower and the threshold higher than at ss_cold, so at the moment the
-bench samples (a tenth of the swing on the sense drain) only 56 mV is left. The decision still
-comes in 2.97 ns at that crossing, and the trim step is 2.91 mV (at most 3.2). The fix belongs to
-the comparator sizing and is not made here.
+| comparator_pmos copy at ff_hot | Trip at code 16 |
+|---|---|
+| as drawn | between -3 and -2 mV |
+| ready gate's series pair in the opposite order | above +1 mV |
+| ready gate as two half-width stacks in opposite order | between -1 and -0.5 mV |
+| ready from the buffered outputs (NOR and inverter) | between -1 and -0.5 mV |
+
+Swapping the stack moves the trip from one side to the other, and either symmetric ready gate
+brings it within 1 mV, so the -1 mV case decides at ff_hot. Holding kick_down low (a diagnostic
+copy, which breaks codes above 16) moved nothing at this resolution. In the buffer the null trims
+the offset away, but the resolve bench applies 1 mV at code 16 and finds no decision. The fix is
+in comparator_pmos, which another branch is resizing, so it is not made here.
+
+**comparator_pmos overdrive at sf_cold.** The pair's gates sit at 0.55 V and its common source
+follows the tail, so the overdrive is the common-source voltage less 0.55 V and the lvt
+threshold. The kit's sf parameters (parameters_fet_sf.spice) move the pfet_01v8_lvt threshold by
+149 mV, against 37 mV for the standard pfet, so the pair's threshold is 0.70 V at sf_cold (0.64
+V at ss_cold). The sense drain is also released sooner, so the bench's sampling moment (a tenth
+of the swing on the sense drain) comes 255 ps after eval instead of 399 ps, while the common
+source has reached 1.31 V (1.40 V at ss_cold). That leaves 56 mV. The decision still comes in
+2.97 ns at that crossing and the trim step is 2.91 mV (at most 3.2). The fix belongs to the
+comparator sizing and is not made here.

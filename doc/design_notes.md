@@ -182,9 +182,15 @@ at ff_hot, and the on current is 354.7 uA at ss_cold against 351.4 uA before. Th
 about 0.1 ns longer.
 
 **comparator_pmos trips beyond 1 mV at hot fast corners.** Its code-16 trip is -1.42, -3.07 and
--1.10 mV at ff 1.62 V 85 C, ff 1.98 V 85 C and fs 1.62 V 85 C (`trim`), and it follows the input
-pair's overdrive, which reaches 560 to 740 mV there (`pairs`). The resolve bench's -1 mV case
-finds no decision at those crossings. The null removes the offset in the buffer. Not fixed.
+-1.10 mV at ff 1.62 V 85 C, ff 1.98 V 85 C and fs 1.62 V 85 C (`trim`), so the resolve bench's
+-1 mV case finds no decision there. The input pair runs at 560 to 740 mV of overdrive at those
+crossings (`pairs`) and has little gain, and the ready gate, which hangs on the latch outputs with
+out_s on the upper device of its NMOS stack, loads the two outputs unequally. In scratch copies
+at ff_hot, swapping the stack moves the trip from between -3 and -2 mV to above +1 mV, and a
+symmetric ready gate (two half-width stacks in opposite order, or ready from the buffered outputs
+as in comparator_nmos) puts it between -1 and -0.5 mV. Not fixed here, because comparator_pmos is being resized on another branch.
 
 **comparator_pmos has 56 mV of pair overdrive at sf, 1.62 V, -40 C** (`pairs`), against the
-100 mV row: |Vgs| 0.75 V, threshold 0.70 V. Not fixed.
+100 mV row. The kit's sf corner moves the pfet_01v8_lvt threshold by 149 mV (37 mV for the
+standard pfet), so the pair's threshold is 0.70 V, and the bench's sampling moment comes 255 ps
+after eval (399 ps at ss_cold), when the common source is at 1.31 V. Not fixed.
