@@ -22,8 +22,8 @@ xg2 gate on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * switch and resistor
 * The resistor length takes 325 Ohm/sq at 1.41 um and the 220 Ohm head of
 * the kit model, so r is the total at tt with the switch closed.
-* The switch is hvt because a standard pfet of this width leaks 0.85 uA into
-* the reservoir when off at ff, 1.98 V and 85 C.
+* The switch is hvt because a standard pfet of this size leaks close to 1 uA
+* into the reservoir when off at ff, 1.98 V and 85 C.
 xs1 feed gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; under 2% of 4 kOhm at ss_cold, wider for the hvt threshold
 xr1 feed res vss sky130_fd_pr__res_high_po w=1.41 l={(r-220)*1.41/325-0.247}
 cw res vss 2f ; route to the reservoir
