@@ -46,12 +46,11 @@ pytest:
 regulation: gates
 	signoff sim signoff/okerep.toml regulation --corner tt
 
-# Comparator null with mismatch, 16 fixed-seed samples at one corner (about
-# 11 CPU minutes a sample, so it runs outside CI). The deck is benches/null.sp;
-# its bench entry lives in benches/null_sweep.toml.
+# Comparator null with mismatch, 16 fixed-seed samples at one corner, as CI runs
+# it at tt, ss_cold and ss_hot
 CORNER ?= tt
 null: gates
-	signoff sim benches/null_sweep.toml null --corner $(CORNER) --samples 16
+	signoff sim signoff/okerep.toml null --corner $(CORNER) --samples 16
 
 # Block benches at the crossed corners (benches/crossed_corners.toml), outside
 # CI. The whole set is 54 runs, most of the time in trim; CROSSED=ff_hot runs one
