@@ -224,30 +224,40 @@ def rising_edges(waves, column, threshold):
     return edges
 
 
-def trip_points(waves, vdd, ramp_from, ramp_to=None, comparators=5):
+def trip_points(waves, vdd, ramp_from, ramp_to=None, comparators=5, bounded=False):
     """Input at which each comparator's decision first turns above on a rising ramp from ramp_from to ramp_to.
 
     A decision is taken at a rising clock edge and read half a period later, at the next
     falling edge. The trip is the mean of the inputs at the last below and the first above.
+    A comparator that reads above from the start, or never, has its trip outside the ramp. That
+    fails unless bounded is set, in which case its trip is given as the ramp's first or last
+    input, which is a bound on its magnitude, and the comparator is listed in outside.
     """
     edges = [time for time in rising_edges(waves, "clk", vdd / 2) if time >= ramp_from and (ramp_to is None or time <= ramp_to)]
     if len(edges) < 3:
         raise BadData("fewer than three clock edges after the ramp starts")
-    trips = []
+    trips, outside = [], []
     for index in range(comparators):
         diff, above = f"diff{index}", f"above{index}"
         decisions = []
         for edge, following in zip(edges, edges[1:]):
             decisions.append((waves.at(diff, edge), waves.at(above, (edge + following) / 2) > vdd / 2))
         if decisions[0][1]:
-            raise BadData(f"comparator {index} already reads above at the start of the ramp")
+            if not bounded:
+                raise BadData(f"comparator {index} already reads above at the start of the ramp")
+            trips.append(decisions[0][0])
+            outside.append(index)
+            continue
         for (before, was_above), (after, is_above) in zip(decisions, decisions[1:]):
             if is_above and not was_above:
                 trips.append((before + after) / 2)
                 break
         else:
-            raise BadData(f"comparator {index} never reads above during the ramp")
-    return trips
+            if not bounded:
+                raise BadData(f"comparator {index} never reads above during the ramp")
+            trips.append(decisions[-1][0])
+            outside.append(index)
+    return (trips, outside) if bounded else trips
 
 
 def trim_codes(waves, vdd, time, comparators=5):
@@ -259,15 +269,22 @@ def trim_codes(waves, vdd, time, comparators=5):
 
 
 def null_figures(nulled, raw, vdd, nulled_ramp, raw_ramp):
-    """Offsets after and before the null; each ramp is (start, end) in seconds."""
-    after = trip_points(nulled, vdd, *nulled_ramp)
-    before = trip_points(raw, vdd, *raw_ramp)
+    """Offsets after and before the null; each ramp is (start, end) in seconds.
+
+    An offset beyond its ramp is printed as the ramp's end, a lower bound on its magnitude, and
+    flagged with REPLICA_outside_after or REPLICA_outside_before = 1.
+    """
+    after, after_outside = trip_points(nulled, vdd, *nulled_ramp, bounded=True)
+    before, before_outside = trip_points(raw, vdd, *raw_ramp, bounded=True)
     codes = trim_codes(nulled, vdd, nulled_ramp[0])
-    figures = {"offset_after_null_mv": max(map(abs, after)) * 1e3, "offset_before_null_mv": max(map(abs, before)) * 1e3}
+    figures = {"offset_after_null_mv": max(map(abs, after)) * 1e3, "offset_before_null_mv": max(map(abs, before)) * 1e3,
+               "outside_ramp": len(after_outside) + len(before_outside)}
     for index, replica in enumerate(SLICES):
         figures[f"{replica}_code"] = codes[index]
         figures[f"{replica}_after_null_mv"] = after[index] * 1e3
         figures[f"{replica}_before_null_mv"] = before[index] * 1e3
+        figures[f"{replica}_outside_after"] = int(index in after_outside)
+        figures[f"{replica}_outside_before"] = int(index in before_outside)
     return figures
 
 

@@ -247,6 +247,22 @@ def test_trip_fails_when_a_comparator_never_turns(tmp_path):
         figures.trip_points(early, VDD, 100e-9)
 
 
+def test_null_figures_bound_an_offset_beyond_the_ramp(tmp_path):
+    # The nulled ramp runs from -5 mV at 0.1 mV a cycle for about 110 cycles, so a residual of
+    # +20 mV is never reached and one of -8 mV reads above from the start.
+    for offsets, index, sign in (([0.0, 0.020, 0.0, 0.0, -0.0004], 1, 1), ([-0.008, 0.0, 0.0003, 0.0, 0.0], 0, -1)):
+        nulled = ramp_waves(tmp_path, "nulled.data", offsets)
+        raw = ramp_waves(tmp_path, "raw.data", [0.0] * 5, slope=1e-3, start=50e-9, base=-50e-3)
+        result = figures.null_figures(nulled, raw, VDD, (100e-9, 100e-9 + 110 * 25e-9), (50e-9, None))
+        replica = figures.SLICES[index]
+        assert result[f"{replica}_outside_after"] == 1
+        assert result["outside_ramp"] == 1
+        assert sum(result[f"{name}_outside_after"] for name in figures.SLICES) == 1
+        assert math.copysign(1, result[f"{replica}_after_null_mv"]) == sign
+        assert result["offset_after_null_mv"] >= 4.9
+        assert result["offset_after_null_mv"] == pytest.approx(abs(result[f"{replica}_after_null_mv"]))
+
+
 def test_trip_is_only_sought_within_its_ramp(tmp_path):
     # comparator 2 turns at +1.5 mV, which the ramp from -5 mV reaches 65 cycles after its start
     waves = ramp_waves(tmp_path, "a.data", [0.0, 0.0, 0.0015, 0.0, 0.0])
