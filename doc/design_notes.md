@@ -125,6 +125,98 @@ be wrong. The windows allow for the code-16 trip and the first decision is ignor
 window is 7 mV either side of the trip predicted from the gate shift, and the fine window spans
 more than one coarse step.
 
+## Comparator offset
+
+The offset budget is 8 mV sigma for each comparator type at code 16, so that the 40 mV trim
+range covers five sigma. The kit draws mismatch on the threshold alone, with sigma = A/sqrt(WL)
+and A = 3.36 mV um (nfet_01v8, with a small-geometry factor that is about 1.9 at W = 0.5 um,
+L = 0.15 um), 5.86 mV um (pfet_01v8) and 10.9 mV um (pfet_01v8_lvt). In the first cut the
+minimum-size latch devices had 15 to 44 mV each, and the double-tail first stage brings them back
+to the input with a gain of only a few, which is why most of the offset came from outside the
+input pair. benches/offset_mc.sp holds eight copies of each type with their own mismatch draw,
+clock buffer, ref network and reservoir, finds each copy's trip with a 5 mV-a-cycle ramp and then
+a 0.25 mV-a-cycle ramp, and prints the sigma and the worst trip of each type.
+
+**The first cut was far outside the budget.** With the first-cut cells at tt (one sample of
+eight copies, coarse pass of a 10 mV-a-cycle ramp from -160 mV, commit 8b41f7d), the
+comparator_nmos trips spread from -48 to +32 mV and the comparator_pmos trips from -108 to
++72 mV, with one copy below -150 mV.
+
+**comparator_nmos.** The pair went from 2 x 0.3 um to 8 x 0.5 um (nf=4), which cuts its own
+sigma to about 2.7 mV and raises gm/Id, and so the first-stage gain, at the same tail. The latch
+devices are 4 um wide at L = 0.15 um (four times the first cut, eight for the NMOS pair), so
+the regeneration speed stays where it was, and the di resets are 2 x 0.3 um so that both di
+nodes are released at the same moment. One mismatch sample of eight copies gave 3.8 mV sigma
+(worst 10.2 mV) at tt and 7.0 mV (worst 13.1 mV) at ss_cold (`offset_mc` through a scratch
+copy of signoff/okerep.toml with `--samples 2 -j 1`, second sample; the run held the standard-Vt
+comparator_pmos described below). One sample of eight is a rough estimate, and
+ss_cold has little margin, so the pair or the first-stage gain still needs another step before
+the offset rows run with four samples.
+
+**comparator_pmos is not resized yet.** A standard-Vt pair, 16 x 0.5 um (nf=8), has 2.9 mV
+of pair sigma against 7 mV for the 8 x 0.6 um lvt pair, but with the first-cut latch it still
+gave 9.0 mV sigma at tt and ss_cold (`offset_mc`, one sample each), so the latch term is about
+8.5 mV at the input. With that pair `resolve` at ss_cold found no decision for either sign,
+because the first decision after the operating point was wrong at both codes that park the
+outputs. The cell stays at its first cut until the latch can be enlarged without the failures
+below.
+
+**A wider latch NMOS than xlis took the pmos decisions away from the input.** In a first resize
+of comparator_pmos the latch NMOS pair was as wide as the PMOS devices that hold the outputs
+high in reset. The NMOS pair then pulled both outputs down before di had risen, so every copy
+gave the same decision whatever its input, and no copy tripped within +/-160 mV. The hold
+devices must outdrive the latch pair in reset.
+
+**Any larger pmos latch or reset made the decisions erratic at ss_cold.** With the
+standard-Vt pair, the latch scaled four times in width at the same ratios, the latch NMOS and
+xlis only doubled, or the di resets alone at 1 x 0.3 um each gave 12 to 32 reversals in 60
+cycles within +/-1.5 mV of the trip at ss_cold (trtol=1), and the four-times latch still gave 3 at
+reltol=1e-4 trtol=1. The first-cut latch and resets with the same pair gave none. The
+cause is not found.
+
+## Simulator settings for comparator decisions
+
+**At reltol=1e-3 with a 1 ns largest step a lone comparator decided at random.** On a ramp
+without breakpoints the step is set by the truncation error alone, and the latch regenerates
+inside one or two steps that ngspice accepts without resolving the small difference that the
+first stage built up. The review deck gave mixed decisions across 120 mV, and the study below
+gave 23 reversals in 60 cycles for each type at tt. The project runs at
+`reltol=1e-3 trtol=1 klu` with `.tran 1n`. benches/ramp.sp keeps the review case (both types
+alone at code 16, 5.2 mV a cycle from -60 to +60 mV) and prints each type's reversals, which must
+be zero.
+
+The study decks put each type alone at code 16 on its own reference and input network and
+clock buffer, and ramped the input with no breakpoint inside the window. A screening pass at
+0.1 mV a cycle over +/-3 mV (60 cycles) threw out the settings that reversed or missed; a fine
+pass at 0.025 mV a cycle (50 cycles, 1.3 us) compared the rest with reltol=1e-5 and a 20 ps
+largest step. Trips are the input at the clock edge of the first decision above, on the cells of
+commit 8b41f7d. CPU is ngspice's total time for the run on a shared machine, so take it to
+about 10%.
+
+| Settings (with klu, `.tran 1n`) | tt nmos / pmos trip (mV) | ss_cold nmos / pmos trip (mV) | CPU tt (s) |
+|---|---|---|---|
+| Screening, 0.1 mV a cycle | | | |
+| reltol=1e-3 | 23 / 23 reversals | 27 / 33 reversals | 15.6 |
+| reltol=1e-3, largest step 200 ps | 17 / 9 reversals | not run | 22.2 |
+| reltol=1e-3, largest step 100 ps | 0.151 / +0.852 | not run | 29.8 |
+| reltol=1e-3 method=gear | 0.151 / -0.248 | 39 / 34 reversals | 21.0 |
+| reltol=1e-3 trtol=2 | 0.151 / -0.548 | 23 reversals / 0.045 | 21.4 |
+| reltol=3e-4 | 0.151 / -0.448 | not run | 22.6 |
+| reltol=1e-3, largest step 50 ps | 0.151 / -0.548 | not run | 50.9 |
+| reltol=1e-3 trtol=1 method=gear | 0.151 / -0.648 | not run | 38.6 |
+| Fine, 0.025 mV a cycle | | | |
+| reltol=1e-5, largest step 20 ps (reference) | 0.088 / -0.737 | 0.136 / 0.061 | 132.8 |
+| reltol=1e-4 trtol=1 | 0.088 / -0.737 | 0.136 / 0.061 | 75.8 |
+| reltol=1e-4 | 0.088 / -0.687 | 0.111 / 0.036 (1 pmos reversal) | 39.7 |
+| reltol=1e-3 trtol=1 | 0.088 / -0.687 | 0.136 / 0.011 (2 pmos reversals) | 34.2 |
+
+trtol=1 is the cheapest setting whose trips stay within 0.1 mV of the reference at both
+corners (0.05 mV at most), at about 2.2 times the CPU of the erratic default. Within 0.05 mV of
+its trip comparator_pmos still flips now and then at ss_cold; a bench that needs the trip finer
+than 0.1 mV uses reltol=1e-4 trtol=1. A 100 ps largest step is a trap: its decisions were clean
+but comparator_pmos tripped 1.6 mV off. gear integration, trtol=2 and a 200 ps largest step
+reversed at ss_cold or tt.
+
 ## Whole circuit
 
 **A 136-cycle regulation run did not finish within 30 minutes** at tt. A 30 ns copy of the deck
