@@ -156,9 +156,10 @@ the offset rows run with four samples.
 **comparator_pmos is not resized yet.** A standard-Vt pair, 16 x 0.5 um (nf=8), has 2.9 mV
 of pair sigma against 7 mV for the 8 x 0.6 um lvt pair, but with the first-cut latch it still
 gave 9.0 mV sigma at tt and ss_cold (`offset_mc`, one sample each), so the latch term is about
-8.5 mV at the input. With that pair `resolve` at ss_cold found no decision for either sign,
+8.5 mV at the input. That pair also lacks headroom at 0.55 V: `pairs` read -29 mV of overdrive at the
+start of evaluation at ss_cold, and `resolve` at ss_cold found no decision for either sign,
 because the first decision after the operating point was wrong at both codes that park the
-outputs. The cell stays at its first cut until the latch can be enlarged without the failures
+outputs. A larger lvt pair is the next step, with the sampling cap trimmed for the step. The cell stays at its first cut until the latch can be enlarged without the failures
 below.
 
 **A wider latch NMOS than xlis took the pmos decisions away from the input.** In a first resize
@@ -171,8 +172,9 @@ devices must outdrive the latch pair in reset.
 standard-Vt pair, the latch scaled four times in width at the same ratios, the latch NMOS and
 xlis only doubled, or the di resets alone at 1 x 0.3 um each gave 12 to 32 reversals in 60
 cycles within +/-1.5 mV of the trip at ss_cold (trtol=1), and the four-times latch still gave 3 at
-reltol=1e-4 trtol=1. The first-cut latch and resets with the same pair gave none. The
-cause is not found.
+reltol=1e-4 trtol=1. The first-cut latch and resets with the same pair gave none. The four-times
+latch with the first-cut lvt pair also reversed (25), so the pair alone does not explain it, and
+the cause is not found.
 
 ## Simulator settings for comparator decisions
 
