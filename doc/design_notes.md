@@ -153,6 +153,13 @@ comparator_pmos described below). One sample of eight is a rough estimate, and
 ss_cold has little margin, so the pair or the first-stage gain still needs another step before
 the offset rows run with four samples.
 
+The resize keeps the timing and the trim DAC: `resolve` gives 3.02 ns for comparator_nmos at
+ss_cold and 3.30 ns at ss_hot, and `trim` at tt gives steps of 2.84 to 2.87 mV, a 42.7 mV range
+and a 0.09 mV null-shift error. It costs power: comparator_nmos draws 45.5 uW at tt against
+30.4 uW for the first cut, from a scratch deck that clocks one comparator of each type at 40 MHz
+with a +/-5 mV input of alternating sign. The 25 uW budget was already missed by the first cut of
+both types (30.4 and 29.2 uW), and the wider latch is where the extra charge goes.
+
 **comparator_pmos is not resized yet.** A standard-Vt pair, 16 x 0.5 um (nf=8), has 2.9 mV
 of pair sigma against 7 mV for the 8 x 0.6 um lvt pair, but with the first-cut latch it still
 gave 9.0 mV sigma at tt and ss_cold (`offset_mc`, one sample each), so the latch term is about
