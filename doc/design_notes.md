@@ -163,11 +163,11 @@ both types (30.4 and 29.2 uW), and the wider latch is where the extra charge goe
 **comparator_pmos is not resized yet.** A standard-Vt pair, 16 x 0.5 um (nf=8), has 2.9 mV
 of pair sigma against 7 mV for the 8 x 0.6 um lvt pair, but with the first-cut latch it still
 gave 9.0 mV sigma at tt and ss_cold (`offset_mc`, one sample each), so the latch term is about
-8.5 mV at the input. That pair also lacks headroom at 0.55 V: `pairs` read -29 mV of overdrive at the
-start of evaluation at ss_cold, and `resolve` at ss_cold found no decision for either sign,
+8.5 mV at the input. That pair also lacks headroom at 0.55 V: `pairs` read -29 mV of
+overdrive at the start of evaluation at ss_cold, and `resolve` at ss_cold found no decision for either sign,
 because the first decision after the operating point was wrong at both codes that park the
-outputs. A larger lvt pair is the next step, with the sampling cap trimmed for the step. The cell stays at its first cut until the latch can be enlarged without the failures
-below.
+outputs. The cell stays at its first cut. A larger lvt pair, with the sampling cap cut back to
+hold the trim step, and a latch that can grow without the failures below are the next steps.
 
 **A wider latch NMOS than xlis took the pmos decisions away from the input.** In a first resize
 of comparator_pmos the latch NMOS pair was as wide as the PMOS devices that hold the outputs
@@ -186,9 +186,9 @@ the cause is not found.
 ## Simulator settings for comparator decisions
 
 **At reltol=1e-3 with a 1 ns largest step a lone comparator decided at random.** On a ramp
-without breakpoints the step is set by the truncation error alone, and the latch regenerates
-inside one or two steps that ngspice accepts without resolving the small difference that the
-first stage built up. The review deck gave mixed decisions across 120 mV, and the study below
+without breakpoints the step is set by the truncation error alone, and we take it that the
+latch regenerates inside one or two steps that ngspice accepts before the small difference
+built up by the first stage is resolved. The review deck gave mixed decisions across 120 mV, and the study below
 gave 23 reversals in 60 cycles for each type at tt. The project runs at
 `reltol=1e-3 trtol=1 klu` with `.tran 1n`. benches/ramp.sp keeps the review case (both types
 alone at code 16, 5.2 mV a cycle from -60 to +60 mV) and prints each type's reversals, which must
@@ -220,7 +220,8 @@ about 10%.
 | reltol=1e-3 trtol=1 | 0.088 / -0.687 | 0.136 / 0.011 (2 pmos reversals) | 34.2 |
 
 trtol=1 is the cheapest setting whose trips stay within 0.1 mV of the reference at both
-corners (0.05 mV at most), at about 2.2 times the CPU of the erratic default. Within 0.05 mV of
+corners (0.05 mV at most), at about 1.8 times the CPU of the erratic default in the screening
+pass. Within 0.05 mV of
 its trip comparator_pmos still flips now and then at ss_cold; a bench that needs the trip finer
 than 0.1 mV uses reltol=1e-4 trtol=1. A 100 ps largest step is a trap: its decisions were clean
 but comparator_pmos tripped 1.6 mV off. gear integration, trtol=2 and a 200 ps largest step
