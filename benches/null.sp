@@ -2,13 +2,10 @@ Okerep comparator offsets before and after the start-up null
 .include $ROOT/cells/controller.sp
 .include $ROOT/tests/cases/stimulus_null.sp
 
-* The bench first holds the controller in reset and keeps null from the
-* comparators, so the trims sit at code 16 and a 4.5 mV-a-cycle ramp finds
-* the raw offsets (55 to 555 ns). It then releases reset at 580 ns, the
-* controller nulls the comparators, and from 1.03 us the sense inputs ramp by
-* 0.2 mV a cycle over +/-2.2 mV, so a residual beyond that is never found and
-* fails the run. One transient holds both, so the raw and nulled figures
-* share one mismatch draw.
+* The controller nulls the five comparators from reset, and from 455 ns each
+* sense input ramps by 0.2 mV a cycle over +/-2.2 mV, which finds its
+* residual offset. The offset before the null is worked out from the code and
+* the residual, since a raw ramp would add 23 cycles to every sample.
 
 vdd_ip vdd 0 {vdd}
 vdd_bench vddb 0 {vdd}
@@ -24,29 +21,26 @@ vrefcm_src vrefcm_s 0 {vrefcm}
 rrefcm vrefcm_s vrefcm_in 200
 crefcm vrefcm_in 0 10p
 
-* clock, reset and the hold that keeps the controller out of the raw ramp
-vhold hold 0 pwl(0 {vdd} 580n {vdd} 580.1n 0)
-vfree free 0 pwl(0 0 580n 0 580.1n {vdd})
+* clock and reset
 xclk1 clk_src 0 0 vddb vddb clk_b sky130_fd_sc_hd__inv_2
 xclk2 clk_b 0 0 vddb vddb clk sky130_fd_sc_hd__inv_8
-xreset1 reset_src hold 0 0 vddb vddb reset_held sky130_fd_sc_hd__or2_2
-xreset2 reset_held 0 0 vddb vddb reset sky130_fd_sc_hd__buf_2
-xnull nulling_control free 0 0 vddb vddb nulling sky130_fd_sc_hd__and2_2
+xreset1 reset_src 0 0 vddb vddb reset_b sky130_fd_sc_hd__inv_2
+xreset2 reset_b 0 0 vddb vddb reset sky130_fd_sc_hd__inv_2
 
 * sense inputs: a reservoir driven by the reference plus the ramp
-vramp0 sense_s0 vrefp_s pwl(0 -45m 55n -45m 555n 45m 560n -2.2m 1.03u -2.2m 1.58u 2.2m)
+vramp0 sense_s0 vrefp_s pwl(0 -2.2m 455n -2.2m 1005n 2.2m)
 rsense0 sense_s0 sense0 1k
 xres0 sense0 0 reservoir c=50e-12
-vramp1 sense_s1 vrefp_s pwl(0 -45m 55n -45m 555n 45m 560n -2.2m 1.03u -2.2m 1.58u 2.2m)
+vramp1 sense_s1 vrefp_s pwl(0 -2.2m 455n -2.2m 1005n 2.2m)
 rsense1 sense_s1 sense1 1k
 xres1 sense1 0 reservoir c=50e-12
-vramp2 sense_s2 vrefn_s pwl(0 -45m 55n -45m 555n 45m 560n -2.2m 1.03u -2.2m 1.58u 2.2m)
+vramp2 sense_s2 vrefn_s pwl(0 -2.2m 455n -2.2m 1005n 2.2m)
 rsense2 sense_s2 sense2 1k
 xres2 sense2 0 reservoir c=50e-12
-vramp3 sense_s3 vrefn_s pwl(0 -45m 55n -45m 555n 45m 560n -2.2m 1.03u -2.2m 1.58u 2.2m)
+vramp3 sense_s3 vrefn_s pwl(0 -2.2m 455n -2.2m 1005n 2.2m)
 rsense3 sense_s3 sense3 1k
 xres3 sense3 0 reservoir c=50e-12
-vramp4 sense_s4 vrefcm_s pwl(0 -45m 55n -45m 555n 45m 560n -2.2m 1.03u -2.2m 1.58u 2.2m)
+vramp4 sense_s4 vrefcm_s pwl(0 -2.2m 455n -2.2m 1005n 2.2m)
 rsense4 sense_s4 sense4 1k
 xres4 sense4 0 reservoir c=50e-12
 
@@ -64,7 +58,7 @@ xload2 ready2 0 0 vdd vdd ready2_b sky130_fd_sc_hd__inv_1
 xload3 ready3 0 0 vdd vdd ready3_b sky130_fd_sc_hd__inv_1
 xload4 ready4 0 0 vdd vdd ready4_b sky130_fd_sc_hd__inv_1
 
-xctl clk reset above0 above1 above2 above3 above4 nulling_control
+xctl clk reset above0 above1 above2 above3 above4 nulling
 + trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
 + trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
 + trim4_4 trim4_3 trim4_2 trim4_1 trim4_0

@@ -248,21 +248,23 @@ foreach i 1 2 3 4 5 6 7 8
   end
 end
 
-* fine pass, 0.25 mV a cycle from 7 mV below each coarse trip
-alterparam cycles = 36
-alterparam step_mv = 0.25
+* fine pass, 1 mV a cycle from 8 mV below each coarse trip
+* A 1 mV grid adds under 0.3 mV rms to each trip, which is enough for a
+* sigma of several mV and keeps the run short.
+alterparam cycles = 11
+alterparam step_mv = 1
 alterparam lo_mv = 0
 foreach i 1 2 3 4 5 6 7 8
-  let st = floor(coarse_n$i) - 7
+  let st = floor(coarse_n$i) - 8
   alterparam start_n$i = $&st
 end
 foreach i 1 2 3 4 5 6 7 8
-  let st = floor(coarse_p$i) - 7
+  let st = floor(coarse_p$i) - 8
   alterparam start_p$i = $&st
 end
 set okv = "$&ok"
 reset
-tran 1n 920n
+tran 1n 290n
 let mid = $midv
 let ok = $okv
 let comparator_power_uw = $powerv

@@ -12,6 +12,8 @@ from pathlib import Path
 CLEAN_SAMPLE = 0.996      # end of fine settling (24.9 ns at 40 MS/s)
 DIRTY_SAMPLE = 0.694      # end of the dirty window, just before the switch to clean
 PEAK_MARGIN = 100e-9      # a start-up peak must lie this far before the end of the run
+ZERO_CODE = 16            # trim code with no threshold shift
+TRIM_STEP = 2.85e-3       # nominal trim step, trim bench 2.79 to 2.90 mV over the corners
 
 SLICES = ("vrefp_dirty", "vrefp_clean", "vrefn_dirty", "vrefn_clean", "vrefcm")
 
@@ -268,23 +270,27 @@ def trim_codes(waves, vdd, time, comparators=5):
     return codes
 
 
-def null_figures(nulled, raw, vdd, nulled_ramp, raw_ramp):
-    """Offsets after and before the null; each ramp is (start, end) in seconds.
+def null_figures(waves, vdd, ramp, step=TRIM_STEP):
+    """Offsets after and before the null, from the ramp (start, end in seconds) that follows it.
 
-    An offset beyond its ramp is printed as the ramp's end, a lower bound on its magnitude, and
-    flagged with REPLICA_outside_after or REPLICA_outside_before = 1.
+    The residual is the trip on the ramp. The raw offset at code 16 is the residual less the
+    threshold that the searched code k adds, -(k - 16) steps, taken with the nominal step. A
+    residual beyond the ramp is printed as the ramp's end, a lower bound on its magnitude, and
+    flagged with REPLICA_outside_after = 1. A code at either end of the DAC means the raw offset
+    may lie beyond the trim range, so its raw figure is also a bound, flagged as outside_before.
     """
-    after, after_outside = trip_points(nulled, vdd, *nulled_ramp, bounded=True)
-    before, before_outside = trip_points(raw, vdd, *raw_ramp, bounded=True)
-    codes = trim_codes(nulled, vdd, nulled_ramp[0])
+    after, outside = trip_points(waves, vdd, *ramp, bounded=True)
+    codes = trim_codes(waves, vdd, ramp[0])
+    before = [residual - (code - ZERO_CODE) * step for residual, code in zip(after, codes)]
+    ends = [index for index, code in enumerate(codes) if code in (0, 2 * ZERO_CODE - 1)]
     figures = {"offset_after_null_mv": max(map(abs, after)) * 1e3, "offset_before_null_mv": max(map(abs, before)) * 1e3,
-               "outside_ramp": len(after_outside) + len(before_outside)}
+               "outside_ramp": len(outside)}
     for index, replica in enumerate(SLICES):
         figures[f"{replica}_code"] = codes[index]
         figures[f"{replica}_after_null_mv"] = after[index] * 1e3
         figures[f"{replica}_before_null_mv"] = before[index] * 1e3
-        figures[f"{replica}_outside_after"] = int(index in after_outside)
-        figures[f"{replica}_outside_before"] = int(index in before_outside)
+        figures[f"{replica}_outside_after"] = int(index in outside)
+        figures[f"{replica}_outside_before"] = int(index in ends)
     return figures
 
 
@@ -304,10 +310,8 @@ def main(argv=None):
     parser.add_argument("--first", type=int, default=34)
     parser.add_argument("--count", type=int, default=96)
     parser.add_argument("--codes", default="tests/cases/mdac_stimulus.txt")
-    parser.add_argument("--nulled-ramp", type=float, nargs=2, default=(1.03e-6, 1.58e-6),
+    parser.add_argument("--nulled-ramp", type=float, nargs=2, default=(455e-9, 1005e-9),
                         help="start and end of the ramp after the null (s)")
-    parser.add_argument("--raw-ramp", type=float, nargs=2, default=(55e-9, 555e-9),
-                        help="start and end of the ramp before the null (s)")
     arguments = parser.parse_args(argv)
     try:
         folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR", "."))
@@ -316,8 +320,7 @@ def main(argv=None):
         targets = {"vrefp_dirty": references["vrefp"], "vrefp_clean": references["vrefp"], "vrefn_dirty": references["vrefn"],
                    "vrefn_clean": references["vrefn"], "vrefcm": references["vrefcm"]}
         if arguments.bench == "null":
-            waves = Waves(folder / "null.data")
-            figures = null_figures(waves, waves, vdd, arguments.nulled_ramp, arguments.raw_ramp)
+            figures = null_figures(Waves(folder / "null.data"), vdd, arguments.nulled_ramp)
         elif arguments.bench == "regulation":
             waves = Waves(folder / "regulation.data")
             figures = regulation(waves, arguments.start, arguments.period, arguments.first, arguments.count, targets, vdd,

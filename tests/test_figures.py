@@ -231,11 +231,29 @@ def test_null_figures_pick_the_largest_magnitude_in_either_order(tmp_path):
     codes = (3, 16, 17, 31, 0)
     for offsets, expected in (([0.0015, -0.0004, 0.0, 0.0, 0.0], 1.5), ([0.0004, -0.0019, 0.0, 0.0, 0.0], 1.9)):
         nulled = ramp_waves(tmp_path, "nulled.data", offsets, codes=codes)
-        raw = ramp_waves(tmp_path, "raw.data", [value * 10 for value in offsets], slope=1e-3, start=50e-9, base=-50e-3)
-        result = figures.null_figures(nulled, raw, VDD, (100e-9, None), (50e-9, None))
+        result = figures.null_figures(nulled, VDD, (100e-9, None))
         assert result["offset_after_null_mv"] == pytest.approx(expected, abs=0.06)
-        assert result["offset_before_null_mv"] == pytest.approx(expected * 10, abs=0.6)
         assert [result[f"{name}_code"] for name in figures.SLICES] == list(codes)
+
+
+def test_raw_offset_follows_code_and_residual(tmp_path):
+    # Code 3 takes 13 steps off the threshold, code 17 adds one, and a residual adds on top.
+    codes = (3, 16, 17, 20, 9)
+    offsets = [0.0010, -0.0004, 0.0, 0.0012, -0.0008]
+    result = figures.null_figures(ramp_waves(tmp_path, "n.data", offsets, codes=codes), VDD, (100e-9, None), step=2.8e-3)
+    expected = [offset - (code - 16) * 2.8e-3 for offset, code in zip(offsets, codes)]
+    for name, value in zip(figures.SLICES, expected):
+        assert result[f"{name}_before_null_mv"] == pytest.approx(value * 1e3, abs=0.06)
+    assert result["offset_before_null_mv"] == pytest.approx(37.4, abs=0.06)
+    assert result["vrefp_dirty_before_null_mv"] > 0 > result["vrefn_dirty_before_null_mv"]
+    assert not any(result[f"{name}_outside_before"] for name in figures.SLICES)
+
+
+def test_raw_offset_at_the_end_of_the_code_is_flagged(tmp_path):
+    for codes, index in (((0, 16, 16, 16, 16), 0), ((16, 16, 16, 31, 16), 3)):
+        result = figures.null_figures(ramp_waves(tmp_path, "n.data", [0.0] * 5, codes=codes), VDD, (100e-9, None))
+        flagged = [name for name in figures.SLICES if result[f"{name}_outside_before"]]
+        assert flagged == [figures.SLICES[index]]
 
 
 def test_trip_fails_when_a_comparator_never_turns(tmp_path):
@@ -252,8 +270,7 @@ def test_null_figures_bound_an_offset_beyond_the_ramp(tmp_path):
     # +20 mV is never reached and one of -8 mV reads above from the start.
     for offsets, index, sign in (([0.0, 0.020, 0.0, 0.0, -0.0004], 1, 1), ([-0.008, 0.0, 0.0003, 0.0, 0.0], 0, -1)):
         nulled = ramp_waves(tmp_path, "nulled.data", offsets)
-        raw = ramp_waves(tmp_path, "raw.data", [0.0] * 5, slope=1e-3, start=50e-9, base=-50e-3)
-        result = figures.null_figures(nulled, raw, VDD, (100e-9, 100e-9 + 110 * 25e-9), (50e-9, None))
+        result = figures.null_figures(nulled, VDD, (100e-9, 100e-9 + 110 * 25e-9))
         replica = figures.SLICES[index]
         assert result[f"{replica}_outside_after"] == 1
         assert result["outside_ramp"] == 1

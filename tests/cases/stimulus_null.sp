@@ -1,5 +1,5 @@
 * null timing and MDAC stimulus, written by tests/cases/make_stimulus.py (seed 20261219); do not edit
-.param stim_start=5e-09 stim_stop=1.605e-06 stim_first_load=1000000000 stim_cycles=64
+.param stim_start=5e-09 stim_stop=1.03e-06 stim_first_load=1000000000 stim_cycles=41
 vclk_src clk_src 0 pwl(
 + 0.0000n 0 5.0000n 0 5.1000n {vdd} 17.5000n {vdd} 17.6000n 0 30.0000n 0 30.1000n {vdd} 42.5000n {vdd}
 + 42.6000n 0 55.0000n 0 55.1000n {vdd} 67.5000n {vdd} 67.6000n 0 80.0000n 0 80.1000n {vdd} 92.5000n {vdd}
@@ -21,19 +21,7 @@ vclk_src clk_src 0 pwl(
 + 842.6000n 0 855.0000n 0 855.1000n {vdd} 867.5000n {vdd} 867.6000n 0 880.0000n 0 880.1000n {vdd} 892.5000n {vdd}
 + 892.6000n 0 905.0000n 0 905.1000n {vdd} 917.5000n {vdd} 917.6000n 0 930.0000n 0 930.1000n {vdd} 942.5000n {vdd}
 + 942.6000n 0 955.0000n 0 955.1000n {vdd} 967.5000n {vdd} 967.6000n 0 980.0000n 0 980.1000n {vdd} 992.5000n {vdd}
-+ 992.6000n 0 1005.0000n 0 1005.1000n {vdd} 1017.5000n {vdd} 1017.6000n 0 1030.0000n 0 1030.1000n {vdd} 1042.5000n {vdd}
-+ 1042.6000n 0 1055.0000n 0 1055.1000n {vdd} 1067.5000n {vdd} 1067.6000n 0 1080.0000n 0 1080.1000n {vdd} 1092.5000n {vdd}
-+ 1092.6000n 0 1105.0000n 0 1105.1000n {vdd} 1117.5000n {vdd} 1117.6000n 0 1130.0000n 0 1130.1000n {vdd} 1142.5000n {vdd}
-+ 1142.6000n 0 1155.0000n 0 1155.1000n {vdd} 1167.5000n {vdd} 1167.6000n 0 1180.0000n 0 1180.1000n {vdd} 1192.5000n {vdd}
-+ 1192.6000n 0 1205.0000n 0 1205.1000n {vdd} 1217.5000n {vdd} 1217.6000n 0 1230.0000n 0 1230.1000n {vdd} 1242.5000n {vdd}
-+ 1242.6000n 0 1255.0000n 0 1255.1000n {vdd} 1267.5000n {vdd} 1267.6000n 0 1280.0000n 0 1280.1000n {vdd} 1292.5000n {vdd}
-+ 1292.6000n 0 1305.0000n 0 1305.1000n {vdd} 1317.5000n {vdd} 1317.6000n 0 1330.0000n 0 1330.1000n {vdd} 1342.5000n {vdd}
-+ 1342.6000n 0 1355.0000n 0 1355.1000n {vdd} 1367.5000n {vdd} 1367.6000n 0 1380.0000n 0 1380.1000n {vdd} 1392.5000n {vdd}
-+ 1392.6000n 0 1405.0000n 0 1405.1000n {vdd} 1417.5000n {vdd} 1417.6000n 0 1430.0000n 0 1430.1000n {vdd} 1442.5000n {vdd}
-+ 1442.6000n 0 1455.0000n 0 1455.1000n {vdd} 1467.5000n {vdd} 1467.6000n 0 1480.0000n 0 1480.1000n {vdd} 1492.5000n {vdd}
-+ 1492.6000n 0 1505.0000n 0 1505.1000n {vdd} 1517.5000n {vdd} 1517.6000n 0 1530.0000n 0 1530.1000n {vdd} 1542.5000n {vdd}
-+ 1542.6000n 0 1555.0000n 0 1555.1000n {vdd} 1567.5000n {vdd} 1567.6000n 0 1580.0000n 0 1580.1000n {vdd} 1592.5000n {vdd}
-+ 1592.6000n 0
++ 992.6000n 0 1005.0000n 0 1005.1000n {vdd} 1017.5000n {vdd} 1017.6000n 0
 + )
 vreset_src reset_src 0 pwl(
 + 0.0000n {vdd} 12.0000n {vdd} 12.1000n 0
