@@ -325,7 +325,49 @@ co-simulation").
 **The start-up deck voided itself.** It measured when `ready` rose, and `ready` waits until every
 clean replica has walked its overshoot back, which at tt takes longer than the 3.5 us run (VREFN
 clean was still 0.3 mV high). A failed measure voids the run, so the crossing and overshoot rows
-got no figure although the waveforms meet them. The ready time must become an optional measure.
+got no figure although the waveforms meet them. The deck now ends at 2.5 us, once every
+reservoir has crossed and peaked, with no measure that can fail; measure/okerep_figures.py fails
+if a reservoir's peak lies within 100 ns of the end, because its overshoot would then read low.
+`ready` is left to the model.
+
+## Simulation cost
+
+We profiled with ngspice's `rusage` on scratch copies of the regulation deck at tt (commit
+9b3f2c3, gate-level controller, reltol=1e-3 without trtol). The first 16 cycles, where the
+controller runs the null and the load is idle, take 243 time points a cycle. Over the first 40
+cycles the mean is 411 time points a cycle with 26% rejected, so the regulating cycles take
+about 500. The load is not the cause: a copy with the load live from the first cycle but every
+comparator far from its threshold took 215 a cycle. The cost is the five comparators deciding
+within a fraction of a millivolt of their trip every cycle, which needs short steps through the
+regeneration. It belongs to the circuit, and the bench's breakpoints (the clock and window
+edges, one input and code step at the clock edge) add little to it.
+
+**trtol=1 doubles the time points.** On a 16-cycle copy it gave 8591 time points against 3447,
+183 s against 89 s. It stays, because the comparators' decisions need it (see "Simulator
+settings for comparator decisions").
+
+**bypass=1 saves a quarter of the device evaluations.** The same copy took 66 s against 89 s
+with the same time points. We checked it on the figures that do not depend on the loops'
+decision sequence (`signoff sim` of `packet` and `resolve` at tt, trtol=1, with and without
+bypass): the clean packets moved by 0.5% at most (23.33 against 23.44 fC up at VREFP, 36.33
+against 36.23 fC at VREFN), the dirty packets by 0.03% and the resolve times by 0.01%. The
+null bench gave 0.844 against 0.845 mV after the null and 2.443 against 2.444 mV before it. The
+regulation run at tt gave 172 against 175 uV of ripple, inside the 8% that the start state
+alone moves it, and took 16.5 against 22 minutes. Every bench runs at
+`reltol=1e-3 trtol=1 bypass=1 klu`.
+
+**Whole-circuit runs are 16 to 26 CPU minutes.** With the gate-level controller, trtol=1 and
+bypass=1, the regulation run took 16.5 minutes at tt and 26 minutes at ss_cold, and the
+start-up run 17 minutes at ss_hot (`signoff sim signoff/okerep.toml`, one at a time on a shared
+machine). The ss_cold regulation run misses the 20-minute aim.
+
+**The null sample lost its raw ramp.** A null sample at ss_cold with mismatch took about 8.5
+minutes with the raw ramp, of which the 23 cycles of the raw ramp alone took 200 s (9432 time
+points, 410 a cycle). The raw offset at code 16 is now worked out from the searched code k and
+the residual r as r - (k - 16) times the nominal 2.85 mV step, which the trim bench holds to
+2.79 to 2.90 mV over the corners, so the figure is good to about 1.6 mV at the ends of the code.
+Codes 0 and 31 are flagged, since the raw offset may then lie beyond the trim range. A sample
+is now 41 cycles and took 2.4 minutes at ss_cold.
 
 ## Crossed corners
 
