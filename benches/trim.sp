@@ -544,10 +544,17 @@ end
 if nerr_n > null_shift_error_mv
   let null_shift_error_mv = nerr_n
 end
+let trip16_worst_mv = abs(trip_p16)
+if abs(trip_c16) > trip16_worst_mv
+  let trip16_worst_mv = abs(trip_c16)
+end
+if abs(trip_n16) > trip16_worst_mv
+  let trip16_worst_mv = abs(trip_n16)
+end
 print trip_p00 trip_p16 trip_p31 trip_c00 trip_c16 trip_c31 trip_n00 trip_n16 trip_n31
 print step_p step_c step_n null_shift_p null_shift_c null_shift_n
 if ok > 0.5
-  print trim_step_min_mv trim_step_max_mv trim_range_mv null_shift_error_mv
+  print trim_step_min_mv trim_step_max_mv trim_range_mv null_shift_error_mv trip16_worst_mv
 else
   echo trip outside its ramp window, figures withheld
 end
