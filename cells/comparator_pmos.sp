@@ -233,13 +233,17 @@ xqb2p qb above qba vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 xqb1n qb orb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqb2n qb above vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ready = out_s or out_r fallen
-* Both inputs are high in every reset, so this gate adds the same load to
-* each latch output whatever the held decision.
-xrd1p ready out_s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the phase generator
-xrd2p ready out_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the phase generator
-xrd1n ready out_s rdx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the phase generator
-xrd2n rdx out_r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the phase generator
+* ready = osb or orb risen
+* A NOR of the buffered outputs with two pull-up stacks in opposite order, so
+* each latch output sees one inverter and osb and orb see the same load.
+xrd1p rdu1 osb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pair, half of the pull-up
+xrd2p readyb orb rdu1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pair, half of the pull-up
+xrd3p rdu2 orb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pair, half of the pull-up
+xrd4p readyb osb rdu2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pair, half of the pull-up
+xrd1n readyb osb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ the decision edge
+xrd2n readyb orb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ the decision edge
+xrdp ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives the phase generator
+xrdn ready readyb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives the phase generator
 
 * wire loads
 * DAC bottom plates carry 10% of their MIM to the substrate.
@@ -275,4 +279,5 @@ cw_ms mid_s vss 0.3f
 cw_mr mid_r vss 0.3f
 cw_ab above vss 2f
 cw_rd ready vss 2f
+cw_rb readyb vss 1f
 .ends comparator_pmos
