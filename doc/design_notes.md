@@ -214,14 +214,59 @@ and a 0.09 mV null-shift error. It costs power: comparator_nmos draws 45.5 uW at
 with a +/-5 mV input of alternating sign. The 25 uW budget was already missed by the first cut of
 both types (30.4 and 29.2 uW), and the wider latch is where the extra charge goes.
 
-**comparator_pmos is not resized yet.** A standard-Vt pair, 16 x 0.5 um (nf=8), has 2.9 mV
+**The standard-Vt pmos pair.** A standard-Vt pair, 16 x 0.5 um (nf=8), has 2.9 mV
 of pair sigma against 7 mV for the 8 x 0.6 um lvt pair, but with the first-cut latch it still
 gave 9.0 mV sigma at tt and ss_cold (`offset_mc`, one sample each), so the latch term is about
 8.5 mV at the input. That pair also lacks headroom at 0.55 V: `pairs` read -29 mV of
 overdrive at the start of evaluation at ss_cold, and `resolve` at ss_cold found no decision for either sign,
 because the first decision after the operating point was wrong at both codes that park the
-outputs. The cell stays at its first cut. A larger lvt pair, with the sampling cap cut back to
-hold the trim step, and a latch that can grow without the failures below are the next steps.
+outputs.
+
+**comparator_pmos is not resized yet; the best attempt misses the pair headroom.** The
+attempt has a 16 x 0.5 um lvt pair (nf=8, about 5.4 mV of pair sigma from the kit's A), a
+4 x 0.5 um PMOS tail (nf=2) that limits the pair current, xlis at 8 um, the latch NMOS at
+1 x 0.3 um, the latch PMOS at 2 x 0.3 um and the latch tail at 0.84 um. Two samples of eight
+copies gave 7.5 and 4.6 mV sigma at tt and 7.8 and 3.9 mV at ss_cold, worst copy 14.5 mV
+(`offset_mc` through a scratch copy of the deck that holds only the eight comparator_pmos
+copies, `--samples 2 -j 1`), and `resolve` gave 3.25 and 3.29 ns at ss_cold and ss_hot. The
+same copies lead at both corners, so the pair dominates. `pairs` reads the pmos overdrive in
+the first evaluation after the operating point, when src starts from about 0.3 V and rises
+through the limited tail, and found 174, 54, -41 and 235 mV at tt, ss_cold, ss_hot and ff_cold,
+so the attempt stays out of the cell. A scratch deck read 116 mV at ss_cold in a later cycle. A
+tail that holds src up between evaluations, or a wider tail with the pair current limited
+another way, is the next step.
+
+**The first-cut pmos first stage had a gain of about 3.** The 4 um switch tail lifted the pair
+source to within 0.3 V of VDD, so the lvt pair ran at 500 to 800 mV of overdrive (gm/Id 2 to 4)
+and both di nodes reached 1.7 V in 0.2 ns at tt, before the latch split. A latch offset of
+10 mV then came back to the input almost whole. A tail that limits the current (2 x 0.5 um or
+4 x 0.5 um) brings gm/Id to 7 to 12 at tt and ss_cold (scratch waveform deck, second cycle).
+
+**A stronger latch splits the outputs before di has risen.** The latch tail turns on with the
+first stage, so out_s and out_r sag as soon as the latch NMOS outdrives xlis, and the latch
+regenerates from its own offset. With 2 x 0.15 um latch NMOS devices the outputs split at
+di = 0.31 V at ss_cold against 0.51 V for 1 x 0.3 um. Latch area is therefore bought in L
+at the first-cut W/L, with a weaker latch tail and a wider xlis. At ss_cold the split still comes
+at di near 0.6 V, because the standard PMOS xlis has only about 1 V of gate drive there.
+
+**A 16 x 1 um pmos pair kicked its own inputs.** With that pair and a 2 x 0.5 um tail,
+`offset_mc` at tt gave 2.9 and 3.3 mV, but `resolve` found no decision for +1 mV at ss_hot.
+The waveforms showed the sense reservoir only 0.2 mV above the ref at the sampling edge of
+the measured cycle. The limited tail lets src fall to 0.3 V in the first reset and 0.9 V later
+and rise to 1.5 V in every evaluation, and the pair's gate capacitance carries that swing onto
+both gates, whose networks (50 pF behind 100 kOhm against 10 pF behind 1 kOhm) settle
+differently. The pair went back to L = 0.5 um, which halves its gate capacitance and passes
+`resolve`. The same cell at ss_cold gave trip lists in which every copy changed its decision
+in the same cycle, seen with bypass=0 as well, so the coarse trips came out 5 to 15 mV high and
+the fine pass started above the trip. The shared DAC rails of the eight copies are one path for
+such a common kick; the cause is not confirmed.
+
+**The code-16 trip at tt is not from the ready gate.** With ready taken from the buffered
+outputs through a NOR with two pull-up stacks in opposite order (commit dbfeceb), the first-cut
+cell trips at -0.63 mV at code 16 (`trim`, tt) against about -0.7 mV before, with steps of
+2.84 to 2.87 mV and a 42.7 mV range. `resolve` gives 3.12 and 2.72 ns for comparator_pmos at
+ss_cold and ss_hot, and `ramp` has no reversals at tt and ss_cold. The hot fast crossings, where
+the old gate moved the trip by up to -3 mV, were not rerun.
 
 **A wider latch NMOS than xlis took the pmos decisions away from the input.** In a first resize
 of comparator_pmos the latch NMOS pair was as wide as the PMOS devices that hold the outputs
@@ -343,7 +388,8 @@ crossings (`pairs`) and has little gain, and the ready gate, which hangs on the 
 out_s on the upper device of its NMOS stack, loads the two outputs unequally. In scratch copies
 at ff_hot, swapping the stack moves the trip from between -3 and -2 mV to above +1 mV, and a
 symmetric ready gate (two half-width stacks in opposite order, or ready from the buffered outputs
-as in comparator_nmos) puts it between -1 and -0.5 mV. Not fixed here, because comparator_pmos is being resized on another branch.
+as in comparator_nmos) puts it between -1 and -0.5 mV. The cell has the buffered, symmetric
+ready gate since commit dbfeceb; the hot fast crossings have not been rerun.
 
 **comparator_pmos has 56 mV of pair overdrive at sf, 1.62 V, -40 C** (`pairs`), against the
 100 mV row. The kit's sf corner moves the pfet_01v8_lvt threshold by 149 mV (37 mV for the
