@@ -1,0 +1,28 @@
+Okerep comparator_pmos resolve time, 1 mV of either sign at VREFN
+.include $ROOT/benches/resolve_common.inc
+.include $ROOT/benches/resolve_pmos.inc
+
+* 1 mV decisions need tighter Newton tolerance than the default
+.option reltol=1e-5
+.tran 10p 40n
+
+.control
+save clk vdd ab_pp ab_pm
+run
+
+* second rising edge to a full-swing above, as in resolve.sp
+meas tran supply find v(vdd) at=1n
+let hi = 0.9*supply
+let lo = 0.1*supply
+let mid = 0.5*supply
+meas tran t_clk when v(clk)=$&mid rise=2
+meas tran t_pp when v(ab_pp)=$&hi rise=1 from=27n
+meas tran t_pm when v(ab_pm)=$&lo fall=1 from=27n
+let pp = (t_pp - t_clk)*1e9
+let pm = (t_pm - t_clk)*1e9
+let resolve_ns = pp
+if pm > pp
+  let resolve_ns = pm
+end
+print pp pm resolve_ns
+.endc

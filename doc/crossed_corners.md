@@ -34,7 +34,7 @@ runs the named benches at the named corners, prints every figure and still judge
     signoff sim benches/crossed_corners.toml packet switches precharge --corner <all nine> -j 2
     signoff sim benches/crossed_corners.toml resolve pairs trim --corner <all nine> -j 2
 
-Both ran on commit e93fb6b. The comparator cells at that commit are the ones of 8b41f7d, so the
+Both ran on commit e93fb6b. Those runs used that commit's simulator settings, `reltol=1e-3 klu`, before trtol=1 and bypass=1 were adopted for every bench; the configuration now carries the project's settings, and the comparators have changed since (comparator_nmos resized, comparator_pmos with a symmetric ready gate), so the comparator tables below are from the earlier cells and settings. The comparator cells at that commit are the ones of 8b41f7d, so the
 comparator figures below belong to those cells and go stale when the comparators are resized.
 The precharge bench was run again after the fix described below. A trim run takes about 6 CPU
 minutes a crossing and the other benches under a minute each, so the whole set is about an hour
