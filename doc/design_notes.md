@@ -179,6 +179,19 @@ sampling switches.
 ss_cold saw comparator_pmos decide against the input in every cycle, and comparator_nmos in
 some. With trtol=1 added the decisions follow the input and the kick figure is 0.81 mV. At tt
 the figures agree within 0.01 mV between the two settings.
+**The trim DAC draws its plate charge from the input references (open).** We tried rails of
+its own for the plate drivers, rail_h and rail_l, joined to the dirty reservoirs for about
+1.2 ns after each kick edge and then, break before make, to dach and dacl, so that the pins
+supply only the residue. With coarse and fine switches of equal size (24 um lvt PMOS, 6 um
+NMOS, so their channel charge cancels), four inverters between kick and the plates, and eval
+stages lengthened to l = 5 um (comparator_nmos) and 3.9 um (comparator_pmos) to leave a fine
+phase, `refcurrent` gave 0.87 uA at tt and 1.06 uA at ss_cold against 13.5 and 16.7 uA, and the
+kick difference of comparator_nmos at VREFP fell from 1.25 to 1.17 mV. The later eval cost
+resolve time (7.64 ns at ss_cold for comparator_pmos, against 3.47 ns) and pushed the null
+shift past the trim bench's first run at ss_cold, which voided it. Since that would turn met
+rows into misses, this version is not adopted, and the next attempt must find the fine-phase
+time elsewhere than in eval (shorter plate path or a faster coarse window).
+
 ## Comparator offset
 
 The offset budget is 8 mV sigma for each comparator type at code 16, so that the 40 mV trim
