@@ -275,16 +275,22 @@ def null_figures(waves, vdd, ramp, step=TRIM_STEP):
 
     The residual is the trip on the ramp. The raw offset at code 16 is the residual less the
     threshold that the searched code k adds, -(k - 16) steps, taken with the nominal step. A
-    residual beyond the ramp is printed as the ramp's end, a lower bound on its magnitude, and
-    flagged with REPLICA_outside_after = 1. A code at either end of the DAC means the raw offset
-    may lie beyond the trim range, so its raw figure is also a bound, flagged as outside_before.
+    residual beyond the ramp is printed as the input at the ramp's end and flagged with
+    REPLICA_outside_after = 1; a code at either end of the DAC is flagged with
+    REPLICA_outside_before = 1, since the raw offset may then lie beyond the trim range. The
+    reference input droops with the DAC's draw, so such an end value can lie inside the limit
+    although the offset does not: the worst-case figures are then withheld, and the row cannot
+    pass on that sample.
     """
     after, outside = trip_points(waves, vdd, *ramp, bounded=True)
     codes = trim_codes(waves, vdd, ramp[0])
     before = [residual - (code - ZERO_CODE) * step for residual, code in zip(after, codes)]
     ends = [index for index, code in enumerate(codes) if code in (0, 2 * ZERO_CODE - 1)]
-    figures = {"offset_after_null_mv": max(map(abs, after)) * 1e3, "offset_before_null_mv": max(map(abs, before)) * 1e3,
-               "outside_ramp": len(outside)}
+    figures = {"outside_ramp": len(outside), "code_at_end": len(ends)}
+    if not outside:
+        figures["offset_after_null_mv"] = max(map(abs, after)) * 1e3
+        if not ends:
+            figures["offset_before_null_mv"] = max(map(abs, before)) * 1e3
     for index, replica in enumerate(SLICES):
         figures[f"{replica}_code"] = codes[index]
         figures[f"{replica}_after_null_mv"] = after[index] * 1e3

@@ -254,6 +254,8 @@ def test_raw_offset_at_the_end_of_the_code_is_flagged(tmp_path):
         result = figures.null_figures(ramp_waves(tmp_path, "n.data", [0.0] * 5, codes=codes), VDD, (100e-9, None))
         flagged = [name for name in figures.SLICES if result[f"{name}_outside_before"]]
         assert flagged == [figures.SLICES[index]]
+        assert result["code_at_end"] == 1
+        assert "offset_before_null_mv" not in result and result["offset_after_null_mv"] < 0.2
 
 
 def test_trip_fails_when_a_comparator_never_turns(tmp_path):
@@ -276,8 +278,8 @@ def test_null_figures_bound_an_offset_beyond_the_ramp(tmp_path):
         assert result["outside_ramp"] == 1
         assert sum(result[f"{name}_outside_after"] for name in figures.SLICES) == 1
         assert math.copysign(1, result[f"{replica}_after_null_mv"]) == sign
-        assert result["offset_after_null_mv"] >= 4.9
-        assert result["offset_after_null_mv"] == pytest.approx(abs(result[f"{replica}_after_null_mv"]))
+        assert abs(result[f"{replica}_after_null_mv"]) >= 4.9
+        assert "offset_after_null_mv" not in result and "offset_before_null_mv" not in result
 
 
 def test_trip_is_only_sought_within_its_ramp(tmp_path):

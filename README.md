@@ -62,30 +62,52 @@ The main regulation bench at the typical corner:
 
     make regulation
 
-The project's tests (figure measurements, stimulus, controller logic):
+The project's tests (figure measurements, stimulus, controller gates against the RTL, controller
+logic):
 
     make test
 
-The comparator offsets with mismatch (16 fixed-seed samples at one corner, several CPU hours)
-run outside CI:
+The comparator offsets with mismatch, 16 fixed-seed samples at one corner, as CI runs them at
+tt, ss_cold and ss_hot:
 
-    make null CORNER=tt
+    make null CORNER=ss_cold
+
+The block benches at the crossed corners, outside CI (results in
+[doc/crossed_corners.md](doc/crossed_corners.md)):
+
+    make crossed
 
 `make all` builds what the benches need (the controller's gate netlist, and a check that the
 generated stimulus is current). Yosys synthesises `rtl/okerep_control.sv` to simple gates and
 flops (`rtl/okerep_control.ys`), and `rtl/write_xspice.py` writes them as XSPICE primitives to
 `build/okerep_control_gates.sp`, which `cells/controller.sp` includes; `make gates` builds it
-alone. `make test` checks the gate netlist against the RTL cycle by cycle
-(`tests/test_control_gates.py`). CI runs `.ci/run`, which builds, runs
-`signoff run signoff/okerep.toml` whole, prints `signoff/pending` and runs `make test`.
+alone. No bench co-simulates the RTL, because d_cosim cannot step back with a rejected analog
+step. `make test` checks the gate netlist against the RTL cycle by cycle
+(`tests/test_control_gates.py`).
+
+Every bench runs at `reltol=1e-3 trtol=1 bypass=1 klu` with a 1 ns largest step. trtol=1 is the
+cheapest setting under which each comparator's trip converges within 0.1 mV, and bypass=1 saves
+a quarter of the device evaluations (doc/design_notes.md, "Simulator settings for comparator
+decisions" and "Simulation cost").
 
 ## Sign-off
 
 The project needs the `signoff` tool on the PATH, with ngspice 45 (built with XSPICE),
-Yosys with read_slang, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff run` judges every row
-of `signoff/okerep.toml`, which includes the locked limits in `signoff/okerep.limits.toml`.
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is on the open list, `signoff/pending`, which also names every part not built yet.
+Yosys with read_slang, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. Only a last line
+of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+open list, `signoff/pending`, which also names every part not built yet.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/okerep.toml | models | every locked row of the whole circuit (signoff/okerep.limits.toml) and the project's own block rows |
+| signoff/comparator_nmos.toml, signoff/comparator_pmos.toml | analog | comparator_resolve of each comparator alone |
+| signoff/packet_cell.toml | analog | packet_nodes of packet_cell alone |
+| signoff/phase_generator.toml | analog | phase_order of phase_generator driving packet_cell |
+
+The four blocks are not drawn yet (`layout = ""`), so their rows are judged on the schematic
+and stay open. CI runs `.ci/run`, which installs its packages, builds, runs `signoff run` on
+each configuration, prints the wall time and CPU minutes of each run and their total, prints
+`signoff/pending` and runs `make test`.
 
 ## Layout of the repository
 
