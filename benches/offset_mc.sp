@@ -214,7 +214,8 @@ run
 meas tran supply find v(vdd) at=1n
 let mid = 0.5*supply
 set midv = "$&mid"
-let ok = 1
+let ok_n = 1
+let ok_p = 1
 
 * comparator power, mean over the last 20 cycles of the coarse pass
 meas tran i_cmp avg i(vdd_cmp) from=139n to=639n
@@ -226,25 +227,37 @@ set powerv = "$&power"
 * that is above at 40 ns has its trip below the window.
 
 foreach i 1 2 3 4 5 6 7 8
+  let tf_n$i = 0
+  let vt = 0
   meas tran a0 find v(ab_n$i) at=40n
   meas tran tf_n$i when v(ab_n$i)=$midv rise=1 from=40n
+  if tf_n$i < 40n
+    let ok_n = 0
+    let tf_n$i = 40n
+  end
   let te = 2.1e-9 + 25e-9*floor((tf_n$i - 2.1e-9)/25e-9)
   let dv = v(sense_n$i)-v(ref_n$i)
   meas tran vt find dv at=$&te
   let coarse_n$i = vt*1e3
   if a0 > mid
-    let ok = 0
+    let ok_n = 0
   end
 end
 foreach i 1 2 3 4 5 6 7 8
+  let tf_p$i = 0
+  let vt = 0
   meas tran a0 find v(ab_p$i) at=40n
   meas tran tf_p$i when v(ab_p$i)=$midv rise=1 from=40n
+  if tf_p$i < 40n
+    let ok_p = 0
+    let tf_p$i = 40n
+  end
   let te = 2.1e-9 + 25e-9*floor((tf_p$i - 2.1e-9)/25e-9)
   let dv = v(sense_p$i)-v(ref_p$i)
   meas tran vt find dv at=$&te
   let coarse_p$i = vt*1e3
   if a0 > mid
-    let ok = 0
+    let ok_p = 0
   end
 end
 
@@ -262,32 +275,46 @@ foreach i 1 2 3 4 5 6 7 8
   let st = floor(coarse_p$i) - 8
   alterparam start_p$i = $&st
 end
-set okv = "$&ok"
+set okn = "$&ok_n"
+set okp = "$&ok_p"
 reset
 tran 1n 290n
 let mid = $midv
-let ok = $okv
+let ok_n = $okn
+let ok_p = $okp
 let comparator_power_uw = $powerv
 foreach i 1 2 3 4 5 6 7 8
+  let tf_n$i = 0
+  let vt = 0
   meas tran a0 find v(ab_n$i) at=40n
   meas tran tf_n$i when v(ab_n$i)=$midv rise=1 from=40n
+  if tf_n$i < 40n
+    let ok_n = 0
+    let tf_n$i = 40n
+  end
   let te = 2.1e-9 + 25e-9*floor((tf_n$i - 2.1e-9)/25e-9)
   let dv = v(sense_n$i)-v(ref_n$i)
   meas tran vt find dv at=$&te
   let trip_n$i = vt*1e3
   if a0 > mid
-    let ok = 0
+    let ok_n = 0
   end
 end
 foreach i 1 2 3 4 5 6 7 8
+  let tf_p$i = 0
+  let vt = 0
   meas tran a0 find v(ab_p$i) at=40n
   meas tran tf_p$i when v(ab_p$i)=$midv rise=1 from=40n
+  if tf_p$i < 40n
+    let ok_p = 0
+    let tf_p$i = 40n
+  end
   let te = 2.1e-9 + 25e-9*floor((tf_p$i - 2.1e-9)/25e-9)
   let dv = v(sense_p$i)-v(ref_p$i)
   meas tran vt find dv at=$&te
   let trip_p$i = vt*1e3
   if a0 > mid
-    let ok = 0
+    let ok_p = 0
   end
 end
 
@@ -319,11 +346,16 @@ let offset_mean_pmos_mv = sum/8
 let offset_sigma_pmos_mv = sqrt((sq - sum*sum/8)/7)
 let offset_worst_pmos_mv = worst
 print trip_n1 trip_n2 trip_n3 trip_n4 trip_n5 trip_n6 trip_n7 trip_n8 trip_p1 trip_p2 trip_p3 trip_p4 trip_p5 trip_p6 trip_p7 trip_p8
-if ok > 0.5
+print comparator_power_uw
+if ok_n > 0.5
   print offset_mean_nmos_mv offset_sigma_nmos_mv offset_worst_nmos_mv
-  print offset_mean_pmos_mv offset_sigma_pmos_mv offset_worst_pmos_mv comparator_power_uw
 else
-  echo a trip below its ramp window, figures withheld
+  echo a comparator_nmos trip outside its ramp window, its figures withheld
+end
+if ok_p > 0.5
+  print offset_mean_pmos_mv offset_sigma_pmos_mv offset_worst_pmos_mv
+else
+  echo a comparator_pmos trip outside its ramp window, its figures withheld
 end
 .endc
 .end

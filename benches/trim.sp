@@ -267,33 +267,33 @@ let nshift_n = (dna_n16 - dnb_n16)*1e3 - shift_n16
 set nshift_n = "$&nshift_n"
 
 * coarse ramp, 0.7 mV a cycle at 80 MHz
-* Each window spans 7 mV either side of the predicted trip, which covers
+* Each window spans 12 mV either side of the predicted trip, which covers
 * the plates' settling at the slow corners and the offset at code 16. The first decision of a
 * run starts from the operating point and is not used. A trip outside its
 * window leaves the figures unprinted.
-alterparam ramp_cycles = 20
+alterparam ramp_cycles = 35
 alterparam period = 12.5n
 alterparam step_mv = 0.7
 alterparam null_time = 1
-let st_p00 = -shift_p00 - 7
+let st_p00 = -shift_p00 - 12
 alterparam start_p00 = $&st_p00
-alterparam start_p16 = -7
-let st_p31 = -shift_p31 - 7
+alterparam start_p16 = -12
+let st_p31 = -shift_p31 - 12
 alterparam start_p31 = $&st_p31
-let st_c00 = -shift_c00 - 7
+let st_c00 = -shift_c00 - 12
 alterparam start_c00 = $&st_c00
-alterparam start_c16 = -7
-let st_c31 = -shift_c31 - 7
+alterparam start_c16 = -12
+let st_c31 = -shift_c31 - 12
 alterparam start_c31 = $&st_c31
-let st_n00 = -shift_n00 - 7
+let st_n00 = -shift_n00 - 12
 alterparam start_n00 = $&st_n00
-alterparam start_n16 = -7
-let st_n31 = -shift_n31 - 7
+alterparam start_n16 = -12
+let st_n31 = -shift_n31 - 12
 alterparam start_n31 = $&st_n31
 reset
-tran 0.5n 284n
+tran 0.5n 462n
 let first = 26n
-let last = 283n
+let last = 461n
 let ok = 1
 let mid = $midv
 let dv_p00 = v(sense_p00)-v(ref_p00)
@@ -304,7 +304,7 @@ meas tran vc_p00 find dv_p00 at=$&ts_p00
 if a0_p00 > mid or tf_p00 > last
   let ok = 0
 end
-let fs_p00 = vc_p00*1e3 - 2.0
+let fs_p00 = vc_p00*1e3 - 4.0
 set fs_p00 = "$&fs_p00"
 let dv_p16 = v(sense_p16)-v(ref_p16)
 meas tran tf_p16 when v(ab_p16)=$midv rise=1 from=$&first
@@ -314,7 +314,7 @@ meas tran vc_p16 find dv_p16 at=$&ts_p16
 if a0_p16 > mid or tf_p16 > last
   let ok = 0
 end
-let fs_p16 = vc_p16*1e3 - 2.0
+let fs_p16 = vc_p16*1e3 - 4.0
 set fs_p16 = "$&fs_p16"
 let dv_p31 = v(sense_p31)-v(ref_p31)
 meas tran tf_p31 when v(ab_p31)=$midv rise=1 from=$&first
@@ -324,7 +324,7 @@ meas tran vc_p31 find dv_p31 at=$&ts_p31
 if a0_p31 > mid or tf_p31 > last
   let ok = 0
 end
-let fs_p31 = vc_p31*1e3 - 2.0
+let fs_p31 = vc_p31*1e3 - 4.0
 set fs_p31 = "$&fs_p31"
 let dv_c00 = v(sense_c00)-v(ref_c00)
 meas tran tf_c00 when v(ab_c00)=$midv rise=1 from=$&first
@@ -334,7 +334,7 @@ meas tran vc_c00 find dv_c00 at=$&ts_c00
 if a0_c00 > mid or tf_c00 > last
   let ok = 0
 end
-let fs_c00 = vc_c00*1e3 - 2.0
+let fs_c00 = vc_c00*1e3 - 4.0
 set fs_c00 = "$&fs_c00"
 let dv_c16 = v(sense_c16)-v(ref_c16)
 meas tran tf_c16 when v(ab_c16)=$midv rise=1 from=$&first
@@ -344,7 +344,7 @@ meas tran vc_c16 find dv_c16 at=$&ts_c16
 if a0_c16 > mid or tf_c16 > last
   let ok = 0
 end
-let fs_c16 = vc_c16*1e3 - 2.0
+let fs_c16 = vc_c16*1e3 - 4.0
 set fs_c16 = "$&fs_c16"
 let dv_c31 = v(sense_c31)-v(ref_c31)
 meas tran tf_c31 when v(ab_c31)=$midv rise=1 from=$&first
@@ -354,7 +354,7 @@ meas tran vc_c31 find dv_c31 at=$&ts_c31
 if a0_c31 > mid or tf_c31 > last
   let ok = 0
 end
-let fs_c31 = vc_c31*1e3 - 2.0
+let fs_c31 = vc_c31*1e3 - 4.0
 set fs_c31 = "$&fs_c31"
 let dv_n00 = v(sense_n00)-v(ref_n00)
 meas tran tf_n00 when v(ab_n00)=$midv rise=1 from=$&first
@@ -364,7 +364,7 @@ meas tran vc_n00 find dv_n00 at=$&ts_n00
 if a0_n00 > mid or tf_n00 > last
   let ok = 0
 end
-let fs_n00 = vc_n00*1e3 - 2.0
+let fs_n00 = vc_n00*1e3 - 4.0
 set fs_n00 = "$&fs_n00"
 let dv_n16 = v(sense_n16)-v(ref_n16)
 meas tran tf_n16 when v(ab_n16)=$midv rise=1 from=$&first
@@ -374,7 +374,7 @@ meas tran vc_n16 find dv_n16 at=$&ts_n16
 if a0_n16 > mid or tf_n16 > last
   let ok = 0
 end
-let fs_n16 = vc_n16*1e3 - 2.0
+let fs_n16 = vc_n16*1e3 - 4.0
 set fs_n16 = "$&fs_n16"
 let dv_n31 = v(sense_n31)-v(ref_n31)
 meas tran tf_n31 when v(ab_n31)=$midv rise=1 from=$&first
@@ -384,12 +384,14 @@ meas tran vc_n31 find dv_n31 at=$&ts_n31
 if a0_n31 > mid or tf_n31 > last
   let ok = 0
 end
-let fs_n31 = vc_n31*1e3 - 2.0
+let fs_n31 = vc_n31*1e3 - 4.0
 set fs_n31 = "$&fs_n31"
 set okc = "$&ok"
 
-* fine ramp, 0.1 mV a cycle, from just below each coarse trip
-alterparam ramp_cycles = 28
+* fine ramp, 0.1 mV a cycle, from 4 mV below each coarse trip
+* The tracking at 80 MHz lags the coarse ramp by up to a few mV at ss_cold,
+* so the fine window starts well below the coarse trip.
+alterparam ramp_cycles = 55
 alterparam step_mv = 0.1
 alterparam start_p00 = $fs_p00
 alterparam start_p16 = $fs_p16
@@ -401,9 +403,9 @@ alterparam start_n00 = $fs_n00
 alterparam start_n16 = $fs_n16
 alterparam start_n31 = $fs_n31
 reset
-tran 0.5n 384n
+tran 0.5n 722n
 let first = 26n
-let last = 383n
+let last = 721n
 let ok = $okc
 let mid = $midv
 let dv_p00 = v(sense_p00)-v(ref_p00)

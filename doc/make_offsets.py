@@ -17,7 +17,8 @@ def read_sample(path):
         name, equals, value = line.partition("=")
         if equals:
             values[name.strip()] = float(value)
-    wanted = [f"{replica}_{what}" for replica in REPLICAS for what in ("code", "before_null_mv", "after_null_mv")]
+    wanted = [f"{replica}_{what}" for replica in REPLICAS
+              for what in ("code", "before_null_mv", "after_null_mv", "outside_after", "outside_before")]
     if missing := [name for name in wanted if name not in values]:
         raise ValueError(f"{path} lacks {', '.join(missing[:3])}")
     return values
@@ -42,13 +43,17 @@ def main():
              "# Comparator offsets before and after the null", "",
              f"Each row is one fixed-seed mismatch sample of the null bench in `signoff run signoff/okerep.toml` "
              f"({arguments.run}), on the schematic. For each comparator the table gives the raw offset at code 16 "
-             "(mV, from the 4.5 mV-a-cycle ramp), the code that the null chose and the residual offset after the null "
-             "(mV, from the 0.2 mV-a-cycle ramp).", "",
+             "(mV), the code that the null chose and the residual offset after the null "
+             "(mV, from the 0.2 mV-a-cycle ramp); the raw offset is the residual less (code - 16) nominal "
+             "steps of 2.85 mV. A value marked * lies beyond its ramp or at the end of the code, so only its "
+             "sign and a lower bound on its size are known.", "",
              "| Corner | Sample | " + " | ".join(REPLICAS) + " |",
              "|---|---|" + "---|" * len(REPLICAS)]
     for corner, sample, values in samples:
-        cells = [f"{values[f'{replica}_before_null_mv']:+.1f} / {values[f'{replica}_code']:.0f} / "
-                 f"{values[f'{replica}_after_null_mv']:+.2f}" for replica in REPLICAS]
+        def mark(replica, which):
+            return "*" if values[f"{replica}_outside_{which}"] or (which == "before" and values[f"{replica}_outside_after"]) else ""
+        cells = [f"{values[f'{replica}_before_null_mv']:+.1f}{mark(replica, 'before')} / {values[f'{replica}_code']:.0f} / "
+                 f"{values[f'{replica}_after_null_mv']:+.2f}{mark(replica, 'after')}" for replica in REPLICAS]
         lines.append(f"| {corner} | {sample} | " + " | ".join(cells) + " |")
     Path(__file__).with_name("offsets.md").write_text("\n".join(lines) + "\n")
     return 0

@@ -29,32 +29,41 @@ controller nulls the five comparators' offsets at start-up and then releases the
 
 ## Results
 
-These figures come from one run of `.ci/run` on a clean clone of commit 6cd2709 (2026-12-20), on
-the schematic with estimated wire loads. At tt the regulation rows were judged by signoff and met.
-The runs at the other corners were voided by co-simulation errors (see below), so their figures
-were read from the same runs' waveforms with `measure/okerep_figures.py` and are not signed off.
+These figures come from one run of `.ci/run` on a clean clone of commit d4b3db8 (2026-12-20,
+57 minutes for `signoff run signoff/okerep.toml` on eight cores), on the schematic with
+estimated wire loads. Every whole-circuit run ended without an ngspice error, and signoff judged
+each of these rows met at every corner.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Clean error, worst of VREFP, VREFN clean and VREFcm (mV) | 1.15 | 0.40 | 0.72 | 1.56 | 3 |
-| Clean differential ripple (uV rms) | 179 | 150 | 146 | 171 | 300 |
-| Mean error of the clean replicas (mV) | 0.92 | 0.09 | 0.53 | 1.34 | 2 |
-| Dirty error at the switch to clean (mV) | 4.4 | 6.6 | 4.2 | 4.4 | 40 |
-| Packet-cell nodes beyond the rails, regulation (mV) | 128 | 131 | 125 | 146 | 300 |
-| Power at 40 MS/s (uW) | 251 | | | | 600 |
-| Start-up crossing after the null (us) | 1.01 | 1.53 | 1.61 | 0.65 | 3 |
-| Start-up overshoot (mV) | 20 | 11 | 7 | 27 | 150 |
+| Clean error, worst of VREFP, VREFN clean and VREFcm (mV) | 0.99 | 0.55 | 0.83 | 0.98 | 3 |
+| Clean differential ripple (uV rms) | 168 | 146 | 134 | 192 | 300 |
+| Mean error of the clean replicas (mV) | 0.72 | 0.38 | 0.65 | 0.76 | 2 |
+| Dirty error at the switch to clean (mV) | 4.4 | 5.0 | 4.3 | 4.5 | 40 |
+| Packet-cell nodes beyond the rails, regulation (mV) | 128 | 131 | 125 | 246 | 300 |
+| Start-up crossing after the null (us) | 1.00 | 1.52 | 1.60 | 0.64 | 3 |
+| Start-up overshoot (mV) | 11 | 15 | 9 | 30 | 150 |
+| Packet-cell nodes beyond the rails, start-up (mV) | 128 | 132 | 124 | 234 | 300 |
+| Power at 40 MS/s (uW) | 300 | | | | 600 |
+| Comparator resolve, 1 mV (ns) | | 3.12 | 3.30 | | 8 |
 
-The full table of that run is in [doc/results.md](doc/results.md), and
-[doc/datasheet.md](doc/datasheet.md) describes the design. Two things keep rows open. First,
-in that run ngspice logged a time reversal when it rejected a step after the controller, then
-co-simulated in Icarus, had moved on, and that voided the run. The controller now runs in
-ngspice as XSPICE gates synthesised from the RTL, which step back with the analog solution,
-and the voided rows wait for the next CI run. Second, the start-up deck waits for `ready`,
-which comes after 3.5 us.
-`signoff/pending` lists every open row and every part that is not built yet: the real-number
-model, the controller's flow and bench, the drawn slice, the planted faults, and the comparator
-offsets with mismatch, which run outside CI (`make null`).
+The power ratio between 40 and 4 MS/s is 9.4 (stretch row, at least 8). The full table is in
+[doc/results.md](doc/results.md), and [doc/datasheet.md](doc/datasheet.md) describes the design.
+
+What is open, with its figures, is in `signoff/pending`. The comparator offset is the main
+one: comparator_pmos is still the first cut, with about 35 mV of offset sigma, so in the null
+bench it often ends at a code of 0 or 31 and its residual lies beyond the 2.2 mV ramp, and
+comparator_nmos keeps residuals up to about 2.5 mV (`offset_after_null`, 48 samples at tt,
+ss_cold and ss_hot). The trim DAC draws 13 to 17 uA from the input references at the ends of
+its code (`reference_current`), the kick difference between the comparator inputs is about
+1.2 mV (`kickback_difference`) and the code-16 trip is 0.5 to 0.6 mV from zero
+(`trip_code16`). The real-number model, the controller's bench and flow, the drawn slice and
+the planted faults are not built yet.
+
+CPU: that run took 407 CPU minutes for `signoff/okerep.toml` and 411 in all, over the budget of
+400 (the goal is 200). The whole-circuit runs take 16 to 26 CPU minutes each and a null sample
+2 to 3, and the cost lies in the comparators' decisions near their trip, which need trtol=1
+(doc/design_notes.md, "Simulation cost").
 
 ## Use
 

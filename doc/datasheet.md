@@ -42,6 +42,10 @@ precharge of every slice that reads below, and releases the loops. Each precharg
 on its slice's first `above`. `ready` comes once every slice has read above, and every clean
 slice has also read below after that, so it is never reported during the clean overshoot.
 
+The start-up bench follows the reservoirs from 0 V until each has crossed its target and
+peaked, about 2.5 us in; `ready` comes later, once the clean overshoot is walked back, and its
+time will be taken from the real-number model.
+
 The clock must stay at 40 MS/s until `ready`. Precharge is stopped by a decision per cycle, so
 a slower clock during start-up lets the reservoirs overshoot by hundreds of mV. After `ready`
 the clock may slow down, and the power follows it.
@@ -75,19 +79,33 @@ okerep_control (rtl/okerep_control.sv) runs on the falling clock edge:
 
 The figures of every row, with the run that made them, are in [results.md](results.md), and
 the README sums them up. The curves below are the tt regulation and start-up runs of that same
-CI run (commit 6cd2709), drawn by `doc/make_plots.py`. VREFN clean sits about 0.9 mV low at tt,
-because comparator_pmos keeps a trip of about -0.7 mV at code 16 that is within half a trim
-step, so the null leaves it.
+CI run (commit d4b3db8), drawn by `doc/make_plots.py`.
 
 ![Clean replicas at tt](regulation_tt.png)
 
 ![Start-up from 0 V at tt](startup_tt.png)
 
-## Limits of this first cut
+## Comparator offsets
+
+Each comparator samples its inputs onto MIM gate capacitors, and a 5-bit MIM threshold DAC
+shifts the sense gate by (k - 16) steps of 2.79 to 2.90 mV over the corners (trim bench). At
+start-up the controller shorts each comparator's inputs to its reference and runs a
+successive-approximation search with three votes per bit, with the threshold lowered by half a
+step, so a comparator without mismatch keeps code 16 and the residual is at most half a step.
+
+[offsets.md](offsets.md) lists, for all 48 mismatch samples of the null bench (16 at each of tt,
+ss_cold and ss_hot), each comparator's raw offset, its code and its residual. In that run the
+raw offsets of comparator_nmos had an rms of 7.0 to 7.2 mV at VREFP and 2.8 mV at VREFcm.
+Where its residual lay within the ramp it was -2.5 to +1.4 mV, with a negative bias at VREFP
+that the null cannot see (the kick difference between the reservoir and the reference
+network), and 13 of its 96 residuals at VREFP lay beyond the ramp. comparator_pmos, still the
+first cut, had raw offsets of about 39 mV rms, often ended at code 0 or 31, and left 69 of its
+96 residuals beyond the ramp. The offset row is therefore open.
+
+## Limits of this cut
 
 Every figure comes from the schematic with estimated wire loads, and the VREFP clean slice is
-not drawn yet. The runs at ss_cold, ss_hot and ff_cold, and every start-up run, were voided by
-co-simulation time reversals or by the start-up deck's wait for `ready`, so their figures were
-read from the waveforms and are not signed off. The comparator offsets with mismatch come from `make null`, which runs outside CI
-because its 48 runs take several CPU hours. The real-number model, the controller's flow and
-its bench around the model are not built yet; `signoff/pending` lists them.
+not drawn yet. comparator_pmos is not resized for offset, the trim DAC draws up to 17 uA from
+the input references at the ends of its code, and the code-16 trip is up to 0.6 mV from zero.
+The real-number model, the controller's flow and its bench around the model are not built
+yet. `signoff/pending` lists each of these with its figure.

@@ -295,6 +295,27 @@ reltol=1e-4 trtol=1. The first-cut latch and resets with the same pair gave none
 latch with the first-cut lvt pair also reversed (25), so the pair alone does not explain it, and
 the cause is not found.
 
+**The offset bench stopped on a copy outside its ramp.** With comparator_pmos still the first
+cut, some of its copies trip beyond the 5 mV-a-cycle coarse window, their `meas` found nothing,
+and the next `let` on the missing vector was an ngspice error that voided every sample, so
+neither type got a figure (CI run of d4b3db8). Each measured name is now set before its `meas`,
+a copy that is not found marks only its own type, and that type's figures are withheld, so
+comparator_nmos is still judged while comparator_pmos is open. The fine pass also went from
+0.25 to 1 mV a cycle, which adds under 0.3 mV rms to a trip and nearly halves the run.
+
+**The trim bench's windows missed the resized comparator_nmos.** In the CI run of d4b3db8 the
+VREFcm copy read above at the start of its fine window at ss_cold (codes 0 and 16), and three
+code-0 or code-31 trips fell outside the coarse window at ff_cold, so the four trim rows had no
+figure at those corners. The ramp runs at 80 MHz, where tracking through the PMOS sampling
+switches at 0.9 V lags the coarse ramp by a few mV at ss_cold. The coarse window is now 12 mV
+either side of the predicted trip and the fine window starts 4 mV below the coarse trip.
+
+**A residual beyond the null ramp could read inside the limit.** The reference inputs droop
+with the trim DAC's draw, so at the ends of the code the ramp spans less than +/-2.2 mV at the
+pins, and an offset beyond it was first printed as the ramp's end value, as low as 1.3 mV. The
+null figure script now withholds the worst-case figure of a sample in which any comparator lies
+beyond the ramp or at the end of its code, so that sample cannot pass.
+
 ## Simulator settings for comparator decisions
 
 **At reltol=1e-3 with a 1 ns largest step a lone comparator decided at random.** On a ramp
