@@ -57,8 +57,10 @@ comparator_nmos keeps residuals up to about 2.5 mV (`offset_after_null`, 48 samp
 ss_cold and ss_hot). The trim DAC draws 13 to 17 uA from the input references at the ends of
 its code (`reference_current`), the kick difference between the comparator inputs is about
 1.2 mV (`kickback_difference`) and the code-16 trip is 0.5 to 0.6 mV from zero
-(`trip_code16`). The real-number model, the controller's bench and flow, the drawn slice and
-the planted faults are not built yet.
+(`trip_code16`). Since comparator_nmos was resized, the trim bench finds no code-0 or code-31
+trip inside its search window at ff_cold, so the four trim rows, met before at every corner,
+have no figure there (they hold at tt, ss_cold and ss_hot). The real-number model, the
+controller's bench and flow, the drawn slice and the planted faults are not built yet.
 
 CPU: that run took 407 CPU minutes for `signoff/okerep.toml` and 411 in all, over the budget of
 400 (the goal is 200). The whole-circuit runs take 16 to 26 CPU minutes each and a null sample
