@@ -48,7 +48,8 @@ each of these rows met at every corner.
 | Comparator resolve, 1 mV (ns) | | 3.12 | 3.30 | | 8 |
 
 The power ratio between 40 and 4 MS/s is 9.4 (stretch row, at least 8). The full table is in
-[doc/results.md](doc/results.md), and [doc/datasheet.md](doc/datasheet.md) describes the design.
+[doc/results.md](doc/results.md), every comparator's offset before and after the null in
+[doc/offsets.md](doc/offsets.md), and [doc/datasheet.md](doc/datasheet.md) describes the design.
 
 What is open, with its figures, is in `signoff/pending`. The comparator offset is the main
 one: comparator_pmos is still the first cut, with about 35 mV of offset sigma, so in the null
@@ -129,5 +130,5 @@ each configuration, prints the wall time and CPU minutes of each run and their t
 | benches/ | ngspice decks run by signoff |
 | measure/ | figures computed from the decks' waveforms |
 | tests/ | tests of the measurement, the stimulus and the controller; `tests/cases/` holds the generated MDAC stimulus |
-| doc/ | datasheet, design notes and the design review |
+| doc/ | datasheet, design notes, the design review, the crossed corners, and the results and offset tables with their generators |
 | signoff/ | the configuration, the locked limits and the open list |
