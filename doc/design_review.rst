@@ -223,8 +223,8 @@ the corners, and worked a lone comparator on a slow ramp in ngspice.
    * - 26
      - Two mismatch samples of the null at ss_cold put three of ten raw offsets beyond the
        DAC's +/-43 mV, and a Monte Carlo of the comparators alone gave about 26 mV sigma for
-       comparator_nmos and 35 mV for comparator_pmos. Most of it came from the minimum-size
-       latch, referred through a first-stage gain of a few.
+       comparator_nmos and 35 mV for comparator_pmos (review runs on commit 8b41f7d). Most of it
+       came from the minimum-size latch, referred through a first-stage gain of a few.
      - serious
      - An offset budget of 8 mV sigma for each type. comparator_nmos has an 8 x 0.5 um pair
        and a latch four times wider; comparator_pmos is not resized yet.
@@ -232,8 +232,8 @@ the corners, and worked a lone comparator on a slow ramp in ngspice.
        ``offset_after_null`` with 16 samples at tt, ss_cold and ss_hot
    * - 27
      - The trim DAC's plates take their charge from dach and return it to dacl, which are the
-       input references, so five comparators at code 0 or 31 draw 13.5 to 16.7 uA from
-       vrefp_in and return it into vrefn_in.
+       input references, so five comparators at code 0 or 31 draw 13.3 to 17.4 uA from
+       vrefp_in and return it into vrefn_in (``refcurrent`` in the CI run of d4b3db8).
      - serious
      - The plate drivers run from rails of their own that take the bulk of the charge from
        the dirty reservoirs and settle on the input references last.
@@ -249,7 +249,7 @@ the corners, and worked a lone comparator on a slow ramp in ngspice.
    * - 29
      - The ref pin, which is also dach or dacl, takes the plate and switch kick on 10 pF
        while the reservoir takes it on 50 pF or more, so the kick is 1.25 mV differential
-       for comparator_nmos at VREFP, and the null, which shorts the inputs, never sees it.
+       for comparator_nmos at VREFP (``kickback`` at tt, commit 65bdd58), and the null, which shorts the inputs, never sees it.
      - serious
      - Partly removed with the DAC rails of case 27; the rest is open.
      - ``kickback_difference`` (``kickback``); ``offset_after_null``

@@ -70,7 +70,7 @@ okerep_control (rtl/okerep_control.sv) runs on the falling clock edge:
 | reset | asynchronous, active high; holds nulling high and the trims at 16 |
 | above[4:0] | decisions, slice order vrefp_dirty, vrefp_clean, vrefn_dirty, vrefn_clean, vrefcm |
 | nulling | high from reset to the end of the search |
-| trim[slice][4:0] | threshold code, level (k - 16) steps of 2.79 to 2.90 mV over the corners (trim bench, CI run of 6cd2709) |
+| trim[slice][4:0] | threshold code, level (k - 16) steps of 2.84 to 2.90 mV at tt, ss_cold and ss_hot (`signoff sim signoff/okerep.toml trim`, commit de91fe6; no figure at ff_cold) |
 | arm[4:0] | one-cycle pulse that sets a slice's precharge latch |
 | run | releases the loops |
 | ready | start-up done, held until reset |
@@ -88,7 +88,7 @@ CI run (commit d4b3db8), drawn by `doc/make_plots.py`.
 ## Comparator offsets
 
 Each comparator samples its inputs onto MIM gate capacitors, and a 5-bit MIM threshold DAC
-shifts the sense gate by (k - 16) steps of 2.79 to 2.90 mV over the corners (trim bench). At
+shifts the sense gate by (k - 16) steps of 2.84 to 2.90 mV at tt, ss_cold and ss_hot (trim bench, commit de91fe6). At
 start-up the controller shorts each comparator's inputs to its reference and runs a
 successive-approximation search with three votes per bit, with the threshold lowered by half a
 step, so a comparator without mismatch keeps code 16 and the residual is at most half a step.
