@@ -261,6 +261,36 @@ foreach i 1 2 3 4 5 6 7 8
   end
 end
 
+let rev_n = 0
+let rev_p = 0
+* decision reversals: a decision below after the copy's first above
+* The held decision is read 12 ns after each edge, from the second cycle on.
+foreach i 1 2 3 4 5 6 7 8
+  let seen_n = 0
+  let seen_p = 0
+  let k = 2
+  while k < 25
+    let t_held = 14.1n + k*25n
+    meas tran dec_n find v(ab_n$i) at=$&t_held
+    meas tran dec_p find v(ab_p$i) at=$&t_held
+    if dec_n > mid
+      let seen_n = 1
+    else
+      if seen_n > 0.5
+        let rev_n = rev_n + 1
+      end
+    end
+    if dec_p > mid
+      let seen_p = 1
+    else
+      if seen_p > 0.5
+        let rev_p = rev_p + 1
+      end
+    end
+    let k = k + 1
+  end
+end
+
 * fine pass, 1 mV a cycle from 8 mV below each coarse trip
 * A 1 mV grid adds under 0.3 mV rms to each trip, which is enough for a
 * sigma of several mV and keeps the run short.
@@ -277,12 +307,16 @@ foreach i 1 2 3 4 5 6 7 8
 end
 set okn = "$&ok_n"
 set okp = "$&ok_p"
+set revn = "$&rev_n"
+set revp = "$&rev_p"
 reset
 tran 1n 290n
 let mid = $midv
 let ok_n = $okn
 let ok_p = $okp
 let comparator_power_uw = $powerv
+let rev_n = $revn
+let rev_p = $revp
 foreach i 1 2 3 4 5 6 7 8
   let tf_n$i = 0
   let vt = 0
@@ -318,6 +352,34 @@ foreach i 1 2 3 4 5 6 7 8
   end
 end
 
+* decision reversals: a decision below after the copy's first above
+* The held decision is read 12 ns after each edge, from the second cycle on.
+foreach i 1 2 3 4 5 6 7 8
+  let seen_n = 0
+  let seen_p = 0
+  let k = 2
+  while k < 12
+    let t_held = 14.1n + k*25n
+    meas tran dec_n find v(ab_n$i) at=$&t_held
+    meas tran dec_p find v(ab_p$i) at=$&t_held
+    if dec_n > mid
+      let seen_n = 1
+    else
+      if seen_n > 0.5
+        let rev_n = rev_n + 1
+      end
+    end
+    if dec_p > mid
+      let seen_p = 1
+    else
+      if seen_p > 0.5
+        let rev_p = rev_p + 1
+      end
+    end
+    let k = k + 1
+  end
+end
+
 * statistics per type, sample sigma over the copies
 let sum = 0
 let sq = 0
@@ -348,12 +410,14 @@ let offset_worst_pmos_mv = worst
 print trip_n1 trip_n2 trip_n3 trip_n4 trip_n5 trip_n6 trip_n7 trip_n8 trip_p1 trip_p2 trip_p3 trip_p4 trip_p5 trip_p6 trip_p7 trip_p8
 print comparator_power_uw
 if ok_n > 0.5
-  print offset_mean_nmos_mv offset_sigma_nmos_mv offset_worst_nmos_mv
+  let ramp_reversals_mc_nmos = rev_n
+  print offset_mean_nmos_mv offset_sigma_nmos_mv offset_worst_nmos_mv ramp_reversals_mc_nmos
 else
   echo a comparator_nmos trip outside its ramp window, its figures withheld
 end
 if ok_p > 0.5
-  print offset_mean_pmos_mv offset_sigma_pmos_mv offset_worst_pmos_mv
+  let ramp_reversals_mc_pmos = rev_p
+  print offset_mean_pmos_mv offset_sigma_pmos_mv offset_worst_pmos_mv ramp_reversals_mc_pmos
 else
   echo a comparator_pmos trip outside its ramp window, its figures withheld
 end

@@ -1,5 +1,6 @@
 * packet_cell: charge pump of C_P (source, above low) and C_M (sink, above high)
 .subckt packet_cell res above prepare connect kick vdd vss
+* Logic without a note is minimum size.
 
 * select and phase complements
 xa1 above_b above vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; also the source rail of the connect_m_b pull-down
@@ -16,9 +17,9 @@ xa6 prepare_b prepare vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * decision, before prepare falls.
 xc1 connect_p connect_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; fast turn-off
 xc2 connect_p connect_b above_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow turn-on limits the bottom-plate dip
-xc3 connect_p_b connect_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3 connect_p_b connect_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, slows the turn-on of the PMOS switch as xc2 does
 xc4 connect_p_b connect_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast turn-off
-xc5 connect_m_b connect above_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc5 connect_m_b connect above_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, slows the turn-on of the NMOS switch with xc8
 xc6 connect_m_b connect vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast turn-off
 xc7 connect_m connect_m_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; fast turn-off
 xc8 connect_m connect_m_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow turn-on limits the bottom-plate rise
@@ -45,7 +46,7 @@ xm1 top_m prepare vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xm2 top_m connect_m res vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; passes 0.55 V at ss_cold
 xm3 top_m connect_m_b res vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; passes 0.9 V at ss_cold
 xm4 bottom_m kick m1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; modest, so the kick edge stays slow
-xm5 m1 above vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm5 m1 above vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; twice xm4, so the kick edge is set by xm4 alone
 xm6 bottom_m kick vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; holds VDD while the top plate rises
 xm7 bottom_m above vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the unselected bottom plate
 

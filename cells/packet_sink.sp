@@ -1,5 +1,6 @@
 * packet_sink: 100 fF C_M charge pump for the VREFN dirty reservoir
 .subckt packet_sink res above prepare connect kick vdd vss
+* Logic without a note is minimum size.
 
 * connect, only while above is high
 xc1 connect_m_b connect c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -17,7 +18,7 @@ xt2 top_m connect_m res vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 p
 
 * bottom plate, NAND of kick and above
 xb1 bottom_m kick b1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; holds ground while the top plate is clamped
-xb2 b1 above vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb2 b1 above vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; series with xb1
 xb3 bottom_m kick vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; holds VDD while the top plate rises
 xb4 bottom_m above vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the unselected bottom plate
 
