@@ -14,7 +14,7 @@ crefn vrefn_in 0 10p
 * ramp of every sense input, in mV from its reference
 * The coarse pass starts every copy at lo_mv; the fine pass starts each copy
 * just below its coarse trip (start_n1 .. start_p8, set between the passes).
-.param period=25n cycles=25 step_mv=5 lo_mv=-60
+.param period=25n cycles=14 step_mv=8 lo_mv=-60
 
 .param start_n1=0 start_n2=0 start_n3=0 start_n4=0 start_n5=0 start_n6=0 start_n7=0 start_n8=0
 .param start_p1=0 start_p2=0 start_p3=0 start_p4=0 start_p5=0 start_p6=0 start_p7=0 start_p8=0
@@ -209,7 +209,7 @@ save ab_p6 sense_p6 ref_p6
 save ab_p7 sense_p7 ref_p7
 save ab_p8 sense_p8 ref_p8
 
-* coarse pass, 5 mV a cycle from -60 mV
+* coarse pass, 8 mV a cycle from -60 mV
 run
 meas tran supply find v(vdd) at=1n
 let mid = 0.5*supply
@@ -217,8 +217,8 @@ set midv = "$&mid"
 let ok_n = 1
 let ok_p = 1
 
-* comparator power, mean over the last 20 cycles of the coarse pass
-meas tran i_cmp avg i(vdd_cmp) from=139n to=639n
+* comparator power, mean over the last 12 cycles of the coarse pass
+meas tran i_cmp avg i(vdd_cmp) from=64n to=364n
 let power = -i_cmp*supply*1e6/16
 set powerv = "$&power"
 
@@ -269,7 +269,7 @@ foreach i 1 2 3 4 5 6 7 8
   let seen_n = 0
   let seen_p = 0
   let k = 2
-  while k < 25
+  while k < 15
     let t_held = 14.1n + k*25n
     meas tran dec_n find v(ab_n$i) at=$&t_held
     meas tran dec_p find v(ab_p$i) at=$&t_held
@@ -291,18 +291,18 @@ foreach i 1 2 3 4 5 6 7 8
   end
 end
 
-* fine pass, 1 mV a cycle from 8 mV below each coarse trip
+* fine pass, 1 mV a cycle from 12 mV below each coarse trip
 * A 1 mV grid adds under 0.3 mV rms to each trip, which is enough for a
 * sigma of several mV and keeps the run short.
-alterparam cycles = 11
+alterparam cycles = 15
 alterparam step_mv = 1
 alterparam lo_mv = 0
 foreach i 1 2 3 4 5 6 7 8
-  let st = floor(coarse_n$i) - 8
+  let st = floor(coarse_n$i) - 12
   alterparam start_n$i = $&st
 end
 foreach i 1 2 3 4 5 6 7 8
-  let st = floor(coarse_p$i) - 8
+  let st = floor(coarse_p$i) - 12
   alterparam start_p$i = $&st
 end
 set okn = "$&ok_n"
@@ -310,7 +310,7 @@ set okp = "$&ok_p"
 set revn = "$&rev_n"
 set revp = "$&rev_p"
 reset
-tran 1n 290n
+tran 1n 390n
 let mid = $midv
 let ok_n = $okn
 let ok_p = $okp
@@ -358,7 +358,7 @@ foreach i 1 2 3 4 5 6 7 8
   let seen_n = 0
   let seen_p = 0
   let k = 2
-  while k < 12
+  while k < 16
     let t_held = 14.1n + k*25n
     meas tran dec_n find v(ab_n$i) at=$&t_held
     meas tran dec_p find v(ab_p$i) at=$&t_held
