@@ -32,7 +32,7 @@ xchi clk_hi low_hi high_hi low_hi low_hi low_hi low_hi vrefcm_s vrefp_s vrefn_s 
 xnlo clk_lo low_lo high_lo low_lo low_lo low_lo low_lo vrefn_s vrefp_s vrefn_s ab_nlo vdd_lo trip_pmos offset={at_nlo}
 xnhi clk_hi low_hi high_hi low_hi low_hi low_hi low_hi vrefn_s vrefp_s vrefn_s ab_nhi vdd_hi trip_pmos offset={at_nhi}
 
-* see benches/trim.sp
+* gmin stepping can end on a false operating point (see benches/trim.sp)
 .option gminsteps=0
 
 .control

@@ -1,6 +1,7 @@
 * trip search over the copies named in $cases, for the trim and supply decks
 * Copy x<case> drives ab_<case>, and the deck leaves its first test offset
-* in at_<case> of plot $state, with $midv, $width and $rounds set.
+* in at_<case> of plot $state, with $midv, $width and $rounds set. The clock
+* has its first rising edge at 2 ns and a 12.5 ns period.
 * Every copy holds a fixed input for a short run, and its last decision moves
 * its test offset: outward in doubling steps from 0.8 mV until both sides are
 * seen, then by halves until the nearest offsets of opposite decisions lie
