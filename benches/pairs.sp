@@ -44,7 +44,7 @@ xl4 rd_p 0 0 vdd vdd rd_p_b sky130_fd_sc_hd__inv_2
 xl5 rd_c 0 0 vdd vdd rd_c_b sky130_fd_sc_hd__inv_2
 xl6 rd_n 0 0 vdd vdd rd_n_b sky130_fd_sc_hd__inv_2
 
-.tran 20p 6n
+.tran 20p 81n
 
 .control
 save clk vdd xp.di_s xc.di_s xn.di_s
@@ -63,12 +63,15 @@ run
 
 * start of evaluation: the sense-side drain has fallen or risen by a tenth
 * of the supply, so the tail is on and the pair integrates
+* Read in the fourth evaluation. The first starts from the operating point,
+* where the pmos pair source sits far below the level that it keeps from cycle
+* to cycle, so its overdrive there belongs to no later cycle.
 meas tran supply find v(vdd) at=1n
 let high = 0.9*supply
 let low = 0.1*supply
-meas tran t_p when v(xp.di_s)=$&high fall=1
-meas tran t_c when v(xc.di_s)=$&high fall=1
-meas tran t_n when v(xn.di_s)=$&low rise=1
+meas tran t_p when v(xp.di_s)=$&high fall=1 from=75n
+meas tran t_c when v(xc.di_s)=$&high fall=1 from=75n
+meas tran t_n when v(xn.di_s)=$&low rise=1 from=75n
 meas tran vgs_p find @m.xp.xins.msky130_fd_pr__nfet_01v8[vgs] at=$&t_p
 meas tran vth_p find @m.xp.xins.msky130_fd_pr__nfet_01v8[vth] at=$&t_p
 meas tran vds_p find @m.xp.xins.msky130_fd_pr__nfet_01v8[vds] at=$&t_p

@@ -200,20 +200,20 @@ xmidr mid_r track dacl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 a
 * first stage
 * The pair sits in its own well tied to src, to keep the body effect off
 * the 0.55 V input.
-xtail src evalb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ first-stage current, keeps the pair source high
-xins di_s gate_s src src sky130_fd_pr__pfet_01v8_lvt w=8 l=0.6 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ lvt for headroom at 0.55 V, WL gives about 8 mV sigma
-xinr di_r gate_r src src sky130_fd_pr__pfet_01v8_lvt w=8 l=0.6 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ lvt for headroom at 0.55 V, WL gives about 8 mV sigma
+xtail src evalb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ limits the pair current, so gm/Id and first-stage gain stay high
+xins di_s gate_s src src sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ lvt for headroom at 0.55 V, WL for about 5.4 mV pair sigma
+xinr di_r gate_r src src sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ lvt for headroom at 0.55 V, WL for about 5.4 mV pair sigma
 xpres di_s evalb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ resets di well inside the low phase
 xprer di_r evalb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ resets di well inside the low phase
 
 * latch
-xlt lt eval vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ latch tail, sets regeneration speed
-xlns out_s out_r lt vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ latch
-xlnr out_r out_s lt vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ latch
-xlps out_s out_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ latch
-xlpr out_r out_s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ latch
-xlis out_s di_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the outputs high in reset
-xlir out_r di_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the outputs high in reset
+xlt lt eval vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ weak latch tail, so the outputs wait for di
+xlns out_s out_r lt vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ area for latch offset, weaker than xlis in reset
+xlnr out_r out_s lt vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ area for latch offset, weaker than xlis in reset
+xlps out_s out_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ area for latch offset at the first-cut W/L
+xlpr out_r out_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ area for latch offset at the first-cut W/L
+xlis out_s di_s vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ holds the outputs high until di has risen, area for offset
+xlir out_r di_r vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ holds the outputs high until di has risen, area for offset
 
 * output buffers
 * Each latch output sees one inverter, so its load does not depend on the
