@@ -212,8 +212,8 @@ xlns out_s out_r lt vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.5
 xlnr out_r out_s lt vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ area for latch offset, weaker than xlis in reset
 xlps out_s out_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ area for latch offset at the first-cut W/L
 xlpr out_r out_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ area for latch offset at the first-cut W/L
-xlis out_s di_s vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ holds the outputs high until di has risen, area for offset
-xlir out_r di_r vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ holds the outputs high until di has risen, area for offset
+xlis out_s di_s vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ holds the outputs high until di has risen, area for offset
+xlir out_r di_r vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ holds the outputs high until di has risen, area for offset
 
 * output buffers
 * Each latch output sees one inverter, so its load does not depend on the
