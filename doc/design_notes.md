@@ -235,7 +235,7 @@ overdrive at the start of evaluation at ss_cold, and `resolve` at ss_cold found 
 because the first decision after the operating point was wrong at both codes that park the
 outputs.
 
-**comparator_pmos is not resized yet; the best attempt misses the pair headroom.** The
+**The first lvt attempt seemed to miss the pair headroom.** The
 attempt has a 16 x 0.5 um lvt pair (nf=8, about 5.4 mV of pair sigma from the kit's A), a
 4 x 0.5 um PMOS tail (nf=2) that limits the pair current, xlis at 8 um, the latch NMOS at
 1 x 0.3 um, the latch PMOS at 2 x 0.3 um and the latch tail at 0.84 um. Two samples of eight
@@ -248,6 +248,49 @@ through the limited tail, and found 174, 54, -41 and 235 mV at tt, ss_cold, ss_h
 so the attempt stays out of the cell. A scratch deck read 116 mV at ss_cold in a later cycle. A
 tail that holds src up between evaluations, or a wider tail with the pair current limited
 another way, is the next step.
+
+**comparator_pmos resized.** The cell now has the lvt pair of that attempt, 16 x 0.5 um (nf=8),
+with a 4 x 0.5 um tail that limits the pair current, a latch tail of 0.84 um, latch NMOS of
+1 x 0.3 um, latch PMOS of 2 x 0.3 um and xlis of 8 um. The di resets stay at the first-cut
+size, because a larger reset made the ss_cold decisions erratic before. The pair runs at 110 to
+240 mV of overdrive instead of 500 to 800 mV, and the trip spread is close to the 5.4 mV that
+the pair's area alone gives, so the latch keeps a small share.
+
+| Figure | Corner | First cut | Resized |
+|---|---|---|---|
+| offset sigma, 4 samples of 8 copies (mV) | tt | 35 to 39 | 5.11 |
+| offset sigma, 4 samples of 8 copies (mV) | ss_cold | 35 to 39 | 5.34 |
+| resolve, 1 mV (ns) | ss_cold / ss_hot | 3.12 / 2.72 | 3.23 / 3.26 |
+| pair overdrive (mV) | ss_cold | | 112 |
+| code-16 trip (mV) | tt | -0.63 | -0.36 to -0.40 |
+| power at 40 MHz (uW) | tt | 29.6 | 38.8 |
+
+The figures are `signoff sim` runs of commit a1a6337 (`offset_mc` with the old windows,
+`resolve`, `pairs`, `trim` at tt), and the power is from a scratch copy of `offset_mc` that
+holds only the eight comparator_pmos copies. The ramp bench gives no reversal for either type
+at tt and ss_cold.
+
+**The pairs bench read the pmos overdrive in a cycle that never recurs.** The first evaluation
+starts from the operating point, where the reset has let the pmos pair source sink to 0.50 V at
+ss_cold and 0.12 V at ss_hot, so the resized pair read 55 mV and -36 mV there. From the second
+evaluation on, the source starts at 0.96 V and 0.70 V every cycle, and a scratch copy that
+read eight evaluations gave 112.5, 112.4 and 112.3 mV at ss_cold in the second, fourth and
+eighth. The bench now reads both types at the start of the fourth evaluation (from 75 ns). The
+probe points, the switch readings and the limits are as before.
+
+**The pmos pair is close to its overdrive line at sf_cold.** At the crossed corner sf 1.62 V
+-40 C the kit moves the pfet_01v8_lvt threshold to 0.678 V, and the limited tail leaves
+89.4 mV of overdrive against the 100 mV of the locked corners' row. A wider tail would raise it
+at the price of first-stage gain, so it would have to be judged again in `offset_mc`.
+
+**The code-16 trip comes from the DAC plate drivers.** At eval the pmos pair lifts both gates by
+about 45 mV at tt through its gate capacitance. The sense-side DAC plates hang on the gate
+behind the on-resistance of their drivers, so they follow the gate by 2.5 to 5 mV and recover
+during the decision, while the ref-side dummies sit straight on dach and dacl. A scratch deck
+of nominal copies at code 16 (0.1 mV a cycle, reltol=1e-4, tt) gave a trip of -0.35 mV for the
+cell, -0.05 mV with the sense-side down plates tied straight to dach, and +0.05 mV with every
+sense plate on its rail. The input-select logic and the half-step plate made no difference.
+The ref-side dummies need the same source impedance as the sense plates.
 
 **The first-cut pmos first stage had a gain of about 3.** The 4 um switch tail lifted the pair
 source to within 0.3 V of VDD, so the lvt pair ran at 500 to 800 mV of overdrive (gm/Id 2 to 4)
@@ -309,6 +352,37 @@ code-0 or code-31 trips fell outside the coarse window at ff_cold, so the four t
 figure at those corners. The ramp runs at 80 MHz, where tracking through the PMOS sampling
 switches at 0.9 V lags the coarse ramp by a few mV at ss_cold. The coarse window is now 12 mV
 either side of the predicted trip and the fine window starts 4 mV below the coarse trip.
+
+**The trim bench now searches with held inputs.** Each case (comparator_nmos at 1.25 V and
+0.9 V, comparator_pmos at 0.55 V, codes 0, 16 and 31) is one copy with its own pin and DAC-rail
+networks (benches/trip_copy.inc), and its sense pin is held a set offset from its reference.
+benches/trip_search.inc runs short transients of three clock edges at 80 MHz, each from a fresh
+operating point, and uses the third decision. Between runs every copy moves its offset outward
+in doubling steps from 0.8 mV until it has seen both decisions, then by halves until the
+bracket is 0.1 mV, which takes seven runs. Since the input is held, the tracking lag that the
+ramps carried does not enter a trip. At tt the code-16 trips moved by at most 0.03 mV against
+the ramp deck, codes 0 and 31 by at most 0.13 mV, and the same search at reltol=1e-4 put every
+trip within 0.09 mV. A trim run takes 1.5 to 3 CPU minutes instead of 15 to 25.
+
+**The trim rows had no figure at ff_cold because of a false operating point.** There gmin
+stepping reported success with the sense and ref pins 120 to 680 mV off their sources, and
+the pins, which relax through 1 kOhm and 10.8 pF, were still 8 to 21 mV off after three
+edges. The trim and supply decks set `gminsteps=0`, so ngspice goes to source stepping or the
+transient operating point, and the pins start within 0.1 mV. At tt Newton converges directly
+and neither path is used.
+
+**The trip moves little with the supply.** benches/supply.sp holds each case at code 16 on
+1.62 V and on 1.98 V in one deck, each supply with its own clock buffer, with the references
+and DAC rails at their nominal levels. With the resized comparator_pmos the largest move at tt
+is 0.15 mV (comparator_pmos, -0.32 to -0.47 mV), and comparator_nmos moves by 0.10 mV at 1.25 V
+(`signoff sim signoff/okerep.toml supply --corner tt`, commit a6852ba).
+
+**The offset bench counts reversals and runs shorter.** Its coarse pass now ramps 8 mV a cycle
+for 14 cycles, so trips from -52 to +52 mV are found, and its fine pass starts 12 mV below
+each coarse trip and runs 15 cycles at 1 mV. Two samples at tt took 6.3 minutes a sample
+against 8.5, and each comparator_nmos trip stayed within the 1 mV grid of the old one. Both
+passes count the decisions below after a copy's first above, which the two
+`ramp_reversals_mc` rows hold at zero in every sample.
 
 **A residual beyond the null ramp could read inside the limit.** The reference inputs droop
 with the trim DAC's draw, so at the ends of the code the ramp spans less than +/-2.2 mV at the
