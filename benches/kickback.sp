@@ -6,6 +6,15 @@ Okerep comparator kickback, sense and ref pins of each type at its reference
 vdd vdd 0 {vdd}
 vrefp_src vrefp_s 0 {vrefp}
 vrefn_src vrefn_s 0 {vrefn}
+
+* coarse DAC rails, in place of the dirty reservoirs
+* The dirty loops replace the charge that the plates take, so each rail is a
+* 50 pF reservoir held at its reference through 200 Ohm.
+rcoarse_p vrefp_s coarse_p 200
+xcoarse_p coarse_p 0 reservoir c=50e-12
+rcoarse_n vrefn_s coarse_n 200
+xcoarse_n coarse_n 0 reservoir c=50e-12
+
 vrefcm_src vrefcm_s 0 {vrefcm}
 
 * clock, 40 MHz through kit inverters
@@ -30,7 +39,7 @@ rref_phi vrefp_s ref_phi 200
 cref_phi ref_phi 0 10p
 rdl_phi vrefn_s dacl_phi 200
 cdl_phi dacl_phi 0 10p
-xphi clk sense_phi ref_phi low high low low low low ref_phi dacl_phi above_phi ready_phi vdd 0 comparator_nmos
+xphi clk sense_phi ref_phi low high low low low low ref_phi dacl_phi coarse_p coarse_n above_phi ready_phi vdd 0 comparator_nmos
 xla_phi above_phi 0 0 vdd vdd above_phi_b sky130_fd_sc_hd__inv_2
 xlr_phi ready_phi 0 0 vdd vdd ready_phi_b sky130_fd_sc_hd__inv_2
 
@@ -42,7 +51,7 @@ rref_plo vrefp_s ref_plo 200
 cref_plo ref_plo 0 10p
 rdl_plo vrefn_s dacl_plo 200
 cdl_plo dacl_plo 0 10p
-xplo clk sense_plo ref_plo low high low low low low ref_plo dacl_plo above_plo ready_plo vdd 0 comparator_nmos
+xplo clk sense_plo ref_plo low high low low low low ref_plo dacl_plo coarse_p coarse_n above_plo ready_plo vdd 0 comparator_nmos
 xla_plo above_plo 0 0 vdd vdd above_plo_b sky130_fd_sc_hd__inv_2
 xlr_plo ready_plo 0 0 vdd vdd ready_plo_b sky130_fd_sc_hd__inv_2
 
@@ -56,7 +65,7 @@ rdh_chi vrefp_s dach_chi 200
 cdh_chi dach_chi 0 10p
 rdl_chi vrefn_s dacl_chi 200
 cdl_chi dacl_chi 0 10p
-xchi clk sense_chi ref_chi low high low low low low dach_chi dacl_chi above_chi ready_chi vdd 0 comparator_nmos
+xchi clk sense_chi ref_chi low high low low low low dach_chi dacl_chi coarse_p coarse_n above_chi ready_chi vdd 0 comparator_nmos
 xla_chi above_chi 0 0 vdd vdd above_chi_b sky130_fd_sc_hd__inv_2
 xlr_chi ready_chi 0 0 vdd vdd ready_chi_b sky130_fd_sc_hd__inv_2
 
@@ -70,7 +79,7 @@ rdh_clo vrefp_s dach_clo 200
 cdh_clo dach_clo 0 10p
 rdl_clo vrefn_s dacl_clo 200
 cdl_clo dacl_clo 0 10p
-xclo clk sense_clo ref_clo low high low low low low dach_clo dacl_clo above_clo ready_clo vdd 0 comparator_nmos
+xclo clk sense_clo ref_clo low high low low low low dach_clo dacl_clo coarse_p coarse_n above_clo ready_clo vdd 0 comparator_nmos
 xla_clo above_clo 0 0 vdd vdd above_clo_b sky130_fd_sc_hd__inv_2
 xlr_clo ready_clo 0 0 vdd vdd ready_clo_b sky130_fd_sc_hd__inv_2
 
@@ -82,7 +91,7 @@ rref_nhi vrefn_s ref_nhi 200
 cref_nhi ref_nhi 0 10p
 rdh_nhi vrefp_s dach_nhi 200
 cdh_nhi dach_nhi 0 10p
-xnhi clk sense_nhi ref_nhi low high low low low low dach_nhi ref_nhi above_nhi ready_nhi vdd 0 comparator_pmos
+xnhi clk sense_nhi ref_nhi low high low low low low dach_nhi ref_nhi coarse_p coarse_n above_nhi ready_nhi vdd 0 comparator_pmos
 xla_nhi above_nhi 0 0 vdd vdd above_nhi_b sky130_fd_sc_hd__inv_2
 xlr_nhi ready_nhi 0 0 vdd vdd ready_nhi_b sky130_fd_sc_hd__inv_2
 
@@ -94,7 +103,7 @@ rref_nlo vrefn_s ref_nlo 200
 cref_nlo ref_nlo 0 10p
 rdh_nlo vrefp_s dach_nlo 200
 cdh_nlo dach_nlo 0 10p
-xnlo clk sense_nlo ref_nlo low high low low low low dach_nlo ref_nlo above_nlo ready_nlo vdd 0 comparator_pmos
+xnlo clk sense_nlo ref_nlo low high low low low low dach_nlo ref_nlo coarse_p coarse_n above_nlo ready_nlo vdd 0 comparator_pmos
 xla_nlo above_nlo 0 0 vdd vdd above_nlo_b sky130_fd_sc_hd__inv_2
 xlr_nlo ready_nlo 0 0 vdd vdd ready_nlo_b sky130_fd_sc_hd__inv_2
 

@@ -45,11 +45,11 @@ rsense4 sense_s4 sense4 1k
 xres4 sense4 0 reservoir c=50e-12
 
 * five comparators as in the slices
-xcmp0 clk sense0 vrefp_in nulling trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 vrefp_in vrefn_in above0 ready0 vdd 0 comparator_nmos
-xcmp1 clk sense1 vrefp_in nulling trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 vrefp_in vrefn_in above1 ready1 vdd 0 comparator_nmos
-xcmp2 clk sense2 vrefn_in nulling trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 vrefp_in vrefn_in above2 ready2 vdd 0 comparator_pmos
-xcmp3 clk sense3 vrefn_in nulling trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 vrefp_in vrefn_in above3 ready3 vdd 0 comparator_pmos
-xcmp4 clk sense4 vrefcm_in nulling trim4_4 trim4_3 trim4_2 trim4_1 trim4_0 vrefp_in vrefn_in above4 ready4 vdd 0 comparator_nmos
+xcmp0 clk sense0 vrefp_in nulling trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 vrefp_in vrefn_in sense0 sense2 above0 ready0 vdd 0 comparator_nmos
+xcmp1 clk sense1 vrefp_in nulling trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 vrefp_in vrefn_in sense0 sense2 above1 ready1 vdd 0 comparator_nmos
+xcmp2 clk sense2 vrefn_in nulling trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 vrefp_in vrefn_in sense0 sense2 above2 ready2 vdd 0 comparator_pmos
+xcmp3 clk sense3 vrefn_in nulling trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 vrefp_in vrefn_in sense0 sense2 above3 ready3 vdd 0 comparator_pmos
+xcmp4 clk sense4 vrefcm_in nulling trim4_4 trim4_3 trim4_2 trim4_1 trim4_0 vrefp_in vrefn_in sense0 sense2 above4 ready4 vdd 0 comparator_nmos
 
 * ready loads, one gate each as the phase generator's input
 xload0 ready0 0 0 vdd vdd ready0_b sky130_fd_sc_hd__inv_1

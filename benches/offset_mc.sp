@@ -8,6 +8,15 @@ vrefp_src vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp_in 200
 crefp vrefp_in 0 10p
 vrefn_src vrefn_s 0 {vrefn}
+
+* coarse DAC rails, in place of the dirty reservoirs
+* The dirty loops replace the charge that the plates take, so each rail is a
+* 50 pF reservoir held at its reference through 200 Ohm.
+rcoarse_p vrefp_s coarse_p 200
+xcoarse_p coarse_p 0 reservoir c=50e-12
+rcoarse_n vrefn_s coarse_n 200
+xcoarse_n coarse_n 0 reservoir c=50e-12
+
 rrefn vrefn_s vrefn_in 200
 crefn vrefn_in 0 10p
 
@@ -33,7 +42,7 @@ xcref_n1 ref_n1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_n1 s_n1_src 0 pwl(0 {vrefp+(lo_mv+start_n1)*1m} 2n {vrefp+(lo_mv+start_n1)*1m} {tstop} {vrefp+(lo_mv+start_n1+ramp_mv)*1m})
 rsense_n1 s_n1_src sense_n1 1k
 xres_n1 sense_n1 0 reservoir c=20e-12
-xn1 clk_n1 sense_n1 ref_n1 low high low low low low vrefp_in vrefn_in ab_n1 rd_n1 vddc 0 comparator_nmos
+xn1 clk_n1 sense_n1 ref_n1 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_n1 rd_n1 vddc 0 comparator_nmos
 xl_n1 ab_n1 0 0 vdd vdd ab_n1_b sky130_fd_sc_hd__inv_2
 cl_n1 rd_n1 0 5f
 
@@ -43,7 +52,7 @@ xcref_n2 ref_n2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_n2 s_n2_src 0 pwl(0 {vrefp+(lo_mv+start_n2)*1m} 2n {vrefp+(lo_mv+start_n2)*1m} {tstop} {vrefp+(lo_mv+start_n2+ramp_mv)*1m})
 rsense_n2 s_n2_src sense_n2 1k
 xres_n2 sense_n2 0 reservoir c=20e-12
-xn2 clk_n2 sense_n2 ref_n2 low high low low low low vrefp_in vrefn_in ab_n2 rd_n2 vddc 0 comparator_nmos
+xn2 clk_n2 sense_n2 ref_n2 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_n2 rd_n2 vddc 0 comparator_nmos
 xl_n2 ab_n2 0 0 vdd vdd ab_n2_b sky130_fd_sc_hd__inv_2
 cl_n2 rd_n2 0 5f
 
@@ -53,7 +62,7 @@ xcref_n3 ref_n3 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_n3 s_n3_src 0 pwl(0 {vrefp+(lo_mv+start_n3)*1m} 2n {vrefp+(lo_mv+start_n3)*1m} {tstop} {vrefp+(lo_mv+start_n3+ramp_mv)*1m})
 rsense_n3 s_n3_src sense_n3 1k
 xres_n3 sense_n3 0 reservoir c=20e-12
-xn3 clk_n3 sense_n3 ref_n3 low high low low low low vrefp_in vrefn_in ab_n3 rd_n3 vddc 0 comparator_nmos
+xn3 clk_n3 sense_n3 ref_n3 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_n3 rd_n3 vddc 0 comparator_nmos
 xl_n3 ab_n3 0 0 vdd vdd ab_n3_b sky130_fd_sc_hd__inv_2
 cl_n3 rd_n3 0 5f
 
@@ -63,7 +72,7 @@ xcref_n4 ref_n4 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_n4 s_n4_src 0 pwl(0 {vrefp+(lo_mv+start_n4)*1m} 2n {vrefp+(lo_mv+start_n4)*1m} {tstop} {vrefp+(lo_mv+start_n4+ramp_mv)*1m})
 rsense_n4 s_n4_src sense_n4 1k
 xres_n4 sense_n4 0 reservoir c=20e-12
-xn4 clk_n4 sense_n4 ref_n4 low high low low low low vrefp_in vrefn_in ab_n4 rd_n4 vddc 0 comparator_nmos
+xn4 clk_n4 sense_n4 ref_n4 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_n4 rd_n4 vddc 0 comparator_nmos
 xl_n4 ab_n4 0 0 vdd vdd ab_n4_b sky130_fd_sc_hd__inv_2
 cl_n4 rd_n4 0 5f
 
@@ -73,7 +82,7 @@ xcref_n5 ref_n5 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_n5 s_n5_src 0 pwl(0 {vrefp+(lo_mv+start_n5)*1m} 2n {vrefp+(lo_mv+start_n5)*1m} {tstop} {vrefp+(lo_mv+start_n5+ramp_mv)*1m})
 rsense_n5 s_n5_src sense_n5 1k
 xres_n5 sense_n5 0 reservoir c=20e-12
-xn5 clk_n5 sense_n5 ref_n5 low high low low low low vrefp_in vrefn_in ab_n5 rd_n5 vddc 0 comparator_nmos
+xn5 clk_n5 sense_n5 ref_n5 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_n5 rd_n5 vddc 0 comparator_nmos
 xl_n5 ab_n5 0 0 vdd vdd ab_n5_b sky130_fd_sc_hd__inv_2
 cl_n5 rd_n5 0 5f
 
@@ -83,7 +92,7 @@ xcref_n6 ref_n6 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_n6 s_n6_src 0 pwl(0 {vrefp+(lo_mv+start_n6)*1m} 2n {vrefp+(lo_mv+start_n6)*1m} {tstop} {vrefp+(lo_mv+start_n6+ramp_mv)*1m})
 rsense_n6 s_n6_src sense_n6 1k
 xres_n6 sense_n6 0 reservoir c=20e-12
-xn6 clk_n6 sense_n6 ref_n6 low high low low low low vrefp_in vrefn_in ab_n6 rd_n6 vddc 0 comparator_nmos
+xn6 clk_n6 sense_n6 ref_n6 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_n6 rd_n6 vddc 0 comparator_nmos
 xl_n6 ab_n6 0 0 vdd vdd ab_n6_b sky130_fd_sc_hd__inv_2
 cl_n6 rd_n6 0 5f
 
@@ -93,7 +102,7 @@ xcref_n7 ref_n7 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_n7 s_n7_src 0 pwl(0 {vrefp+(lo_mv+start_n7)*1m} 2n {vrefp+(lo_mv+start_n7)*1m} {tstop} {vrefp+(lo_mv+start_n7+ramp_mv)*1m})
 rsense_n7 s_n7_src sense_n7 1k
 xres_n7 sense_n7 0 reservoir c=20e-12
-xn7 clk_n7 sense_n7 ref_n7 low high low low low low vrefp_in vrefn_in ab_n7 rd_n7 vddc 0 comparator_nmos
+xn7 clk_n7 sense_n7 ref_n7 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_n7 rd_n7 vddc 0 comparator_nmos
 xl_n7 ab_n7 0 0 vdd vdd ab_n7_b sky130_fd_sc_hd__inv_2
 cl_n7 rd_n7 0 5f
 
@@ -103,7 +112,7 @@ xcref_n8 ref_n8 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_n8 s_n8_src 0 pwl(0 {vrefp+(lo_mv+start_n8)*1m} 2n {vrefp+(lo_mv+start_n8)*1m} {tstop} {vrefp+(lo_mv+start_n8+ramp_mv)*1m})
 rsense_n8 s_n8_src sense_n8 1k
 xres_n8 sense_n8 0 reservoir c=20e-12
-xn8 clk_n8 sense_n8 ref_n8 low high low low low low vrefp_in vrefn_in ab_n8 rd_n8 vddc 0 comparator_nmos
+xn8 clk_n8 sense_n8 ref_n8 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_n8 rd_n8 vddc 0 comparator_nmos
 xl_n8 ab_n8 0 0 vdd vdd ab_n8_b sky130_fd_sc_hd__inv_2
 cl_n8 rd_n8 0 5f
 
@@ -114,7 +123,7 @@ xcref_p1 ref_p1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_p1 s_p1_src 0 pwl(0 {vrefn+(lo_mv+start_p1)*1m} 2n {vrefn+(lo_mv+start_p1)*1m} {tstop} {vrefn+(lo_mv+start_p1+ramp_mv)*1m})
 rsense_p1 s_p1_src sense_p1 1k
 xres_p1 sense_p1 0 reservoir c=20e-12
-xp1 clk_p1 sense_p1 ref_p1 low high low low low low vrefp_in vrefn_in ab_p1 rd_p1 vddc 0 comparator_pmos
+xp1 clk_p1 sense_p1 ref_p1 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_p1 rd_p1 vddc 0 comparator_pmos
 xl_p1 ab_p1 0 0 vdd vdd ab_p1_b sky130_fd_sc_hd__inv_2
 cl_p1 rd_p1 0 5f
 
@@ -124,7 +133,7 @@ xcref_p2 ref_p2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_p2 s_p2_src 0 pwl(0 {vrefn+(lo_mv+start_p2)*1m} 2n {vrefn+(lo_mv+start_p2)*1m} {tstop} {vrefn+(lo_mv+start_p2+ramp_mv)*1m})
 rsense_p2 s_p2_src sense_p2 1k
 xres_p2 sense_p2 0 reservoir c=20e-12
-xp2 clk_p2 sense_p2 ref_p2 low high low low low low vrefp_in vrefn_in ab_p2 rd_p2 vddc 0 comparator_pmos
+xp2 clk_p2 sense_p2 ref_p2 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_p2 rd_p2 vddc 0 comparator_pmos
 xl_p2 ab_p2 0 0 vdd vdd ab_p2_b sky130_fd_sc_hd__inv_2
 cl_p2 rd_p2 0 5f
 
@@ -134,7 +143,7 @@ xcref_p3 ref_p3 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_p3 s_p3_src 0 pwl(0 {vrefn+(lo_mv+start_p3)*1m} 2n {vrefn+(lo_mv+start_p3)*1m} {tstop} {vrefn+(lo_mv+start_p3+ramp_mv)*1m})
 rsense_p3 s_p3_src sense_p3 1k
 xres_p3 sense_p3 0 reservoir c=20e-12
-xp3 clk_p3 sense_p3 ref_p3 low high low low low low vrefp_in vrefn_in ab_p3 rd_p3 vddc 0 comparator_pmos
+xp3 clk_p3 sense_p3 ref_p3 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_p3 rd_p3 vddc 0 comparator_pmos
 xl_p3 ab_p3 0 0 vdd vdd ab_p3_b sky130_fd_sc_hd__inv_2
 cl_p3 rd_p3 0 5f
 
@@ -144,7 +153,7 @@ xcref_p4 ref_p4 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_p4 s_p4_src 0 pwl(0 {vrefn+(lo_mv+start_p4)*1m} 2n {vrefn+(lo_mv+start_p4)*1m} {tstop} {vrefn+(lo_mv+start_p4+ramp_mv)*1m})
 rsense_p4 s_p4_src sense_p4 1k
 xres_p4 sense_p4 0 reservoir c=20e-12
-xp4 clk_p4 sense_p4 ref_p4 low high low low low low vrefp_in vrefn_in ab_p4 rd_p4 vddc 0 comparator_pmos
+xp4 clk_p4 sense_p4 ref_p4 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_p4 rd_p4 vddc 0 comparator_pmos
 xl_p4 ab_p4 0 0 vdd vdd ab_p4_b sky130_fd_sc_hd__inv_2
 cl_p4 rd_p4 0 5f
 
@@ -154,7 +163,7 @@ xcref_p5 ref_p5 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_p5 s_p5_src 0 pwl(0 {vrefn+(lo_mv+start_p5)*1m} 2n {vrefn+(lo_mv+start_p5)*1m} {tstop} {vrefn+(lo_mv+start_p5+ramp_mv)*1m})
 rsense_p5 s_p5_src sense_p5 1k
 xres_p5 sense_p5 0 reservoir c=20e-12
-xp5 clk_p5 sense_p5 ref_p5 low high low low low low vrefp_in vrefn_in ab_p5 rd_p5 vddc 0 comparator_pmos
+xp5 clk_p5 sense_p5 ref_p5 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_p5 rd_p5 vddc 0 comparator_pmos
 xl_p5 ab_p5 0 0 vdd vdd ab_p5_b sky130_fd_sc_hd__inv_2
 cl_p5 rd_p5 0 5f
 
@@ -164,7 +173,7 @@ xcref_p6 ref_p6 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_p6 s_p6_src 0 pwl(0 {vrefn+(lo_mv+start_p6)*1m} 2n {vrefn+(lo_mv+start_p6)*1m} {tstop} {vrefn+(lo_mv+start_p6+ramp_mv)*1m})
 rsense_p6 s_p6_src sense_p6 1k
 xres_p6 sense_p6 0 reservoir c=20e-12
-xp6 clk_p6 sense_p6 ref_p6 low high low low low low vrefp_in vrefn_in ab_p6 rd_p6 vddc 0 comparator_pmos
+xp6 clk_p6 sense_p6 ref_p6 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_p6 rd_p6 vddc 0 comparator_pmos
 xl_p6 ab_p6 0 0 vdd vdd ab_p6_b sky130_fd_sc_hd__inv_2
 cl_p6 rd_p6 0 5f
 
@@ -174,7 +183,7 @@ xcref_p7 ref_p7 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_p7 s_p7_src 0 pwl(0 {vrefn+(lo_mv+start_p7)*1m} 2n {vrefn+(lo_mv+start_p7)*1m} {tstop} {vrefn+(lo_mv+start_p7+ramp_mv)*1m})
 rsense_p7 s_p7_src sense_p7 1k
 xres_p7 sense_p7 0 reservoir c=20e-12
-xp7 clk_p7 sense_p7 ref_p7 low high low low low low vrefp_in vrefn_in ab_p7 rd_p7 vddc 0 comparator_pmos
+xp7 clk_p7 sense_p7 ref_p7 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_p7 rd_p7 vddc 0 comparator_pmos
 xl_p7 ab_p7 0 0 vdd vdd ab_p7_b sky130_fd_sc_hd__inv_2
 cl_p7 rd_p7 0 5f
 
@@ -184,7 +193,7 @@ xcref_p8 ref_p8 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_p8 s_p8_src 0 pwl(0 {vrefn+(lo_mv+start_p8)*1m} 2n {vrefn+(lo_mv+start_p8)*1m} {tstop} {vrefn+(lo_mv+start_p8+ramp_mv)*1m})
 rsense_p8 s_p8_src sense_p8 1k
 xres_p8 sense_p8 0 reservoir c=20e-12
-xp8 clk_p8 sense_p8 ref_p8 low high low low low low vrefp_in vrefn_in ab_p8 rd_p8 vddc 0 comparator_pmos
+xp8 clk_p8 sense_p8 ref_p8 low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_p8 rd_p8 vddc 0 comparator_pmos
 xl_p8 ab_p8 0 0 vdd vdd ab_p8_b sky130_fd_sc_hd__inv_2
 cl_p8 rd_p8 0 5f
 

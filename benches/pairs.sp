@@ -6,6 +6,15 @@ vrefp_src vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp_in 200
 crefp vrefp_in 0 10p
 vrefn_src vrefn_s 0 {vrefn}
+
+* coarse DAC rails, in place of the dirty reservoirs
+* The dirty loops replace the charge that the plates take, so each rail is a
+* 50 pF reservoir held at its reference through 200 Ohm.
+rcoarse_p vrefp_s coarse_p 200
+xcoarse_p coarse_p 0 reservoir c=50e-12
+rcoarse_n vrefn_s coarse_n 200
+xcoarse_n coarse_n 0 reservoir c=50e-12
+
 rrefn vrefn_s vrefn_in 200
 crefn vrefn_in 0 10p
 vrefcm_src vrefcm_s 0 {vrefcm}
@@ -34,9 +43,9 @@ xhigh 0 0 0 vdd vdd high sky130_fd_sc_hd__inv_2
 xlow vdd 0 0 vdd vdd low sky130_fd_sc_hd__inv_2
 
 * code 16, no null
-xp clk sense_p ref_p low high low low low low vrefp_in vrefn_in ab_p rd_p vdd 0 comparator_nmos
-xc clk sense_c ref_c low high low low low low vrefp_in vrefn_in ab_c rd_c vdd 0 comparator_nmos
-xn clk sense_n ref_n low high low low low low vrefp_in vrefn_in ab_n rd_n vdd 0 comparator_pmos
+xp clk sense_p ref_p low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_p rd_p vdd 0 comparator_nmos
+xc clk sense_c ref_c low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_c rd_c vdd 0 comparator_nmos
+xn clk sense_n ref_n low high low low low low vrefp_in vrefn_in coarse_p coarse_n ab_n rd_n vdd 0 comparator_pmos
 xl1 ab_p 0 0 vdd vdd ab_p_b sky130_fd_sc_hd__inv_2
 xl2 ab_c 0 0 vdd vdd ab_c_b sky130_fd_sc_hd__inv_2
 xl3 ab_n 0 0 vdd vdd ab_n_b sky130_fd_sc_hd__inv_2

@@ -4,6 +4,15 @@ Okerep comparator decisions on a slow ramp, both types alone at code 16
 vdd vdd 0 {vdd}
 vrefp_src vrefp_s 0 {vrefp}
 vrefn_src vrefn_s 0 {vrefn}
+
+* coarse DAC rails, in place of the dirty reservoirs
+* The dirty loops replace the charge that the plates take, so each rail is a
+* 50 pF reservoir held at its reference through 200 Ohm.
+rcoarse_p vrefp_s coarse_p 200
+xcoarse_p coarse_p 0 reservoir c=50e-12
+rcoarse_n vrefn_s coarse_n 200
+xcoarse_n coarse_n 0 reservoir c=50e-12
+
 .param lo_mv=-62.5 step_mv=5.2 period=25n cycles=24
 .param tstop={2n+(cycles+0.5)*period}
 
@@ -27,7 +36,7 @@ xcref_n ref_n 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_n sn_s 0 pwl(0 {vrefp+lo_mv*1m} 2n {vrefp+lo_mv*1m} {tstop} {vrefp+(lo_mv+step_mv*(tstop-2n)/period)*1m})
 rsense_n sn_s sense_n 1k
 xcsense_n sense_n 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-xn clk_n sense_n ref_n low high low low low low dach_n dacl_n ab_n rd_n vdd 0 comparator_nmos
+xn clk_n sense_n ref_n low high low low low low dach_n dacl_n coarse_p coarse_n ab_n rd_n vdd 0 comparator_nmos
 xl_n ab_n 0 0 vdd vdd ab_n_b sky130_fd_sc_hd__inv_2
 cl_n rd_n 0 5f
 
@@ -41,7 +50,7 @@ xcref_p ref_p 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vsense_p sp_s 0 pwl(0 {vrefn+lo_mv*1m} 2n {vrefn+lo_mv*1m} {tstop} {vrefn+(lo_mv+step_mv*(tstop-2n)/period)*1m})
 rsense_p sp_s sense_p 1k
 xcsense_p sense_p 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-xp clk_p sense_p ref_p low high low low low low dach_p dacl_p ab_p rd_p vdd 0 comparator_pmos
+xp clk_p sense_p ref_p low high low low low low dach_p dacl_p coarse_p coarse_n ab_p rd_p vdd 0 comparator_pmos
 xl_p ab_p 0 0 vdd vdd ab_p_b sky130_fd_sc_hd__inv_2
 cl_p rd_p 0 5f
 

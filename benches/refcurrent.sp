@@ -18,14 +18,17 @@ crefcm vrefcm_f 0 10p
 vsense_cm vrefcm_f vrefcm_in 0
 
 * reservoirs held at their targets through 100 kOhm
+* res0 and res2 stand for vrefp_dirty and vrefn_dirty, which also feed the
+* DAC's coarse rails. Their loops replace that charge every cycle, so they are
+* held through 200 Ohm.
 vhold_p hold_p 0 {vrefp}
 vhold_n hold_n 0 {vrefn}
 vhold_cm hold_cm 0 {vrefcm}
-rhold0 hold_p res0 100k
+rhold0 hold_p res0 200
 xres0 res0 0 reservoir c=50e-12
 rhold1 hold_p res1 100k
 xres1 res1 0 reservoir c=50e-12
-rhold2 hold_n res2 100k
+rhold2 hold_n res2 200
 xres2 res2 0 reservoir c=50e-12
 rhold3 hold_n res3 100k
 xres3 res3 0 reservoir c=50e-12
@@ -47,11 +50,11 @@ xlow low_src 0 0 vdd vdd code_low sky130_fd_sc_hd__inv_4
 xnull vdd 0 0 vdd vdd nulling sky130_fd_sc_hd__inv_2
 
 * the five slices' comparators
-xcmp0 clk res0 vrefp_in nulling code_top code_low code_low code_low code_low vrefp_in vrefn_in above0 ready0 vdd 0 comparator_nmos
-xcmp1 clk res1 vrefp_in nulling code_top code_low code_low code_low code_low vrefp_in vrefn_in above1 ready1 vdd 0 comparator_nmos
-xcmp2 clk res2 vrefn_in nulling code_top code_low code_low code_low code_low vrefp_in vrefn_in above2 ready2 vdd 0 comparator_pmos
-xcmp3 clk res3 vrefn_in nulling code_top code_low code_low code_low code_low vrefp_in vrefn_in above3 ready3 vdd 0 comparator_pmos
-xcmp4 clk res4 vrefcm_in nulling code_top code_low code_low code_low code_low vrefp_in vrefn_in above4 ready4 vdd 0 comparator_nmos
+xcmp0 clk res0 vrefp_in nulling code_top code_low code_low code_low code_low vrefp_in vrefn_in res0 res2 above0 ready0 vdd 0 comparator_nmos
+xcmp1 clk res1 vrefp_in nulling code_top code_low code_low code_low code_low vrefp_in vrefn_in res0 res2 above1 ready1 vdd 0 comparator_nmos
+xcmp2 clk res2 vrefn_in nulling code_top code_low code_low code_low code_low vrefp_in vrefn_in res0 res2 above2 ready2 vdd 0 comparator_pmos
+xcmp3 clk res3 vrefn_in nulling code_top code_low code_low code_low code_low vrefp_in vrefn_in res0 res2 above3 ready3 vdd 0 comparator_pmos
+xcmp4 clk res4 vrefcm_in nulling code_top code_low code_low code_low code_low vrefp_in vrefn_in res0 res2 above4 ready4 vdd 0 comparator_nmos
 
 * loads: controller inverter on above, phase generator on ready
 xla0 above0 0 0 vdd vdd above0_b sky130_fd_sc_hd__inv_2

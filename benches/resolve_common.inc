@@ -7,6 +7,15 @@ vrefp_src vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp_in 200
 crefp vrefp_in 0 10p
 vrefn_src vrefn_s 0 {vrefn}
+
+* coarse DAC rails, in place of the dirty reservoirs
+* The dirty loops replace the charge that the plates take, so each rail is a
+* 50 pF reservoir held at its reference through 200 Ohm.
+rcoarse_p vrefp_s coarse_p 200
+xcoarse_p coarse_p 0 reservoir c=50e-12
+rcoarse_n vrefn_s coarse_n 200
+xcoarse_n coarse_n 0 reservoir c=50e-12
+
 rrefn vrefn_s vrefn_in 200
 crefn vrefn_in 0 10p
 

@@ -12,8 +12,8 @@ rsm sm_s sense_pm 100k
 xres_pm sense_pm 0 reservoir c=50e-12
 
 * devices under test
-xn_p clk sense_pp ref_p low high first first first first vrefp_in vrefn_in ab_np rd_np vdd 0 comparator_nmos
-xn_m clk sense_pm ref_p low second low low low low vrefp_in vrefn_in ab_nm rd_nm vdd 0 comparator_nmos
+xn_p clk sense_pp ref_p low high first first first first vrefp_in vrefn_in coarse_p coarse_n ab_np rd_np vdd 0 comparator_nmos
+xn_m clk sense_pm ref_p low second low low low low vrefp_in vrefn_in coarse_p coarse_n ab_nm rd_nm vdd 0 comparator_nmos
 
 * loads: controller inverter on above, phase generator on ready
 xl1 ab_np 0 0 vdd vdd ab_np_b sky130_fd_sc_hd__inv_2

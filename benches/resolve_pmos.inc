@@ -12,8 +12,8 @@ rnm nm_s sense_nm 100k
 xres_nm sense_nm 0 reservoir c=50e-12
 
 * devices under test
-xp_p clk sense_np ref_n low high first first first first vrefp_in vrefn_in ab_pp rd_pp vdd 0 comparator_pmos
-xp_m clk sense_nm ref_n low second low low low low vrefp_in vrefn_in ab_pm rd_pm vdd 0 comparator_pmos
+xp_p clk sense_np ref_n low high first first first first vrefp_in vrefn_in coarse_p coarse_n ab_pp rd_pp vdd 0 comparator_pmos
+xp_m clk sense_nm ref_n low second low low low low vrefp_in vrefn_in coarse_p coarse_n ab_pm rd_pm vdd 0 comparator_pmos
 
 * loads: controller inverter on above, phase generator on ready
 xl3 ab_pp 0 0 vdd vdd ab_pp_b sky130_fd_sc_hd__inv_2

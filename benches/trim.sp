@@ -4,6 +4,15 @@ Okerep comparator trim DAC, trip points at codes 0, 16 and 31 and the null shift
 vdd vdd 0 {vdd}
 vrefp_src vrefp_s 0 {vrefp}
 vrefn_src vrefn_s 0 {vrefn}
+
+* coarse DAC rails, in place of the dirty reservoirs
+* The dirty loops replace the charge that the plates take, so each rail is a
+* 50 pF reservoir held at its reference through 200 Ohm.
+rcoarse_p vrefp_s coarse_p 200
+xcoarse_p coarse_p 0 reservoir c=50e-12
+rcoarse_n vrefn_s coarse_n 200
+xcoarse_n coarse_n 0 reservoir c=50e-12
+
 vrefcm_src vrefcm_s 0 {vrefcm}
 
 * ramp start of each sense input, in mV from its reference, set between runs
@@ -35,7 +44,7 @@ rdh_p00 vrefp_s dach_p00 200
 cdh_p00 dach_p00 0 10p
 rdl_p00 vrefn_s dacl_p00 200
 cdl_p00 dacl_p00 0 10p
-xp00 clk sense_p00 ref_p00 low low low low low low dach_p00 dacl_p00 ab_p00 rd_p00 vdd 0 comparator_nmos
+xp00 clk sense_p00 ref_p00 low low low low low low dach_p00 dacl_p00 coarse_p coarse_n ab_p00 rd_p00 vdd 0 comparator_nmos
 xl_p00 ab_p00 0 0 vdd vdd ab_p00_b sky130_fd_sc_hd__inv_2
 cl_p00 rd_p00 0 5f
 
@@ -48,7 +57,7 @@ rdh_p16 vrefp_s dach_p16 200
 cdh_p16 dach_p16 0 10p
 rdl_p16 vrefn_s dacl_p16 200
 cdl_p16 dacl_p16 0 10p
-xp16 clk sense_p16 ref_p16 nulling high low low low low dach_p16 dacl_p16 ab_p16 rd_p16 vdd 0 comparator_nmos
+xp16 clk sense_p16 ref_p16 nulling high low low low low dach_p16 dacl_p16 coarse_p coarse_n ab_p16 rd_p16 vdd 0 comparator_nmos
 xl_p16 ab_p16 0 0 vdd vdd ab_p16_b sky130_fd_sc_hd__inv_2
 cl_p16 rd_p16 0 5f
 
@@ -61,7 +70,7 @@ rdh_p31 vrefp_s dach_p31 200
 cdh_p31 dach_p31 0 10p
 rdl_p31 vrefn_s dacl_p31 200
 cdl_p31 dacl_p31 0 10p
-xp31 clk sense_p31 ref_p31 low high high high high high dach_p31 dacl_p31 ab_p31 rd_p31 vdd 0 comparator_nmos
+xp31 clk sense_p31 ref_p31 low high high high high high dach_p31 dacl_p31 coarse_p coarse_n ab_p31 rd_p31 vdd 0 comparator_nmos
 xl_p31 ab_p31 0 0 vdd vdd ab_p31_b sky130_fd_sc_hd__inv_2
 cl_p31 rd_p31 0 5f
 
@@ -77,7 +86,7 @@ rdh_c00 vrefp_s dach_c00 200
 cdh_c00 dach_c00 0 10p
 rdl_c00 vrefn_s dacl_c00 200
 cdl_c00 dacl_c00 0 10p
-xc00 clk sense_c00 ref_c00 low low low low low low dach_c00 dacl_c00 ab_c00 rd_c00 vdd 0 comparator_nmos
+xc00 clk sense_c00 ref_c00 low low low low low low dach_c00 dacl_c00 coarse_p coarse_n ab_c00 rd_c00 vdd 0 comparator_nmos
 xl_c00 ab_c00 0 0 vdd vdd ab_c00_b sky130_fd_sc_hd__inv_2
 cl_c00 rd_c00 0 5f
 
@@ -90,7 +99,7 @@ rdh_c16 vrefp_s dach_c16 200
 cdh_c16 dach_c16 0 10p
 rdl_c16 vrefn_s dacl_c16 200
 cdl_c16 dacl_c16 0 10p
-xc16 clk sense_c16 ref_c16 nulling high low low low low dach_c16 dacl_c16 ab_c16 rd_c16 vdd 0 comparator_nmos
+xc16 clk sense_c16 ref_c16 nulling high low low low low dach_c16 dacl_c16 coarse_p coarse_n ab_c16 rd_c16 vdd 0 comparator_nmos
 xl_c16 ab_c16 0 0 vdd vdd ab_c16_b sky130_fd_sc_hd__inv_2
 cl_c16 rd_c16 0 5f
 
@@ -103,7 +112,7 @@ rdh_c31 vrefp_s dach_c31 200
 cdh_c31 dach_c31 0 10p
 rdl_c31 vrefn_s dacl_c31 200
 cdl_c31 dacl_c31 0 10p
-xc31 clk sense_c31 ref_c31 low high high high high high dach_c31 dacl_c31 ab_c31 rd_c31 vdd 0 comparator_nmos
+xc31 clk sense_c31 ref_c31 low high high high high high dach_c31 dacl_c31 coarse_p coarse_n ab_c31 rd_c31 vdd 0 comparator_nmos
 xl_c31 ab_c31 0 0 vdd vdd ab_c31_b sky130_fd_sc_hd__inv_2
 cl_c31 rd_c31 0 5f
 
@@ -119,7 +128,7 @@ rdh_n00 vrefp_s dach_n00 200
 cdh_n00 dach_n00 0 10p
 rdl_n00 vrefn_s dacl_n00 200
 cdl_n00 dacl_n00 0 10p
-xn00 clk sense_n00 ref_n00 low low low low low low dach_n00 dacl_n00 ab_n00 rd_n00 vdd 0 comparator_pmos
+xn00 clk sense_n00 ref_n00 low low low low low low dach_n00 dacl_n00 coarse_p coarse_n ab_n00 rd_n00 vdd 0 comparator_pmos
 xl_n00 ab_n00 0 0 vdd vdd ab_n00_b sky130_fd_sc_hd__inv_2
 cl_n00 rd_n00 0 5f
 
@@ -132,7 +141,7 @@ rdh_n16 vrefp_s dach_n16 200
 cdh_n16 dach_n16 0 10p
 rdl_n16 vrefn_s dacl_n16 200
 cdl_n16 dacl_n16 0 10p
-xn16 clk sense_n16 ref_n16 nulling high low low low low dach_n16 dacl_n16 ab_n16 rd_n16 vdd 0 comparator_pmos
+xn16 clk sense_n16 ref_n16 nulling high low low low low dach_n16 dacl_n16 coarse_p coarse_n ab_n16 rd_n16 vdd 0 comparator_pmos
 xl_n16 ab_n16 0 0 vdd vdd ab_n16_b sky130_fd_sc_hd__inv_2
 cl_n16 rd_n16 0 5f
 
@@ -145,7 +154,7 @@ rdh_n31 vrefp_s dach_n31 200
 cdh_n31 dach_n31 0 10p
 rdl_n31 vrefn_s dacl_n31 200
 cdl_n31 dacl_n31 0 10p
-xn31 clk sense_n31 ref_n31 low high high high high high dach_n31 dacl_n31 ab_n31 rd_n31 vdd 0 comparator_pmos
+xn31 clk sense_n31 ref_n31 low high high high high high dach_n31 dacl_n31 coarse_p coarse_n ab_n31 rd_n31 vdd 0 comparator_pmos
 xl_n31 ab_n31 0 0 vdd vdd ab_n31_b sky130_fd_sc_hd__inv_2
 cl_n31 rd_n31 0 5f
 

@@ -1,5 +1,5 @@
 * Double-tail comparator with NMOS input pair, sampled inputs and a 5-bit MIM threshold DAC
-.subckt comparator_nmos clk sense ref nulling trim4 trim3 trim2 trim1 trim0 dach dacl above ready vdd vss
+.subckt comparator_nmos clk sense ref nulling trim4 trim3 trim2 trim1 trim0 dach dacl coarse_high coarse_low above ready vdd vss
 * The null port is named nulling inside: ngspice takes a net called null as
 * one global node, which would tie the five comparators together.
 * Logic without a note is minimum size.
@@ -58,63 +58,165 @@ xcss gate_s vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36 m=199  $ 1.1 pF gate to
 xcsr gate_r vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36 m=199  $ 1.1 pF gate total sets the step near 2.9 mV
 
 * shared DAC phases
-* Codes 0 to 15 lift (16 - k) units of the sense gate from dacl to dach
-* during the kick, codes 16 to 31 drop (k - 16) other units from dach to
-* dacl, so code 16 moves nothing. Every plate rests at the same level
-* whatever the code, so a trim change puts no charge on the pins.
+* Codes 0 to 15 lift (16 - k) units of the sense gate during the kick,
+* codes 16 to 31 drop (k - 16) other units, so code 16 moves nothing. Every
+* plate rests at the same level whatever the code, so a trim change puts no
+* charge on the pins.
 xt4bp t4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xt4bn t4b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkuap kick_up_b t4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives four plate gates
-xkubp kick_up_b kick vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives four plate gates
-xkuan kick_up_b t4b kua vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, drives four plate gates
-xkubn kua kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, drives four plate gates
-xkdap kda t4b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair, drives four plate gates
-xkdbp kick_down kickb kda vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair, drives four plate gates
-xkdan kick_down t4b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four plate gates
-xkdbn kick_down kickb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four plate gates
+* The drop side is enabled above code 16 only, so at code 16 no switch
+* toggles and no switch charge reaches the rails.
+xdnap down_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn3p dn_a trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn2p dn_b trim2 dn_a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn1p dn_c trim1 dn_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn0p down_b trim0 dn_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdnan down_b trim4 dn_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn3n dn_d trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn2n dn_d trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn1n dn_d trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn0n dn_d trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xckap ck1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pair
+xckbp ckn kick ck1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pair
+xckan ckn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xckbn ckn kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xckip ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xckin ck ckn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkuap kick_up_b t4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the rest gates of the lifted plates
+xkubp kick_up_b ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the rest gates of the lifted plates
+xkuan kick_up_b t4b kua vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, drives the rest gates of the lifted plates
+xkubn kua ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, drives the rest gates of the lifted plates
+xkdap kda down_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair, drives the rest gates of the dropped plates
+xkdbp kick_down ckn kda vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair, drives the rest gates of the dropped plates
+xkdan kick_down down_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ slow fall, so the plates return after the rest rail has moved to its coarse rail
+xkdbn kick_down ckn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ slow fall, so the plates return after the rest rail has moved to its coarse rail
 
-* plate drivers between dacl and dach
-* The 0.7 V swing comes from the two clean references, so the step does
-* not follow VDD. The plates settle a slow inverter ahead of eval.
-* Up plates are NOR(trim, kick_up_b), down plates NAND(trim, kick_down).
-xu3ap u3p trim3 dach vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-up
-xu3bp up3 kick_up_b u3p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-up
-xu3an up3 trim3 dacl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 units
-xu3bn up3 kick_up_b dacl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 units
-xu2ap u2p trim2 dach vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-up
-xu2bp up2 kick_up_b u2p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-up
-xu2an up2 trim2 dacl vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ scaled to its 4 units
-xu2bn up2 kick_up_b dacl vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ scaled to its 4 units
-xu1ap u1p trim1 dach vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-up
-xu1bp up1 kick_up_b u1p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-up
-xu1an up1 trim1 dacl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ scaled to its 2 units
-xu1bn up1 kick_up_b dacl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ scaled to its 2 units
-xu0ap u0p trim0 dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xu0bp up0 kick_up_b u0p vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xu0an up0 trim0 dacl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu0bn up0 kick_up_b dacl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd3ap dn3 trim3 dach vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units
-xd3bp dn3 kick_down dach vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units
-xd3an dn3 trim3 d3n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-down
-xd3bn d3n kick_down dacl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-down
-xd2ap dn2 trim2 dach vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 4 units
-xd2bp dn2 kick_down dach vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 4 units
-xd2an dn2 trim2 d2n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-down
-xd2bn d2n kick_down dacl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-down
-xd1ap dn1 trim1 dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ scaled to its 2 units
-xd1bp dn1 kick_down dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ scaled to its 2 units
-xd1an dn1 trim1 d1n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-down
-xd1bn d1n kick_down dacl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-down
-xd0ap dn0 trim0 dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd0bp dn0 kick_down dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd0an dn0 trim0 d0n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: its source sits at dacl
-xd0bn d0n kick_down dacl vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: its source sits at dacl
+* coarse and fine windows
+* The plates take their charge from the coarse rails (the dirty reservoirs)
+* first and finish on dach and dacl, so the pins carry only the remainder.
+* fine rises a little ahead of eval, on the same slow edge. Both rails are
+* within a few mV in regulation, so the short overlap of the two windows
+* costs nothing. While nulling the coarse rails may sit at 0 V, so only the
+* fine path is used.
+xslp slow kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel, sets the rest window
+xsln slow kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel, sets the coarse window
+xfnap fine slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfnbp fine nullb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfnan fine slow fn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair
+xfnbn fn nullb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair
+xcrp coarse fine vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcrn coarse fine vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* lift gates, coarse then fine
+xcut4p cu_b t4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives five lift gates
+xcukip cu_b kick vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives five lift gates
+xcucop cu_b coarse vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives five lift gates
+xcu1n cu_b t4b cu1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series stack, drives five lift gates
+xcu2n cu1 kick cu2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series stack, drives five lift gates
+xcu3n cu2 coarse vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series stack, drives five lift gates
+xfut4p fu_b t4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives five lift gates
+xfukip fu_b kick vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives five lift gates
+xfufip fu_b fine vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives five lift gates
+xfu1n fu_b t4b fu1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series stack, drives five lift gates
+xfu2n fu1 kick fu2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series stack, drives five lift gates
+xfu3n fu2 fine vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series stack, drives five lift gates
+
+* drop gates, coarse then fine
+xcd1p cd1 down_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series stack, drives four drop gates
+xcd2p cd2 kickb cd1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series stack, drives four drop gates
+xcd3p cd fine cd2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series stack, drives four drop gates
+xcddon cd down_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four drop gates
+xcdkin cd kickb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four drop gates
+xcdfin cd fine vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four drop gates
+xfd1p fd1 down_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series stack, drives four drop gates
+xfd2p fd2 kickb fd1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series stack, drives four drop gates
+xfd3p fd coarse fd2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series stack, drives four drop gates
+xfddon fd down_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four drop gates
+xfdkin fd kickb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four drop gates
+xfdcon fd coarse vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four drop gates
+
+* rest rail windows
+* Lifted plates fall back onto rest_low and dropped ones rise back onto
+* rest_high. Each rest rail sits on its coarse rail from the end of the kick
+* until eval falls, then on dacl or dach until the next kick.
+xwl1p ru1 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
+xwl2p ru2 clk ru1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
+xwl3p ru3 coarse ru2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
+xwl4p ruc nulling ru3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
+xwltrn ruc trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwlcln ruc clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwlnun ruc nulling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwlconn ruc coarse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow fall, so the coarse switch hands its charge back to coarse_low
+xwlbp rub ruc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwlbn rub ruc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwh1p rd1 down_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
+xwh2p rd2 clk rd1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
+xwh3p rd3 coarse rd2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
+xwh4p rdc nulling rd3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
+xwhdon rdc down_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwhcln rdc clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwhnun rdc nulling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwhconn rdc coarse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwhbp rdb rdc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow rise, so the coarse switch hands its charge back to coarse_high
+xwhbn rdb rdc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrlc rest_low ruc coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ carries the fall of up to 16 units
+xrlf rest_low rub dacl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the rest level after the coarse window, small for little switch charge
+xrhc rest_high rdb coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ carries the rise of up to 15 units
+xrhf rest_high rdc dach vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the rest level after the coarse window, small for little switch charge
+
+* plate drivers
+* A lifted plate rises through its coarse or fine PMOS and its trim PMOS, and
+* rests on rest_low. A dropped plate falls through its trim NMOS and its
+* coarse or fine NMOS, and rests on rest_high.
+xu3cp u3p cu_b coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-up
+xu3fp u3p fu_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-up
+xu3tp up3 trim3 u3p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-up
+xu3an up3 trim3 rest_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 units
+xu3bn up3 kick_up_b rest_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 units
+xu2cp u2p cu_b coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-up
+xu2fp u2p fu_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-up
+xu2tp up2 trim2 u2p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-up
+xu2an up2 trim2 rest_low vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ scaled to its 4 units
+xu2bn up2 kick_up_b rest_low vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ scaled to its 4 units
+xu1cp u1p cu_b coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-up
+xu1fp u1p fu_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-up
+xu1tp up1 trim1 u1p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-up
+xu1an up1 trim1 rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ scaled to its 2 units
+xu1bn up1 kick_up_b rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ scaled to its 2 units
+xu0cp u0p cu_b coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xu0fp u0p fu_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xu0tp up0 trim0 u0p vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xu0an up0 trim0 rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu0bn up0 kick_up_b rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3ap dn3 trim3 rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units
+xd3bp dn3 kick_down rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units
+xd3tn dn3 trim3 d3n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-down
+xd3cn d3n cd coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-down
+xd3fn d3n fd dacl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-down
+xd2ap dn2 trim2 rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 4 units
+xd2bp dn2 kick_down rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 4 units
+xd2tn dn2 trim2 d2n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-down
+xd2cn d2n cd coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-down
+xd2fn d2n fd dacl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-down
+xd1ap dn1 trim1 rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ scaled to its 2 units
+xd1bp dn1 kick_down rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ scaled to its 2 units
+xd1tn dn1 trim1 d1n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-down
+xd1cn d1n cd coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-down
+xd1fn d1n fd dacl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-down
+xd0ap dn0 trim0 rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd0bp dn0 kick_down rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd0tn dn0 trim0 d0n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: its source sits near 0.55 V
+xd0cn d0n cd coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: its source sits near 0.55 V
+xd0fn d0n fd dacl vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: its source sits near 0.55 V
 
 * sign unit, lifted for every code below 16
-xuxp upx kick_up_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xuxn upx kick_up_b dacl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xuxcp upx cu_b coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuxfp upx fu_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuxn upx kick_up_b rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * half-step plate, ref side, dropped during the kick while nulling
+* It moves only while nulling, when the coarse rails may sit at 0 V, so it
+* stays on dach and dacl.
 xnlap botnl nulling dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnlbp botnl kick dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnlan botnl nulling nl vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: its source sits at dacl
@@ -275,4 +377,15 @@ cw_ms mid_s vss 0.3f
 cw_mr mid_r vss 0.3f
 cw_ab above vss 2f
 cw_rd ready vss 2f
+cw_rl rest_low vss 3f
+cw_rh rest_high vss 4f
+cw_cu cu_b vss 3f
+cw_fu fu_b vss 3f
+cw_cd cd vss 3f
+cw_fd fd vss 3f
+cw_sl slow vss 1f
+cw_fi fine vss 2f
+cw_co coarse vss 2f
+cw_ck ck vss 1f
+cw_ckn ckn vss 1f
 .ends comparator_nmos
