@@ -6,6 +6,7 @@ Okerep comparator kickback, sense and ref pins of each type at its reference
 vdd vdd 0 {vdd}
 vrefp_src vrefp_s 0 {vrefp}
 vrefn_src vrefn_s 0 {vrefn}
+vrefcm_src vrefcm_s 0 {vrefcm}
 
 * coarse DAC rails, in place of the dirty reservoirs
 * The dirty loops replace the charge that the plates take, so each rail is a
@@ -14,8 +15,6 @@ rcoarse_p vrefp_s coarse_p 200
 xcoarse_p coarse_p 0 reservoir c=50e-12
 rcoarse_n vrefn_s coarse_n 200
 xcoarse_n coarse_n 0 reservoir c=50e-12
-
-vrefcm_src vrefcm_s 0 {vrefcm}
 
 * clock, 40 MHz through kit inverters
 vclk clk_src 0 pulse(0 {vdd} 2n 200p 200p 12.3n 25n)

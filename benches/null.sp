@@ -21,6 +21,16 @@ vrefcm_src vrefcm_s 0 {vrefcm}
 rrefcm vrefcm_s vrefcm_in 200
 crefcm vrefcm_in 0 10p
 
+* coarse DAC rails
+* In the slices these are vrefp_dirty and vrefn_dirty, whose loops replace the
+* charge that the plates take. The sense inputs here have no loop, so the
+* rails are 50 pF reservoirs of their own, held at their references through
+* 200 Ohm.
+rcoarse_p vrefp_s coarse_p 200
+xcoarse_p coarse_p 0 reservoir c=50e-12
+rcoarse_n vrefn_s coarse_n 200
+xcoarse_n coarse_n 0 reservoir c=50e-12
+
 * clock and reset
 xclk1 clk_src 0 0 vddb vddb clk_b sky130_fd_sc_hd__inv_2
 xclk2 clk_b 0 0 vddb vddb clk sky130_fd_sc_hd__inv_8
@@ -45,11 +55,11 @@ rsense4 sense_s4 sense4 1k
 xres4 sense4 0 reservoir c=50e-12
 
 * five comparators as in the slices
-xcmp0 clk sense0 vrefp_in nulling trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 vrefp_in vrefn_in sense0 sense2 above0 ready0 vdd 0 comparator_nmos
-xcmp1 clk sense1 vrefp_in nulling trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 vrefp_in vrefn_in sense0 sense2 above1 ready1 vdd 0 comparator_nmos
-xcmp2 clk sense2 vrefn_in nulling trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 vrefp_in vrefn_in sense0 sense2 above2 ready2 vdd 0 comparator_pmos
-xcmp3 clk sense3 vrefn_in nulling trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 vrefp_in vrefn_in sense0 sense2 above3 ready3 vdd 0 comparator_pmos
-xcmp4 clk sense4 vrefcm_in nulling trim4_4 trim4_3 trim4_2 trim4_1 trim4_0 vrefp_in vrefn_in sense0 sense2 above4 ready4 vdd 0 comparator_nmos
+xcmp0 clk sense0 vrefp_in nulling trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 vrefp_in vrefn_in coarse_p coarse_n above0 ready0 vdd 0 comparator_nmos
+xcmp1 clk sense1 vrefp_in nulling trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 vrefp_in vrefn_in coarse_p coarse_n above1 ready1 vdd 0 comparator_nmos
+xcmp2 clk sense2 vrefn_in nulling trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 vrefp_in vrefn_in coarse_p coarse_n above2 ready2 vdd 0 comparator_pmos
+xcmp3 clk sense3 vrefn_in nulling trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 vrefp_in vrefn_in coarse_p coarse_n above3 ready3 vdd 0 comparator_pmos
+xcmp4 clk sense4 vrefcm_in nulling trim4_4 trim4_3 trim4_2 trim4_1 trim4_0 vrefp_in vrefn_in coarse_p coarse_n above4 ready4 vdd 0 comparator_nmos
 
 * ready loads, one gate each as the phase generator's input
 xload0 ready0 0 0 vdd vdd ready0_b sky130_fd_sc_hd__inv_1

@@ -4,6 +4,7 @@ Okerep comparator trim DAC, trip points at codes 0, 16 and 31 and the null shift
 vdd vdd 0 {vdd}
 vrefp_src vrefp_s 0 {vrefp}
 vrefn_src vrefn_s 0 {vrefn}
+vrefcm_src vrefcm_s 0 {vrefcm}
 
 * coarse DAC rails, in place of the dirty reservoirs
 * The dirty loops replace the charge that the plates take, so each rail is a
@@ -12,8 +13,6 @@ rcoarse_p vrefp_s coarse_p 200
 xcoarse_p coarse_p 0 reservoir c=50e-12
 rcoarse_n vrefn_s coarse_n 200
 xcoarse_n coarse_n 0 reservoir c=50e-12
-
-vrefcm_src vrefcm_s 0 {vrefcm}
 
 * ramp start of each sense input, in mV from its reference, set between runs
 .param start_p00=0 start_p16=0 start_p31=0

@@ -63,8 +63,8 @@ xcsr gate_r vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36 m=203  $ 1.1 pF gate to
 * charge on the pins.
 xt4bp t4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xt4bn t4b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The drop side is enabled above code 16 only, so at code 16 no switch
-* toggles and no switch charge reaches the rails.
+* drop enable, above code 16 only
+* At code 16 no DAC switch toggles, so no switch charge reaches the pins.
 xdnap down_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdn3p dn_a trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdn2p dn_b trim2 dn_a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -75,6 +75,11 @@ xdn3n dn_d trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xdn2n dn_d trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdn1n dn_d trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdn0n dn_d trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* rest gates
+* They follow clk or kick, whichever is later to fall, so a plate's lift or
+* drop path is off before its rest path opens, and the rest path is off before
+* track opens.
 xckap ck1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pair
 xckbp ckn kick ck1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pair
 xckan ckn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -91,12 +96,13 @@ xkdan kick_down down_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xkdbn kick_down ckn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ slow fall, so the plates return after the rest rail has moved to its coarse rail
 
 * coarse and fine windows
-* The plates take their charge from the coarse rails (the dirty reservoirs)
-* first and finish on dach and dacl, so the pins carry only the remainder.
-* fine rises a little ahead of eval, on the same slow edge. Both rails are
-* within a few mV in regulation, so the short overlap of the two windows
-* costs nothing. While nulling the coarse rails may sit at 0 V, so only the
-* fine path is used.
+* The plates take their charge from the coarse rails (vrefp_dirty and
+* vrefn_dirty at the top) first and finish on dach and dacl, so the pins carry
+* only the remainder. slow falls a few hundred ps ahead of eval and ends the
+* coarse part of the kick. It rises slowly after the kick, which holds the
+* rest window open. The coarse and fine rails are within a few mV in
+* regulation, so the short overlap of coarse and fine costs nothing. While
+* nulling the coarse rails may sit at 0 V, so only the fine path is used.
 xslp slow kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel, sets the rest window
 xsln slow kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel, sets the coarse window
 xfnap fine slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -136,8 +142,10 @@ xfdcon fd coarse vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * rest rail windows
 * Lifted plates fall back onto rest_low and dropped ones rise back onto
-* rest_high. Each rest rail sits on its coarse rail from the end of the kick
-* until eval falls, then on dacl or dach until the next kick.
+* rest_high. Each rest rail sits on its coarse rail from clk falling until
+* slow has risen, then on dacl or dach until the next kick. The fine rail
+* switches are small and the coarse ones turn off slowly, so their channel
+* charge goes back to the coarse rails and is not pumped into the pins.
 xwl1p ru1 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
 xwl2p ru2 clk ru1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
 xwl3p ru3 coarse ru2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
