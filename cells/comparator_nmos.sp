@@ -263,40 +263,54 @@ xcd1a gate_s dn1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
 xcd1b gate_s dn1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
 xcd0a gate_s dn0 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
 
+* ref-side dummy holds
+* Each dummy group rests on the rest rail of its sense-side group through a
+* switch of the same size, held on. At eval the pair lifts both gates, and
+* plates behind a switch follow a gate for a moment, so bare dummies on the
+* rails gave the sense gate a different divider and a code-16 trip of up to
+* 0.7 mV.
+xdu3 dum_u3 vdd rest_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xu3bn
+xdu2 dum_u2 vdd rest_low vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xu2bn
+xdu1 dum_u1 vdd rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xu1bn
+xdu0 dum_u0 vdd rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xu0bn
+xdux dum_ux vdd rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xuxn
+xdd3 dum_d3 vss rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xd3ap and xd3bp together
+xdd2 dum_d2 vss rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xd2ap and xd2bp together
+xdd1 dum_d1 vss rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xd1ap and xd1bp together
+xdd0 dum_d0 vss rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xd0ap and xd0bp together
+
 * DAC units, ref gate
-* Dummies rest where the sense plates rest, so a glitch on dach or dacl
-* reaches both gates alike.
-xcru3a gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru3b gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru3c gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru3d gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru3e gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru3f gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru3g gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru3h gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru2a gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru2b gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru2c gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru2d gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru1a gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru1b gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru0a gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrux gate_r dacl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3a gate_r dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3b gate_r dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3c gate_r dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3d gate_r dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3e gate_r dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3f gate_r dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3g gate_r dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3h gate_r dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd2a gate_r dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd2b gate_r dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd2c gate_r dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd2d gate_r dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd1a gate_r dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd1b gate_r dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd0a gate_r dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru3a gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru3b gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru3c gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru3d gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru3e gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru3f gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru3g gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru3h gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru2a gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru2b gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru2c gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru2d gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru1a gate_r dum_u1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru1b gate_r dum_u1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru0a gate_r dum_u0 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrux gate_r dum_ux sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrd3a gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrd3b gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrd3c gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrd3d gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrd3e gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrd3f gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrd3g gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrd3h gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrd2a gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrd2b gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrd2c gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrd2d gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrd1a gate_r dum_d1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrd1b gate_r dum_d1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcrd0a gate_r dum_d0 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
 
 * half-step pairs, two units in series
 * The middle node is reset to dacl while tracking because nothing else
@@ -376,6 +390,15 @@ cw_u2 up2 vss 1.9f
 cw_u1 up1 vss 1f
 cw_u0 up0 vss 0.5f
 cw_ux upx vss 0.5f
+cw_du3 dum_u3 vss 3.8f
+cw_du2 dum_u2 vss 1.9f
+cw_du1 dum_u1 vss 1f
+cw_du0 dum_u0 vss 0.5f
+cw_dux dum_ux vss 0.5f
+cw_dd3 dum_d3 vss 3.8f
+cw_dd2 dum_d2 vss 1.9f
+cw_dd1 dum_d1 vss 1f
+cw_dd0 dum_d0 vss 0.5f
 cw_d3 dn3 vss 3.8f
 cw_d2 dn2 vss 1.9f
 cw_d1 dn1 vss 1f

@@ -179,7 +179,7 @@ sampling switches.
 ss_cold saw comparator_pmos decide against the input in every cycle, and comparator_nmos in
 some. With trtol=1 added the decisions follow the input and the kick figure is 0.81 mV. At tt
 the figures agree within 0.01 mV between the two settings.
-**The trim DAC draws its plate charge from the input references (open).** We tried rails of
+**A first split-rail DAC delayed eval.** We tried rails of
 its own for the plate drivers, rail_h and rail_l, joined to the dirty reservoirs for about
 1.2 ns after each kick edge and then, break before make, to dach and dacl, so that the pins
 supply only the residue. With coarse and fine switches of equal size (24 um lvt PMOS, 6 um
@@ -191,6 +191,52 @@ resolve time (7.64 ns at ss_cold for comparator_pmos, against 3.47 ns) and pushe
 shift past the trim bench's first run at ss_cold, which voided it. Since that would turn met
 rows into misses, this version is not adopted, and the next attempt must find the fine-phase
 time elsewhere than in eval (shorter plate path or a faster coarse window).
+
+**The trim DAC takes its plate charge from the dirty reservoirs.** Both comparators have two
+more ports, coarse_high and coarse_low, which cells/okerep.sp ties to vrefp_dirty and
+vrefn_dirty. A lifted plate rises first through a coarse PMOS from coarse_high and then through
+a fine PMOS from dach, and a dropped plate falls through coarse_low and then dacl, so the step
+is still set by the clean references. The coarse part ends when `slow` (a long-channel
+inverter on kick, l = 2.8 um in comparator_nmos and 2.2 um in comparator_pmos) falls a few
+hundred ps ahead of eval, and the fine part runs to the end of the kick, so eval does not move.
+On the way back the plates fall onto rest rails that sit on the coarse rails from clk falling
+until `slow` has risen again, and then on dacl and dach. While nulling the coarse rails may
+still be at 0 V, so `nulling` forces the fine path for the whole kick.
+
+Three details made the difference between 1 and 5 uA. The rest gates follow clk or kick,
+whichever falls later, so a plate's drive path is off before its rest path opens. At code 16
+nothing in the DAC toggles, because the drop side is enabled only above code 16 (with trim4
+alone the rest switches toggled at code 16 and pumped 4.2 uA into vrefp_in). The fine rest
+switches are 1 um and the coarse ones turn off slowly (l = 2 um), so their channel charge goes
+back to the coarse rails instead of being pumped into the pins, which took the code-31 draw on
+vrefp_in from 2.38 to 0.68 uA at tt. The attempts in between are in the table below (scratch
+decks of four comparators at codes 0 and 31 with 200 Ohm, 10 pF pins and 50 pF coarse rails,
+then `refcurrent`).
+
+| Version | Change | vrefp_in draw |
+|---|---|---|
+| fine window from a skewed eval gate | fine came after eval | 5.0 uA (tt) |
+| rest window held open by `slow` | | 1.80 uA (tt), 2.71 uA (ss_cold) |
+| longer coarse window, 200 Ohm coarse holds | | 0.37 uA (tt), 1.09 uA (ss_cold) |
+| drop side enabled above code 16 only | code 16 fixed | 2.38 uA (tt) at code 31 |
+| 1 um fine rest switches, coarse turn-off at l = 2 um | adopted | 0.68 uA (tt), 0.29 uA (ss_cold) |
+
+`refcurrent` gives 0.684, 0.287, 0.234 and 0.789 uA at tt, ss_cold, ss_hot and ff_cold (commit
+75e2ff7), against 13.3 to 17.4 uA before. The kick difference fell from 1.09 to 0.57 mV at tt,
+the figure that dach on its own network had given, and what is left of it is the channel charge
+of the 16 um sampling switches. In refcurrent the reservoirs that stand for vrefp_dirty and
+vrefn_dirty are held through 200 Ohm, because the dirty loops replace the plate charge every
+cycle. The block benches give each comparator 50 pF coarse rails held through 200 Ohm, and the
+null bench has its own pair, since its sense inputs have no loop.
+
+The price is size, power and simulation time. Each comparator grew by 81 transistors, all in
+the DAC phases and drivers, the regulation run at tt took about 33 CPU minutes against 19, and
+the power at tt rose from 300 to 375 uW (`regulation` at tt, commit 75e2ff7). resolve moved from
+3.02 and 3.12 ns to 3.21 and 3.20 ns at ss_cold. The dirty loops now also carry the plate
+charge, about 5 fC per trim step and comparator plus about 20 fC between the two coarse rails a
+cycle, so five comparators five or more steps from code 16 would use up the packet margin of the
+dirty loops (224 fC packet against 131 fC of MDAC load) at the worst MDAC codes. No row covers
+that margin yet.
 
 ## Comparator offset
 
