@@ -338,6 +338,14 @@ cell, -0.05 mV with the sense-side down plates tied straight to dach, and +0.05 
 sense plate on its rail. The input-select logic and the half-step plate made no difference.
 The ref-side dummies need the same source impedance as the sense plates.
 
+**The ref-side dummies now rest behind switches.** Each dummy group sits on the rest rail of
+its sense-side group (rest_low for the lift units, rest_high for the drop units) through a
+switch of the size that holds the sense group at code 16, held on. With the coarse-rail DAC
+the sense plates rest behind two switches in series, and the worst code-16 trip had grown to
+0.57 mV (comparator_pmos -0.57, comparator_nmos at 1.25 V +0.43 mV). With the dummy switches
+`trim` at tt gives -0.09 mV worst, and the supply bench moves the trips by 0.05 mV at most
+(`signoff sim signoff/okerep.toml trim supply --corner tt`, commit b726428).
+
 **The first-cut pmos first stage had a gain of about 3.** The 4 um switch tail lifted the pair
 source to within 0.3 V of VDD, so the lvt pair ran at 500 to 800 mV of overdrive (gm/Id 2 to 4)
 and both di nodes reached 1.7 V in 0.2 ns at tt, before the latch split. A latch offset of
