@@ -219,7 +219,8 @@ the corners, and worked a lone comparator on a slow ramp in ngspice.
      - serious
      - trtol=1 in every bench, the cheapest setting whose trips stay within 0.1 mV of a
        reltol=1e-5, 20 ps reference at tt and ss_cold.
-     - ``ramp`` reversals, zero for both types at every corner
+     - ``ramp`` reversals, zero for both types at every corner; ``ramp_reversals_mc_nmos``
+       and ``ramp_reversals_mc_pmos`` in every ``offset_mc`` sample
    * - 26
      - Two mismatch samples of the null at ss_cold put three of ten raw offsets beyond the
        DAC's +/-43 mV, and a Monte Carlo of the comparators alone gave about 26 mV sigma for
@@ -227,7 +228,8 @@ the corners, and worked a lone comparator on a slow ramp in ngspice.
        came from the minimum-size latch, referred through a first-stage gain of a few.
      - serious
      - An offset budget of 8 mV sigma for each type. comparator_nmos has an 8 x 0.5 um pair
-       and a latch four times wider; comparator_pmos is not resized yet.
+       and a latch four times wider; comparator_pmos has a 16 x 0.5 um lvt pair behind a
+       current-limiting tail and a larger latch.
      - ``offset_sigma_nmos`` and ``offset_sigma_pmos`` (``offset_mc``, tt and ss_cold);
        ``offset_after_null`` with 16 samples at tt, ss_cold and ss_hot
    * - 27
@@ -235,21 +237,26 @@ the corners, and worked a lone comparator on a slow ramp in ngspice.
        input references, so five comparators at code 0 or 31 draw 13.3 to 17.4 uA from
        vrefp_in and return it into vrefn_in (``refcurrent`` in the CI run of d4b3db8).
      - serious
-     - The plate drivers run from rails of their own that take the bulk of the charge from
-       the dirty reservoirs and settle on the input references last.
+     - The plate drivers take the bulk of the charge from coarse rails tied to the dirty
+       reservoirs and settle on the input references last, and at code 16 nothing in the
+       DAC switches.
      - ``reference_current`` (``refcurrent``, codes 0, 16 and 31)
    * - 28
      - comparator_pmos trips about -0.7 mV from zero at code 16 without mismatch, and up to
        -3 mV at hot fast crossings, because its ready gate loads the two latch outputs
        unequally. The null holds its code while the supply drifts.
      - serious
-     - A ready gate that loads both outputs alike.
-     - ``trip_code16`` (``trim``, every corner); the move between 1.62 V and 1.98 V is not
-       measured yet
+     - A ready gate that loads both outputs alike moved it by 0.1 mV only. The cause was
+       the sense-side DAC plates, which rest behind their drivers while the ref-side
+       dummies sat on the rails, so the pair's lift at eval met two different dividers.
+       The dummies now rest behind switches of the same size.
+     - ``trip_code16`` (``trim``, every corner); ``trip_supply_shift`` (``supply``, the
+       move between 1.62 V and 1.98 V at tt)
    * - 29
      - The ref pin, which is also dach or dacl, takes the plate and switch kick on 10 pF
        while the reservoir takes it on 50 pF or more, so the kick is 1.25 mV differential
        for comparator_nmos at VREFP (``kickback`` at tt, commit 65bdd58), and the null, which shorts the inputs, never sees it.
      - serious
-     - Partly removed with the DAC rails of case 27; the rest is open.
+     - Halved by the DAC rails of case 27, since the ref pin no longer carries the plate
+       charge; the rest is the sampling switches' channel charge and is open.
      - ``kickback_difference`` (``kickback``); ``offset_after_null``
