@@ -58,7 +58,7 @@ the clock may slow down, and the power follows it.
 | amp, fine | in | dirty and clean windows of the sub-DAC, never overlapping |
 | up_p, down_p, up_n, down_n | in | sub-DAC codes of each side (up selects VREFP, down VREFN, neither VREFcm) |
 | dac_p, dac_n | out | sub-DAC bottom-plate nodes |
-| vrefp_in, vrefn_in, vrefcm_in | in | input references (the trim DAC also swings between vrefn_in and vrefp_in) |
+| vrefp_in, vrefn_in, vrefcm_in | in | input references (the trim DAC settles its plates on vrefn_in and vrefp_in, and takes the bulk of their charge from vrefn_dirty and vrefp_dirty) |
 | nulling, run, arm0..4, trim0_4..trim4_0 | in | from okerep_control |
 | above0..4 | out | to okerep_control |
 | vrefp_dirty, vrefp_clean, vrefn_dirty, vrefn_clean, vrefcm | out | the five reservoirs |
