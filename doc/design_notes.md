@@ -238,6 +238,20 @@ cycle, so five comparators five or more steps from code 16 would use up the pack
 dirty loops (224 fC packet against 131 fC of MDAC load) at the worst MDAC codes. No row covers
 that margin yet.
 
+**A late comparator_pmos decision flipped above in the middle of a packet.** In the regulation
+run at ss_cold of the CI run of b726428, the VREFN clean comparator decided about 9.5 ns after
+the rising edge of the cycle at 1327 ns, just before the clock fell. ready started a packet on
+the C_P side, and during its kick above turned high, so the C_M side kicked as well while its
+top plate floated, and that plate went to -0.80 V (packet_nodes_regulation, 798 mV against
+300 mV). A clean loop dithers about its threshold, so inputs of a few microvolts are common and
+a near-metastable decision will come every so often. ready is the OR of the two buffered latch
+outputs, and the NOR latch that holds above is set by the same two buffers, so while both
+latch outputs sag together the first buffer to cross can fire ready and the latch can still
+settle the other way. The resized comparator_pmos has a weaker latch tail than the first cut,
+which widens that window. ready must follow above, not race it (for example ready taken from the
+hold latch once its outputs are complementary), and a decision that comes too late must skip
+the cycle. Not fixed yet.
+
 ## Comparator offset
 
 The offset budget is 8 mV sigma for each comparator type at code 16, so that the 40 mV trim
