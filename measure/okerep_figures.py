@@ -12,6 +12,7 @@ from pathlib import Path
 CLEAN_SAMPLE = 0.996      # end of fine settling (24.9 ns at 40 MS/s)
 DIRTY_SAMPLE = 0.694      # end of the dirty window, just before the switch to clean
 PEAK_MARGIN = 100e-9      # a start-up peak must lie this far before the end of the run
+RISE_MARGIN = 2e-3        # a later peak must exceed the earlier ones by this much to count as a rise
 ZERO_CODE = 16            # trim code with no threshold shift
 TRIM_STEP = 2.85e-3       # nominal trim step, trim bench 2.79 to 2.90 mV over the corners
 
@@ -190,9 +191,13 @@ def startup(waves, targets, vdd, reference_inputs):
         peak_time, peak = max(((time, value) for time, value in zip(waves.time, waves[column]) if time >= crossing),
                               key=lambda point: point[1])
         # The deck ends soon after the last crossing, so a reservoir still rising at the end has no
-        # peak yet and its overshoot would read low.
+        # peak yet and its overshoot would read low. A dirty reservoir that already regulates
+        # carries a sawtooth of a few mV, whose highest tooth may come last; that is not a rise.
         if peak_time > waves.time[-1] - PEAK_MARGIN:
-            raise BadData(f"{column} still rises within {PEAK_MARGIN * 1e9:.0f} ns of the end of the run")
+            earlier = [value for time, value in zip(waves.time, waves[column])
+                       if crossing <= time <= waves.time[-1] - PEAK_MARGIN]
+            if not earlier or peak - max(earlier) > RISE_MARGIN:
+                raise BadData(f"{column} still rises within {PEAK_MARGIN * 1e9:.0f} ns of the end of the run")
         crossings.append(crossing - null_end)
         overshoots.append(peak - target)
         figures[f"{replica}_crossing_us"] = (crossing - null_end) * 1e6

@@ -146,6 +146,42 @@ def test_startup_fails_when_a_reservoir_still_rises_at_the_end(tmp_path):
         figures.startup(figures.Waves(cut), TARGETS, VDD, {"refp": 1.25, "refn": 0.55, "refcm": 0.9})
 
 
+def sawtooth_after_crossing(last_tooth):
+    """VREFP dirty crosses at 1.2 us and then regulates with 3 mV teeth of 100 ns; the tooth that
+    ends the run reaches last_tooth above the target."""
+    def level(time, row):
+        if time < 1.2e-6:
+            return max(0.0, (time - 200e-9) * 1.25e6)
+        if time > 3.9e-6:
+            return 1.25 + last_tooth * (time - 3.9e-6) / 0.1e-6
+        return 1.25 + 0.003 * ((time - 1.2e-6) % 100e-9) / 100e-9
+    return level
+
+
+def test_startup_sawtooth_at_the_end_is_not_a_rise(tmp_path):
+    slopes = [1.25e6, 1.25e6, 0.55e6, 0.25e6, 0.9e6]
+    waves = startup_waves(tmp_path, slopes)
+    columns = {name: waves[name] for name in ("res1", "res2", "res3", "res4", "reset", "nulling", "refp", "refn", "refcm", "pk0")}
+    times = list(waves.time)
+    columns["res0"] = [sawtooth_after_crossing(0.004)(time, None) for time in times]
+    path = write(tmp_path / "saw.data", {name: (lambda values: lambda time, row: values[row])(values)
+                                         for name, values in columns.items()}, times)
+    result = figures.startup(path, TARGETS, VDD, {"refp": 1.25, "refn": 0.55, "refcm": 0.9})
+    assert result["vrefp_dirty_overshoot_mv"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_startup_rise_above_the_sawtooth_at_the_end_fails(tmp_path):
+    slopes = [1.25e6, 1.25e6, 0.55e6, 0.25e6, 0.9e6]
+    waves = startup_waves(tmp_path, slopes)
+    columns = {name: waves[name] for name in ("res1", "res2", "res3", "res4", "reset", "nulling", "refp", "refn", "refcm", "pk0")}
+    times = list(waves.time)
+    columns["res0"] = [sawtooth_after_crossing(0.010)(time, None) for time in times]
+    path = write(tmp_path / "rise.data", {name: (lambda values: lambda time, row: values[row])(values)
+                                          for name, values in columns.items()}, times)
+    with pytest.raises(figures.BadData):
+        figures.startup(path, TARGETS, VDD, {"refp": 1.25, "refn": 0.55, "refcm": 0.9})
+
+
 def test_precharge_on_time(tmp_path):
     # Switch gate low for 40 ns after the null, and low during the null too, which does not count.
     gate = lambda time, row: 0.0 if (20e-9 < time < 100e-9 or 300e-9 <= time < 340e-9) else VDD
