@@ -29,44 +29,58 @@ controller nulls the five comparators' offsets at start-up and then releases the
 
 ## Results
 
-These figures come from one run of `.ci/run` on a clean clone of commit d4b3db8 (2026-12-20,
-57 minutes for `signoff run signoff/okerep.toml` on eight cores), on the schematic with
-estimated wire loads. Every whole-circuit run ended without an ngspice error, and signoff judged
-each of these rows met at every corner.
+These figures come from one run of `.ci/run` on a clean clone of commit b726428 (2026-12-20,
+80 minutes for `signoff run signoff/okerep.toml` on eight cores), on the schematic with
+estimated wire loads. Every whole-circuit run ended without an ngspice error.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Clean error, worst of VREFP, VREFN clean and VREFcm (mV) | 0.99 | 0.55 | 0.83 | 0.98 | 3 |
-| Clean differential ripple (uV rms) | 168 | 146 | 134 | 192 | 300 |
-| Mean error of the clean replicas (mV) | 0.72 | 0.38 | 0.65 | 0.76 | 2 |
-| Dirty error at the switch to clean (mV) | 4.4 | 5.0 | 4.3 | 4.5 | 40 |
-| Packet-cell nodes beyond the rails, regulation (mV) | 128 | 131 | 125 | 246 | 300 |
+| Clean error, worst of VREFP, VREFN clean and VREFcm (mV) | 0.57 | 0.38 | 0.69 | 0.68 | 3 |
+| Clean differential ripple (uV rms) | 175 | 144 | 146 | 156 | 300 |
+| Mean error of the clean replicas (mV) | 0.22 | 0.18 | 0.29 | 0.17 | 2 |
+| Dirty error at the switch to clean (mV) | 3.7 | 5.4 | 3.7 | 3.5 | 40 |
+| Packet-cell nodes beyond the rails, regulation (mV) | 128 | **798** | 125 | 249 | 300 |
 | Start-up crossing after the null (us) | 1.00 | 1.52 | 1.60 | 0.64 | 3 |
-| Start-up overshoot (mV) | 11 | 15 | 9 | 30 | 150 |
-| Packet-cell nodes beyond the rails, start-up (mV) | 128 | 132 | 124 | 234 | 300 |
-| Power at 40 MS/s (uW) | 300 | | | | 600 |
-| Comparator resolve, 1 mV (ns) | | 3.12 | 3.30 | | 8 |
+| Start-up overshoot (mV) | 11 | 12 | 11 | 30 | 150 |
+| Packet-cell nodes beyond the rails, start-up (mV) | 129 | 131 | 125 | 241 | 300 |
+| Power at 40 MS/s (uW) | 362 | | | | 600 |
+| Comparator resolve, 1 mV (ns) | | 3.35 | 3.58 | | 8 |
 
-The power ratio between 40 and 4 MS/s is 9.4 (stretch row, at least 8). The full table is in
-[doc/results.md](doc/results.md), every comparator's offset before and after the null in
-[doc/offsets.md](doc/offsets.md), and [doc/datasheet.md](doc/datasheet.md) describes the design.
+In that run the start-up figure script rejected the tt run, because VREFP dirty, which now also
+feeds the trim DAC's coarse rail, regulates with a sawtooth of a few mV whose highest tooth came
+in the last 100 ns. The script now tells such a tooth from a reservoir that still rises, and the
+tt start-up figures above are its output on that run's waveforms. The power ratio between 40 and
+4 MS/s is 9.5 (stretch row, at least 8). The full table is in [doc/results.md](doc/results.md),
+every comparator's offset before and after the null in [doc/offsets.md](doc/offsets.md), and
+[doc/datasheet.md](doc/datasheet.md) describes the design.
 
-What is open, with its figures, is in `signoff/pending`. The comparator offset is the main
-one: comparator_pmos is still the first cut, with about 35 mV of offset sigma, so in the null
-bench it often ends at a code of 0 or 31 and its residual lies beyond the 2.2 mV ramp, and
-comparator_nmos keeps residuals up to about 2.5 mV (`offset_after_null`, 48 samples at tt,
-ss_cold and ss_hot). The trim DAC draws 13 to 17 uA from the input references at the ends of
-its code (`reference_current`), the kick difference between the comparator inputs is about
-1.2 mV (`kickback_difference`) and the code-16 trip is 0.5 to 0.6 mV from zero
-(`trip_code16`). Since comparator_nmos was resized, the trim bench finds no code-0 or code-31
-trip inside its search window at ff_cold, so the four trim rows, met before at every corner,
-have no figure there (they hold at tt, ss_cold and ss_hot). The real-number model, the
-controller's bench and flow, the drawn slice and the planted faults are not built yet.
+The comparator rows of that run: offset sigma 5.1 and 7.6 mV for comparator_nmos and 6.1 and
+6.2 mV for comparator_pmos at tt and ss_cold (mean of four samples of eight copies, limit 8 mV),
+trim steps of 2.89 to 2.95 mV with at least 43.7 mV of range at every corner, a code-16 trip of
+at most 0.10 mV, a move of 0.05 mV between 1.62 and 1.98 V at tt, and no decision reversal on
+the nominal ramp.
 
-CPU: that run took 407 CPU minutes for `signoff/okerep.toml` and 411 in all, over the budget of
-400 (the goal is 200). The whole-circuit runs take 16 to 26 CPU minutes each and a null sample
-2 to 3, and the cost lies in the comparators' decisions near their trip, which need trtol=1
-(doc/design_notes.md, "Simulation cost").
+What is open, with its figures, is in `signoff/pending`:
+
+- At ss_cold a near-metastable comparator_pmos decision came 9.5 ns after the edge, and above
+  flipped during the packet that ready had started, which drove a floating plate to -0.80 V.
+  ready must follow the hold latch instead of racing it.
+- After the null, 23 of the 48 mismatch samples hold every comparator within 2 mV. In 19 samples
+  a comparator lies beyond the 2.2 mV residual ramp (20 of 23 times comparator_nmos at VREFP), with a negative bias from the
+  kick difference (0.33 to 0.68 mV) that the null cannot see (`offset_after_null`).
+- Some comparator_nmos mismatch copies reverse a decision after their first above in 4 of the 8
+  offset samples (`ramp_reversals_mc_nmos`).
+- The trim DAC now takes its plate charge from the dirty reservoirs, which brings the draw on the
+  input references from 13 to 17 uA down to 0.38 to 0.79 uA, but 1.09 uA at ff_cold
+  (`reference_current`).
+- The real-number model, the controller's bench and flow, the drawn slice and the planted faults
+  are not built yet.
+
+CPU: that run took 615 CPU minutes for `signoff/okerep.toml` and 619 in all, over the budget of
+400 (the goal is 200). The coarse-rail DAC made every comparator 81 transistors larger, and the
+whole-circuit runs (about 35 CPU minutes for regulation and 30 for start-up) and the null
+samples (about 4.5 each) grew by about 70%. The held-input trim search cut the four trim runs
+from about 100 to about 30 CPU minutes (doc/design_notes.md, "Simulation cost").
 
 ## Use
 

@@ -70,7 +70,7 @@ okerep_control (rtl/okerep_control.sv) runs on the falling clock edge:
 | reset | asynchronous, active high; holds nulling high and the trims at 16 |
 | above[4:0] | decisions, slice order vrefp_dirty, vrefp_clean, vrefn_dirty, vrefn_clean, vrefcm |
 | nulling | high from reset to the end of the search |
-| trim[slice][4:0] | threshold code, level (k - 16) steps of 2.84 to 2.90 mV at tt, ss_cold and ss_hot (`signoff sim signoff/okerep.toml trim`, commit de91fe6; no figure at ff_cold) |
+| trim[slice][4:0] | threshold code, level (k - 16) steps of 2.89 to 2.95 mV over the four corners (trim bench, CI run of b726428) |
 | arm[4:0] | one-cycle pulse that sets a slice's precharge latch |
 | run | releases the loops |
 | ready | start-up done, held until reset |
@@ -79,7 +79,7 @@ okerep_control (rtl/okerep_control.sv) runs on the falling clock edge:
 
 The figures of every row, with the run that made them, are in [results.md](results.md), and
 the README sums them up. The curves below are the tt regulation and start-up runs of that same
-CI run (commit d4b3db8), drawn by `doc/make_plots.py`.
+CI run (commit b726428), drawn by `doc/make_plots.py`.
 
 ![Clean replicas at tt](regulation_tt.png)
 
@@ -88,24 +88,32 @@ CI run (commit d4b3db8), drawn by `doc/make_plots.py`.
 ## Comparator offsets
 
 Each comparator samples its inputs onto MIM gate capacitors, and a 5-bit MIM threshold DAC
-shifts the sense gate by (k - 16) steps of 2.84 to 2.90 mV at tt, ss_cold and ss_hot (trim bench, commit de91fe6). At
+shifts the sense gate by (k - 16) steps of 2.89 to 2.95 mV over the four corners (trim bench, CI run of b726428). At
 start-up the controller shorts each comparator's inputs to its reference and runs a
 successive-approximation search with three votes per bit, with the threshold lowered by half a
 step, so a comparator without mismatch keeps code 16 and the residual is at most half a step.
 
+The plates take the bulk of their charge from coarse rails tied to VREFP dirty and VREFN dirty
+and settle on vrefp_in and vrefn_in, so the input references carry only the remainder (0.38 to
+0.79 uA at tt, ss_cold and ss_hot, 1.09 uA at ff_cold, against 13 to 17 uA when the plates swung
+between the input references). The ref-side dummy plates rest behind switches of the same size
+as the sense plates, which holds the code-16 trip within 0.10 mV at every corner.
+
+Without trim, the offset sigma is 5.1 mV (tt) and 7.6 mV (ss_cold) for comparator_nmos and
+6.1 and 6.2 mV for comparator_pmos, each the mean of four samples of eight copies.
 [offsets.md](offsets.md) lists, for all 48 mismatch samples of the null bench (16 at each of tt,
-ss_cold and ss_hot), each comparator's raw offset, its code and its residual. In that run the
-raw offsets of comparator_nmos had an rms of 7.0 to 7.2 mV at VREFP and 2.8 mV at VREFcm.
-Where its residual lay within the ramp it was -2.5 to +1.4 mV, with a negative bias at VREFP
-that the null cannot see (the kick difference between the reservoir and the reference
-network), and 13 of its 96 residuals at VREFP lay beyond the ramp. comparator_pmos, still the
-first cut, had raw offsets of about 39 mV rms, often ended at code 0 or 31, and left 69 of its
-96 residuals beyond the ramp. The offset row is therefore open.
+ss_cold and ss_hot, CI run of b726428), each comparator's raw offset, its code and its residual.
+No code ended at 0 or 31. Where the residual lay within the ramp it was -2.55 to +1.14 mV for
+comparator_nmos at VREFP, with a negative bias from the kick difference that the null cannot
+see, -2.09 to +1.36 mV for comparator_pmos and -1.39 to +1.22 mV at VREFcm. In 19 samples a
+comparator lay beyond the ramp (20 of the 23 such comparators at VREFP), so 23 of the 48 samples hold every comparator within
+2 mV and the offset row is open.
 
 ## Limits of this cut
 
 Every figure comes from the schematic with estimated wire loads, and the VREFP clean slice is
-not drawn yet. comparator_pmos is not resized for offset, the trim DAC draws up to 17 uA from
-the input references at the ends of its code, and the code-16 trip is up to 0.6 mV from zero.
-The real-number model, the controller's flow and its bench around the model are not built
-yet. `signoff/pending` lists each of these with its figure.
+not drawn yet. A near-metastable comparator decision can still change above after ready has
+started a packet (seen once, at ss_cold), the kick difference between the comparator inputs is
+0.3 to 0.7 mV, and the trim DAC draws 1.09 uA from the input references at ff_cold. The
+real-number model, the controller's flow and its bench around the model are not built yet.
+`signoff/pending` lists each of these with its figure.

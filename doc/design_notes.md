@@ -590,6 +590,14 @@ the residual r as r - (k - 16) times the nominal 2.85 mV step, which the trim be
 Codes 0 and 31 are flagged, since the raw offset may then lie beyond the trim range. A sample
 is now 41 cycles and took 2.4 minutes at ss_cold.
 
+**The coarse-rail DAC cost 70% more CPU.** In the CI run of b726428 `signoff/okerep.toml`
+took 615 CPU minutes and 80 minutes on eight cores, against 407 and 57 for d4b3db8. Each
+comparator has 81 more transistors, whose phase logic switches every cycle, so the regulation
+runs took about 35 CPU minutes, the start-up runs about 30, a null sample about 4.5 and an
+offset_mc sample about 9. The held-input trim search saved about 70 CPU minutes over the four
+trim runs, and the shorter offset ramps about 20. The DAC's phase logic is the place to win it
+back: fewer gates that toggle in every cycle, or a cheaper way to end the coarse window.
+
 ## Crossed corners
 
 **The precharge switch leaked 0.84 uA when off at ff, 1.98 V and 85 C** (`precharge`,
