@@ -158,28 +158,27 @@ def sawtooth_after_crossing(last_tooth):
     return level
 
 
-def test_startup_sawtooth_at_the_end_is_not_a_rise(tmp_path):
+def startup_with_sawtooth(tmp_path, last_tooth):
     slopes = [1.25e6, 1.25e6, 0.55e6, 0.25e6, 0.9e6]
     waves = startup_waves(tmp_path, slopes)
-    columns = {name: waves[name] for name in ("res1", "res2", "res3", "res4", "reset", "nulling", "refp", "refn", "refcm", "pk0")}
+    names = ("res1", "res2", "res3", "res4", "reset", "nulling", "refp", "refn", "refcm", "pk0")
+    columns = {name: waves[name] for name in names}
     times = list(waves.time)
-    columns["res0"] = [sawtooth_after_crossing(0.004)(time, None) for time in times]
-    path = write(tmp_path / "saw.data", {name: (lambda values: lambda time, row: values[row])(values)
-                                         for name, values in columns.items()}, times)
-    result = figures.startup(path, TARGETS, VDD, {"refp": 1.25, "refn": 0.55, "refcm": 0.9})
+    columns["res0"] = [sawtooth_after_crossing(last_tooth)(time, None) for time in times]
+    readers = {name: (lambda values: lambda time, row: values[row])(values) for name, values in columns.items()}
+    return write(tmp_path / "sawtooth.data", readers, times)
+
+
+def test_startup_sawtooth_at_the_end_is_not_a_rise(tmp_path):
+    result = figures.startup(startup_with_sawtooth(tmp_path, 0.004), TARGETS, VDD,
+                             {"refp": 1.25, "refn": 0.55, "refcm": 0.9})
     assert result["vrefp_dirty_overshoot_mv"] == pytest.approx(4.0, abs=0.05)
 
 
 def test_startup_rise_above_the_sawtooth_at_the_end_fails(tmp_path):
-    slopes = [1.25e6, 1.25e6, 0.55e6, 0.25e6, 0.9e6]
-    waves = startup_waves(tmp_path, slopes)
-    columns = {name: waves[name] for name in ("res1", "res2", "res3", "res4", "reset", "nulling", "refp", "refn", "refcm", "pk0")}
-    times = list(waves.time)
-    columns["res0"] = [sawtooth_after_crossing(0.010)(time, None) for time in times]
-    path = write(tmp_path / "rise.data", {name: (lambda values: lambda time, row: values[row])(values)
-                                          for name, values in columns.items()}, times)
     with pytest.raises(figures.BadData):
-        figures.startup(path, TARGETS, VDD, {"refp": 1.25, "refn": 0.55, "refcm": 0.9})
+        figures.startup(startup_with_sawtooth(tmp_path, 0.010), TARGETS, VDD,
+                        {"refp": 1.25, "refn": 0.55, "refcm": 0.9})
 
 
 def test_precharge_on_time(tmp_path):
