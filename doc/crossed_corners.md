@@ -138,12 +138,41 @@ The comparator_pmos pair has only 56 mV of overdrive at sf_cold: |Vgs| is 0.75 V
 threshold of 0.70 V (0.84 and 0.64 V at ss_cold). comparator_nmos at 0.9 V is next, at 111 mV at
 fs_cold.
 
+### Comparators after the resize and the coarse-rail DAC
+
+The comparator benches ran again on commit b726428 (comparator_pmos resized, trim DAC on coarse
+rails, ref-side dummies behind switches, trim as a held-input search, pairs read at the fourth
+evaluation), with `signoff sim benches/crossed_corners.toml resolve pairs trim --corner <all
+nine> -j 8`.
+
+| Figure | ss_cold | ff_hot_low_supply | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_cold_high_rc | Limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| resolve_ns | 3.35 | 2.69 | 1.92 | 3.16 | 3.10 | 2.83 | 2.96 | 3.47 | **none** | at most 8 |
+| trim_step_min_mv | 2.889 | 2.892 | 2.866 | 2.825 | 2.912 | 2.897 | 2.913 | 2.878 | 2.909 | at least 2.6 |
+| trim_step_max_mv | 2.939 | 2.933 | 2.933 | 2.911 | 2.916 | 2.930 | 2.952 | 2.906 | 2.929 | at most 3.2 |
+| trim_range_mv | 43.67 | 43.41 | 42.93 | 43.11 | 43.70 | 43.67 | 43.85 | 43.42 | 43.52 | at least 40 |
+| null_shift_error_mv | 0.073 | 0.088 | 0.027 | 0.059 | 0.072 | 0.112 | 0.098 | 0.131 | 0.027 | at most 0.4 |
+| trip16_worst_mv | 0.063 | 0.135 | 0.123 | 0.062 | 0.102 | 0.087 | 0.187 | 0.088 | 0.062 | at most 0.3 |
+| pair_overdrive_min_mv | 112.6 | 221.5 | 235.9 | **89.4** | 183.9 | 120.1 | 194.2 | 112.1 | 346.1 | at least 100 |
+| pair_saturation_margin_mv | 988 | 543 | 531 | 975 | 784 | 742 | 480 | 990 | 270 | at least 0 |
+
+Both types now decide for 1 mV of either sign at the hot fast crossings, and the code-16 trip
+stays within 0.19 mV at every crossing, against -3.1 mV for the first-cut comparator_pmos at
+ff_hot. The comparator_pmos pair has 89.4 mV of overdrive at sf_cold, where the kit's
+pfet_01v8_lvt threshold is 0.678 V and the tail limits the current. At ff_cold_high_rc the
+resolve bench found no decision for any of the four cases: ngspice reported that dynamic gmin
+stepping failed and took the operating point from true gmin stepping, and every output then
+stayed where it was parked. The trim and supply decks avoid that false operating point with
+`gminsteps=0`; the resolve deck does not have it yet, so this crossing is listed rather than
+judged.
+
 ## Misses
 
 | Row | Crossing | Figure | Limit | Block |
 |---|---|---|---|---|
-| comparator_resolve | ff_hot_low_supply, ff_hot, fs_hot | no decision for -1 mV in comparator_pmos | at most 8 ns | comparator_pmos |
-| pair_overdrive | sf_cold | 55.7 mV (comparator_pmos) | at least 100 mV | comparator_pmos |
+| comparator_resolve | ff_hot_low_supply, ff_hot, fs_hot | no decision for -1 mV in the first-cut comparator_pmos; 2.69, 1.92 and 2.96 ns on b726428 | at most 8 ns | comparator_pmos, fixed |
+| comparator_resolve | ff_cold_high_rc | no decision for either type on b726428 (false operating point from gmin stepping, not yet confirmed) | at most 8 ns | resolve bench |
+| pair_overdrive | sf_cold | 55.7 mV for the first cut, 89.4 mV on b726428 (comparator_pmos) | at least 100 mV | comparator_pmos |
 | null_clears_precharge | ff_hot | 0 before the fix, 1 after | at least 1 | precharge, fixed |
 
 **comparator_pmos trip at code 16.** Without mismatch, the trip point of comparator_pmos moves
