@@ -56,7 +56,7 @@ every comparator's offset before and after the null in [doc/offsets.md](doc/offs
 
 The comparator rows of that run: offset sigma 5.1 and 7.6 mV for comparator_nmos and 6.1 and
 6.2 mV for comparator_pmos at tt and ss_cold (mean of four samples of eight copies, limit 8 mV),
-trim steps of 2.89 to 2.95 mV with at least 43.7 mV of range at every corner, a code-16 trip of
+trim steps of 2.89 to 2.95 mV with at least 43.6 mV of range at every corner, a code-16 trip of
 at most 0.10 mV, a move of 0.05 mV between 1.62 and 1.98 V at tt, and no decision reversal on
 the nominal ramp.
 
