@@ -4,6 +4,10 @@ Okerep comparator_pmos resolve time, 1 mV of either sign at VREFN
 
 * 1 mV decisions need tighter Newton tolerance than the default
 .option reltol=1e-5
+
+* At ff_cold_high_rc true gmin stepping gave an operating point from which no
+* comparator decided, so ngspice goes to source stepping instead.
+.option gminsteps=0
 .tran 10p 40n
 
 .control

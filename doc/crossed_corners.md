@@ -147,7 +147,7 @@ nine> -j 8`.
 
 | Figure | ss_cold | ff_hot_low_supply | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_cold_high_rc | Limit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| resolve_ns | 3.35 | 2.69 | 1.92 | 3.16 | 3.10 | 2.83 | 2.96 | 3.47 | **none** | at most 8 |
+| resolve_ns | 3.35 | 2.69 | 1.92 | 3.16 | 3.10 | 2.83 | 2.96 | 3.47 | 1.57 | at most 8 |
 | trim_step_min_mv | 2.889 | 2.892 | 2.866 | 2.825 | 2.912 | 2.897 | 2.913 | 2.878 | 2.909 | at least 2.6 |
 | trim_step_max_mv | 2.939 | 2.933 | 2.933 | 2.911 | 2.916 | 2.930 | 2.952 | 2.906 | 2.929 | at most 3.2 |
 | trim_range_mv | 43.67 | 43.41 | 42.93 | 43.11 | 43.70 | 43.67 | 43.85 | 43.42 | 43.52 | at least 40 |
@@ -160,18 +160,18 @@ Both types now decide for 1 mV of either sign at the hot fast crossings, and the
 stays within 0.19 mV at every crossing, against -3.1 mV for the first-cut comparator_pmos at
 ff_hot. The comparator_pmos pair has 89.4 mV of overdrive at sf_cold, where the kit's
 pfet_01v8_lvt threshold is 0.678 V and the tail limits the current. At ff_cold_high_rc the
-resolve bench found no decision for any of the four cases: ngspice reported that dynamic gmin
-stepping failed and took the operating point from true gmin stepping, and every output then
-stayed where it was parked. The trim and supply decks avoid that false operating point with
-`gminsteps=0`; the resolve deck does not have it yet, so this crossing is listed rather than
-judged.
+resolve bench first found no decision for any of the four cases: ngspice reported that dynamic
+gmin stepping failed and took the operating point from true gmin stepping, and every output
+then stayed where it was parked. The resolve decks now set `gminsteps=0`, as the trim and supply
+decks do, and the crossing resolves in 1.57 ns. At ss_cold and ss_hot Newton converges directly,
+so those runs are unchanged (3.35 and 3.58 ns, and 3.33 and 3.43 ns for comparator_pmos alone).
 
 ## Misses
 
 | Row | Crossing | Figure | Limit | Block |
 |---|---|---|---|---|
 | comparator_resolve | ff_hot_low_supply, ff_hot, fs_hot | no decision for -1 mV in the first-cut comparator_pmos; 2.69, 1.92 and 2.96 ns on b726428 | at most 8 ns | comparator_pmos, fixed |
-| comparator_resolve | ff_cold_high_rc | no decision for either type on b726428 (false operating point from gmin stepping, not yet confirmed) | at most 8 ns | resolve bench |
+| comparator_resolve | ff_cold_high_rc | no decision for either type on b726428, 1.57 ns with `gminsteps=0` | at most 8 ns | resolve bench, fixed |
 | pair_overdrive | sf_cold | 55.7 mV for the first cut, 89.4 mV on b726428 (comparator_pmos) | at least 100 mV | comparator_pmos |
 | null_clears_precharge | ff_hot | 0 before the fix, 1 after | at least 1 | precharge, fixed |
 
