@@ -437,7 +437,9 @@ stepping reported success with the sense and ref pins 120 to 680 mV off their so
 the pins, which relax through 1 kOhm and 10.8 pF, were still 8 to 21 mV off after three
 edges. The trim and supply decks set `gminsteps=0`, so ngspice goes to source stepping or the
 transient operating point, and the pins start within 0.1 mV. At tt Newton converges directly
-and neither path is used.
+and neither path is used. The resolve decks had the same trouble at the crossed corner ff 1.98 V
+-40 C with high passives, where no comparator decided, and now skip gmin stepping too. At the
+locked slow corners their runs do not change, because Newton converges there directly.
 
 **The trip moves little with the supply.** benches/supply.sp holds each case at code 16 on
 1.62 V and on 1.98 V in one deck, each supply with its own clock buffer, with the references
