@@ -66,8 +66,9 @@ What is open, with its figures, is in `signoff/pending`:
   flipped during the packet that ready had started, which drove a floating plate to -0.80 V.
   ready must follow the hold latch instead of racing it.
 - After the null, 23 of the 48 mismatch samples hold every comparator within 2 mV. In 19 samples
-  a comparator lies beyond the 2.2 mV residual ramp (20 of 23 times comparator_nmos at VREFP), with a negative bias from the
-  kick difference (0.33 to 0.68 mV) that the null cannot see (`offset_after_null`).
+  a comparator lies beyond the 2.2 mV residual ramp (20 of 23 times comparator_nmos at VREFP),
+  with a negative bias from the kick difference (0.33 to 0.68 mV) that the null cannot see
+  (`offset_after_null`).
 - Some comparator_nmos mismatch copies reverse a decision after their first above in 4 of the 8
   offset samples (`ramp_reversals_mc_nmos`).
 - The trim DAC now takes its plate charge from the dirty reservoirs, which brings the draw on the
