@@ -49,7 +49,9 @@ estimated wire loads. Every whole-circuit run ended without an ngspice error.
 In that run the start-up figure script rejected the tt run, because VREFP dirty, which now also
 feeds the trim DAC's coarse rail, regulates with a sawtooth of a few mV whose highest tooth came
 in the last 100 ns. The script now tells such a tooth from a reservoir that still rises, and the
-tt start-up figures above are its output on that run's waveforms. The power ratio between 40 and
+tt start-up figures above are its output on that run's waveforms. `signoff sim
+signoff/okerep.toml startup --corner tt` on commit ec44b2f gives the same figures, and its three
+start-up rows are met. The power ratio between 40 and
 4 MS/s is 9.5 (stretch row, at least 8). The full table is in [doc/results.md](doc/results.md),
 every comparator's offset before and after the null in [doc/offsets.md](doc/offsets.md), and
 [doc/datasheet.md](doc/datasheet.md) describes the design.
