@@ -460,6 +460,17 @@ pins, and an offset beyond it was first printed as the ramp's end value, as low 
 null figure script now withholds the worst-case figure of a sample in which any comparator lies
 beyond the ramp or at the end of its code, so that sample cannot pass.
 
+**Mismatch copies of comparator_nmos reverse decisions (open).** In the CI run of b726428,
+4 of the 8 offset_mc samples had comparator_nmos copies that read below after their first
+above, up to 4 times in ss_cold sample 3, while the nominal ramp bench has none and
+comparator_pmos has none. The decisions are read 12 ns after each edge, so a late decision near
+the trip counts too. The cause is not found; it may share the late-decision hazard above.
+
+**The DAC dummies' switches moved the ff_cold draw over 1 uA (open).** With the ref-side dummies
+behind switches on the rest rails, `refcurrent` in the CI run of b726428 gave 1.09 uA at ff_cold
+against 0.79 uA for commit 75e2ff7, and 0.38 to 0.79 uA at the other corners. The rest rails now
+carry the dummies' switch charge as well. Not mended yet.
+
 ## Simulator settings for comparator decisions
 
 **At reltol=1e-3 with a 1 ns largest step a lone comparator decided at random.** On a ramp
@@ -599,6 +610,13 @@ runs took about 35 CPU minutes, the start-up runs about 30, a null sample about 
 offset_mc sample about 9. The held-input trim search saved about 70 CPU minutes over the four
 trim runs, and the shorter offset ramps about 20. The DAC's phase logic is the place to win it
 back: fewer gates that toggle in every cycle, or a cheaper way to end the coarse window.
+
+**The start-up figure script took a sawtooth tooth for a rise.** In the CI run of b726428 the
+tt start-up run had no figures, because VREFP dirty, which now also feeds the DAC's coarse rail,
+regulates with a sawtooth of about 3 mV, and its highest tooth fell in the last 100 ns of the
+run. A reservoir now counts as still rising only when its last peak exceeds every earlier value
+after its crossing by more than 2 mV (tests/test_figures.py has both cases), and the rerun of the
+start-up bench at tt on commit ec44b2f gives a crossing of 1.00 us and 11 mV of overshoot.
 
 ## Crossed corners
 
