@@ -468,8 +468,8 @@ the trip counts too. The cause is not found; it may share the late-decision haza
 
 **The DAC dummies' switches moved the ff_cold draw over 1 uA (open).** With the ref-side dummies
 behind switches on the rest rails, `refcurrent` in the CI run of b726428 gave 1.09 uA at ff_cold
-against 0.79 uA for commit 75e2ff7, and 0.38 to 0.79 uA at the other corners. The rest rails now
-carry the dummies' switch charge as well. Not mended yet.
+against 0.79 uA for commit 75e2ff7, and 0.38 to 0.79 uA at the other corners. The likely cause is the
+dummies' switch charge on the rest rails, which is not checked yet. Not mended yet.
 
 ## Simulator settings for comparator decisions
 
