@@ -282,6 +282,7 @@ foreach i 1 2 3 4 5 6 7 8
     let t_held = 14.1n + k*25n
     meas tran dec_n find v(ab_n$i) at=$&t_held
     meas tran dec_p find v(ab_p$i) at=$&t_held
+    echo coarse copy $i cycle $&k above_nmos $&dec_n above_pmos $&dec_p
     if dec_n > mid
       let seen_n = 1
     else
@@ -371,6 +372,7 @@ foreach i 1 2 3 4 5 6 7 8
     let t_held = 14.1n + k*25n
     meas tran dec_n find v(ab_n$i) at=$&t_held
     meas tran dec_p find v(ab_p$i) at=$&t_held
+    echo fine copy $i cycle $&k above_nmos $&dec_n above_pmos $&dec_p
     if dec_n > mid
       let seen_n = 1
     else

@@ -260,3 +260,12 @@ the corners, and worked a lone comparator on a slow ramp in ngspice.
      - Halved by the DAC rails of case 27, since the ref pin no longer carries the plate
        charge; the rest is the sampling switches' channel charge and is open.
      - ``kickback_difference`` (``kickback``); ``offset_after_null``
+   * - 30
+     - On a near-tie the comparator_pmos latch outputs fall together, ready (the OR of the two
+       buffers) fires first, and the hold latch can still settle the other way. In the
+       regulation run at ss_cold of the CI run of b726428 above flipped during a packet and a
+       floating C_M plate went to -0.80 V.
+     - serious
+     - ready is taken from the hold latch, so each of its terms needs one buffer through and
+       above already turned. A decision after the clock has fallen starts no packet.
+     - ``tie_hold_changes`` (``tie``, every corner); ``packet_nodes_regulation``

@@ -248,9 +248,20 @@ a near-metastable decision will come every so often. ready is the OR of the two 
 outputs, and the NOR latch that holds above is set by the same two buffers, so while both
 latch outputs sag together the first buffer to cross can fire ready and the latch can still
 settle the other way. The resized comparator_pmos has a weaker latch tail than the first cut,
-which widens that window. ready must follow above, not race it (for example ready taken from the
-hold latch once its outputs are complementary), and a decision that comes too late must skip
-the cycle. Not fixed yet.
+which widens that window. ready must follow above, not race it.
+
+We now take ready from the hold latch. In comparator_nmos ready is an OAI22 that is true when
+osb and qb are both low or orb and above are both low, and comparator_pmos has the matching
+AOI22 and inverter. Each term needs one buffer through and the hold latch already turned, so
+while both latch outputs move together neither term is true. A decision that comes after the
+clock has fallen raises ready when the phase generator no longer listens, so that cycle has no
+packet. The new `tie` bench bisects each type's held input at code 16 to within 1 uV of its trip
+(22 rounds of three cycles at 40 MHz) and counts the rounds in which above moved after ready had
+risen. At ss_cold on the old cells it found 4 such rounds, all comparator_pmos, with ready at
+about 6.4 ns. With ready from the hold latch it found none, and the latest ready was 13.05 ns
+for comparator_pmos (after the clock had fallen) and 5.24 ns for comparator_nmos
+(`signoff sim signoff/okerep.toml tie --corner ss_cold`, working tree after the change). The
+extra gate on above moves the resolve time at ss_cold from 3.35 to 3.41 ns.
 
 ## Comparator offset
 
