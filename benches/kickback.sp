@@ -8,6 +8,10 @@ vrefp_src vrefp_s 0 {vrefp}
 vrefn_src vrefn_s 0 {vrefn}
 vrefcm_src vrefcm_s 0 {vrefcm}
 
+* At ff_cold true gmin stepping once ended with the sense reservoirs near the
+* rails, which their 100 kOhm holds cannot pull back within the run.
+.option gminsteps=0
+
 * coarse DAC rails, in place of the dirty reservoirs
 * The dirty loops replace the charge that the plates take, so each rail is a
 * 50 pF reservoir held at its reference through 200 Ohm.

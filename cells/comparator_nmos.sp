@@ -51,6 +51,15 @@ xs4rp ref vdd in_r vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 p
 xtssp in_s trackb gate_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ PMOS only, wide for the 0.9 V track current
 xtsrp in_r trackb gate_r vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of the sense side
 
+* pin-side dummies
+* A dummy turns on one inverter after its switch has opened and takes back
+* the channel charge that the switch left on the pin side. Without it the ref
+* pin, on 10 pF, moved three times as far as the 50 pF sense reservoir.
+xtdip track_d trackb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives both dummy gates
+xtdin track_d trackb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fast fall, the dummies must be on well before eval
+xtdsp in_s track_d in_s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half of xtssp, the pin side's share of its charge
+xtdrp in_r track_d in_r vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half of xtsrp, the pin side's share of its charge
+
 * sampling caps
 * Made of the 1.36 um DAC unit, so the step ratio holds over the MIM edge
 * corners. m is safe here: a mismatch of the sampling cap only scales the step.
@@ -143,28 +152,44 @@ xfdcon fd coarse vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * rest rail windows
 * Lifted plates fall back onto rest_low and dropped ones rise back onto
-* rest_high. Each rest rail sits on its coarse rail from clk falling until
-* slow has risen, then on dacl or dach until the next kick. The fine rail
-* switches are small and the coarse ones turn off slowly, so their channel
-* charge goes back to the coarse rails and is not pumped into the pins.
+* rest_high. Each rest rail sits on its coarse rail while the plates work from
+* the coarse rails, in the coarse part of the kick and in the coarse part of
+* the return, and on dacl or dach for the rest of the cycle. The window in
+* the kick is there because the plates' rest switches open at the rising edge
+* and drop their channel charge on the rest rails, which used to reach the
+* pins through the fine switches. The fine rail switches are small and the
+* coarse ones turn off slowly, so their own channel charge goes back to the
+* coarse rails as well.
+xwcbp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwcbn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* coarse window, open on clk low with fine or clk high with coarse
+xwa1p wa clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwa2p wa fine vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwa3p window_b clk wa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwa4p window_b coarse wa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwa1n window_b clkb wa1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwa2n wa1 fine vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwa3n window_b clk wa2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwa4n wa2 coarse vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* rest_low
 xwl1p ru1 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
-xwl2p ru2 clk ru1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
-xwl3p ru3 coarse ru2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
-xwl4p ruc nulling ru3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
+xwl2p ru2 window_b ru1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
+xwl3p ruc nulling ru2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
 xwltrn ruc trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwlcln ruc clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwlnun ruc nulling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwlconn ruc coarse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow fall, so the coarse switch hands its charge back to coarse_low
+xwlwin ruc window_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow fall, so the coarse switch hands its charge back to coarse_low
 xwlbp rub ruc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwlbn rub ruc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* rest_high
 xwh1p rd1 down_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
-xwh2p rd2 clk rd1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
-xwh3p rd3 coarse rd2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
-xwh4p rdc nulling rd3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
+xwh2p rd2 window_b rd1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
+xwh3p rdc nulling rd2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
 xwhdon rdc down_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwhcln rdc clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwhnun rdc nulling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwhconn rdc coarse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwhwin rdc window_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwhbp rdb rdc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow rise, so the coarse switch hands its charge back to coarse_high
 xwhbn rdb rdc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrlc rest_low ruc coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ carries the fall of up to 16 units
@@ -379,6 +404,7 @@ cw_src src vss 1f
 cw_lt lt vss 1f
 cw_tk track vss 4f
 cw_tb trackb vss 4f
+cw_td track_d vss 2f
 cw_ev eval vss 3f
 cw_eb evalb vss 2f
 cw_kk kick vss 2f
@@ -417,6 +443,7 @@ cw_fd fd vss 3f
 cw_sl slow vss 1f
 cw_fi fine vss 2f
 cw_co coarse vss 2f
+cw_win window_b vss 1f
 cw_ck ck vss 1f
 cw_ckn ckn vss 1f
 .ends comparator_nmos
