@@ -142,18 +142,17 @@ xfdcon fd coarse vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * rest rail windows
 * Lifted plates fall back onto rest_low and dropped ones rise back onto
-* rest_high. Each rest rail sits on its coarse rail while the plates work from
-* the coarse rails, in the coarse part of the kick and in the coarse part of
-* the return, and on dacl or dach for the rest of the cycle. The window in
-* the kick is there because the plates' rest switches open at the rising edge
-* and drop their channel charge on the rest rails, which used to reach the
-* pins through the fine switches. The fine rail switches are small and the
-* coarse ones turn off slowly, so their own channel charge goes back to the
-* coarse rails as well.
+* rest_high. Each rest rail sits on its coarse rail in the coarse part of the
+* return and again in the coarse part of the kick, and on dacl or dach for the
+* rest of the cycle. The kick window is there because the plates' rest
+* switches open at the rising edge and drop their channel charge on the rest
+* rail, which dach and dacl used to take. The fine rail switches are small and
+* the coarse ones turn off slowly, so little of their own charge reaches the
+* pins.
 xwcbp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwcbn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* coarse window, open on clk low with fine or clk high with coarse
+* window_b, low for clk low with fine or clk high with coarse
 xwa1p wa clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwa2p wa fine vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwa3p window_b clk wa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
