@@ -197,6 +197,11 @@ xp8 clk_p8 sense_p8 ref_p8 low high low low low low vrefp_in vrefn_in coarse_p c
 xl_p8 ab_p8 0 0 vdd vdd ab_p8_b sky130_fd_sc_hd__inv_2
 cl_p8 rd_p8 0 5f
 
+* A mismatched comparator_nmos needs a tighter Newton tolerance than the
+* nominal one: at reltol=1e-3 its trips moved by 1 to 2 mV and reversed on
+* the fine ramp, at reltol=1e-4 they did not.
+.option reltol=1e-4
+
 .tran 1n {tstop}
 
 .control

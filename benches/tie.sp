@@ -81,8 +81,10 @@ while open > 0.5
       let after = time gt (t_ready + 0.2n)
       let high = vecmax(after*v(ab_$c))
       let low = vecmin(after*v(ab_$c) + (1 - after)*supply)
+      let moved = 0
       if high > mid
         if low < mid
+          let moved = 1
           let {$state}.changes_$c = {$state}.changes_$c + 1
         end
       end
@@ -93,8 +95,9 @@ while open > 0.5
       end
     else
       let ready_ns = -1
+      let moved = 0
     end
-    echo round $&round case $c offset_mv $&x decision $&dec ready_ns $&ready_ns
+    echo round $&round case $c offset_mv $&x decision $&dec ready_ns $&ready_ns moved $&moved
     if dec > mid
       let {$state}.hi_$c = x
       let {$state}.seen_hi_$c = 1

@@ -258,7 +258,8 @@ the corners, and worked a lone comparator on a slow ramp in ngspice.
        for comparator_nmos at VREFP (``kickback`` at tt, commit 65bdd58), and the null, which shorts the inputs, never sees it.
      - serious
      - Halved by the DAC rails of case 27, since the ref pin no longer carries the plate
-       charge; the rest is the sampling switches' channel charge and is open.
+       charge. The rest came from the sampling switches' channel charge, which half-width
+       pin-side dummies of comparator_nmos now take.
      - ``kickback_difference`` (``kickback``); ``offset_after_null``
    * - 30
      - On a near-tie the comparator_pmos latch outputs fall together, ready (the OR of the two
@@ -267,5 +268,22 @@ the corners, and worked a lone comparator on a slow ramp in ngspice.
        floating C_M plate went to -0.80 V.
      - serious
      - ready is taken from the hold latch, so each of its terms needs one buffer through and
-       above already turned. A decision after the clock has fallen starts no packet.
+       above already turned, and the comparator_pmos buffers switch well below the level at
+       which its latch outputs hover on a tie. A decision after the clock has fallen starts no
+       packet.
      - ``tie_hold_changes`` (``tie``, every corner); ``packet_nodes_regulation``
+   * - 31
+     - The study of simulator settings used nominal comparators. A mismatched comparator_nmos
+       trips 1 to 2 mV off at reltol=1e-3 trtol=1 and alternates on a 1 mV ramp, which gave
+       the reversals of ``ramp_reversals_mc_nmos`` and errors of 1 to 6.5 mV in the null's
+       thresholds.
+     - serious
+     - offset_mc runs at reltol=1e-4. The null bench stays at reltol=1e-3 for its cost and its
+       row stays open.
+     - ``ramp_reversals_mc_nmos`` (``offset_mc``); ``offset_after_null``
+   * - 32
+     - The rest switches of the dropped plates open at the rising edge while rest_high sits on
+       dach, which pumps 3 to 7 fC a cycle into vrefp_in, 1.09 uA at ff_cold.
+     - moderate
+     - The rest rails sit on the coarse rails during the coarse part of the kick.
+     - ``reference_current`` (``refcurrent``)

@@ -263,6 +263,22 @@ for comparator_pmos (after the clock had fallen) and 5.24 ns for comparator_nmos
 (`signoff sim signoff/okerep.toml tie --corner ss_cold`, working tree after the change). The
 extra gate on above moves the resolve time at ss_cold from 3.35 to 3.41 ns.
 
+**The tie bench then found comparator_pmos moving above after ready again**, 7 times in 22
+rounds at ss_cold once the pin-charge changes below were in (a shared clock edge that moved by a
+few ps was enough to change which rounds hit). In those rounds both latch outputs hovered at
+about 0.70 V for 3 to 6 ns. The output buffers switched at about 0.69 V, so osb and orb both sat
+half high, the NOR hold latch took both inputs at once, and one term of ready came true before
+the latch had decided. The latch then went the other way about 3 ns later. Its regeneration
+time constant at ss_cold is about 0.75 ns (ready at 3.1 ns for 0.4 mV and 5.7 ns for 12 uV), so
+in a dithering clean loop an input within some 12 uV of the trip is not rare. The buffers of
+comparator_pmos now switch low (a weak 0.42/0.5 um PMOS and a 2 um lvt NMOS), well below the
+hover level, so osb and orb stay low until one output has fallen far enough that the latch can
+no longer turn back. The same bench then found no move, and the latest ready came 13.96 ns after
+the edge, after the clock had fallen, so that cycle starts no packet. The later buffer edge
+moves the comparator_pmos resolve time at ss_cold from 3.40 to 4.27 ns (`signoff sim
+signoff/okerep.toml tie resolve --corner ss_cold`, working tree after the change).
+comparator_nmos decided every tie by 5.2 ns in these runs and keeps its buffers.
+
 ## Comparator offset
 
 The offset budget is 8 mV sigma for each comparator type at code 16, so that the 40 mV trim
@@ -471,16 +487,47 @@ pins, and an offset beyond it was first printed as the ramp's end value, as low 
 null figure script now withholds the worst-case figure of a sample in which any comparator lies
 beyond the ramp or at the end of its code, so that sample cannot pass.
 
-**Mismatch copies of comparator_nmos reverse decisions (open).** In the CI run of b726428,
-4 of the 8 offset_mc samples had comparator_nmos copies that read below after their first
-above, up to 4 times in ss_cold sample 3, while the nominal ramp bench has none and
-comparator_pmos has none. The decisions are read 12 ns after each edge, so a late decision near
-the trip counts too. The cause is not found; it may share the late-decision hazard above.
+**Mismatch copies of comparator_nmos reversed decisions.** In the CI run of b726428, 4 of the 8
+offset_mc samples had comparator_nmos copies that read below after their first above. The
+decisions came 3.1 to 3.8 ns after the edge, so they were not late. The nominal cell showed
+0.02 mV of memory between a cycle after a 20 mV above and one after a 20 mV below, which rules
+out hysteresis. The cause was the simulator's Newton tolerance (see "Simulator settings for
+comparator decisions"), and offset_mc now runs at reltol=1e-4.
 
-**The DAC dummies' switches moved the ff_cold draw over 1 uA (open).** With the ref-side dummies
-behind switches on the rest rails, `refcurrent` in the CI run of b726428 gave 1.09 uA at ff_cold
-against 0.79 uA for commit 75e2ff7, and 0.38 to 0.79 uA at the other corners. The likely cause is the
-dummies' switch charge on the rest rails, which is not checked yet. Not mended yet.
+**Switch charge reached the pins through the rest rails and the sampling switches.** An
+instrumented copy of `refcurrent` at ff_cold, with a 0 V source on every device terminal at dach,
+dacl, ref and the coarse rails, put the whole 1.07 uA code-31 draw through the fine rest
+switches (xrhf) from rest_high into dach. The dropped plates' rest switches open at the rising
+edge and leave their channel charge on rest_high, which sat on dach at that moment: 3.3 fC a
+cycle for a comparator_nmos and 7.2 fC for a comparator_pmos. The ref-side dummy holds were
+not the cause, because their switches never toggle. The rest rails now also sit on the coarse
+rails from the rising edge until `slow` falls (one AOI22 and a clock inverter make `window_b`),
+so that charge goes to the dirty reservoirs. At code 16 and while nulling both rails stay on
+dach and dacl as before.
+
+The kick difference of comparator_nmos at VREFP came from its 16 um PMOS sampling switches.
+They leave the same charge on in_s and in_r when track opens, but the sense pin sits on a 50 pF
+reservoir and the ref pin on 10 pF behind 200 Ohm, so at eval the ref pin had moved about three
+times as far (0.96 against 0.29 mV at ff_cold). Each input node now carries a half-width dummy
+(8 um, same length, drain and source on the node), driven from trackb through its own
+inverter. The dummy turns on one gate delay after its switch has opened, so it takes its charge
+from the pin side only. A dummy driven from track would take part of its charge from the gate
+while the switch still conducts, in a share set by the pin network, which the null cannot see.
+comparator_pmos keeps its 2 um NMOS switches, whose difference was 0.04 mV at most.
+
+| Row, `signoff sim` on the changed cells | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| kick difference (mV), before (CI b726428, ff_cold rerun on 7623da7) | 0.547 | 0.329 | 0.366 | 0.683 |
+| kick difference (mV), after | 0.051 | 0.025 | 0.050 | 0.046 |
+| reference current (uA), before | 0.942 | 0.383 | 0.399 | 1.092 |
+| reference current (uA), after | 0.346 | 0.255 | 0.319 | 0.509 |
+
+The trim range at tt fell from 44.76 to 43.93 mV because rest_high no longer jumps 33 mV
+during a code-31 kick. With the dummies, true gmin stepping at ff_cold left the kickback deck's
+sense reservoirs at 0.02 and 1.94 V, so that deck now sets `gminsteps=0` as the trim, supply and
+resolve decks do. Its start stays fragile, because the reservoirs hold through 100 kOhm. Two
+attempts were not kept: a faster window edge (0.47 uA at ff_cold, but no operating point at
+ss_hot) and a start from initial conditions (the gates pulled the reservoirs 20 mV off).
 
 ## Simulator settings for comparator decisions
 
@@ -525,6 +572,30 @@ its trip comparator_pmos still flips now and then at ss_cold; a bench that needs
 than 0.1 mV uses reltol=1e-4 trtol=1. A 100 ps largest step is a trap: its decisions were clean
 but comparator_pmos tripped 1.6 mV off. gear integration, trtol=2 and a 200 ps largest step
 reversed at ss_cold or tt.
+
+**The study's settings do not converge a mismatched comparator_nmos.** The study ran nominal
+cells. offset_mc sample 1 at ss_cold (the bench's decks rerun alone with the sample's seed)
+gave these comparator_nmos trips on the 1 mV fine ramp:
+
+| Settings | Trips of the eight copies (mV) | Reversals | CPU (min) |
+|---|---|---|---|
+| reltol=1e-3 trtol=1 (project) | 0.16, -3.83, -2.84, -2.84, -4.83, -0.83, 9.16, 7.16 | 3 | 10.8 |
+| reltol=1e-4 trtol=7 | -0.83, -2.83, -2.84, -0.84, -4.83, 0.17, 10.16, 7.17 | 0 | 12.4 |
+| reltol=1e-4 trtol=1 | -0.83, -3.83, -2.84, -1.84, -3.83, 1.17, 9.16, 9.16 | 0 | 22.5 |
+| reltol=1e-5 trtol=1 (reference) | -0.83, -3.83, -2.84, -1.84, -3.83, 1.17, 9.16, 9.16 | 0 | 48.4 |
+
+reltol=1e-4 with trtol=1 matches the reference within 1 uV on every copy. The comparator_pmos
+sigma was 5.80 mV in the first three rows and 5.72 mV in the last. At reltol=1e-3 the Newton
+tolerance of a node near 1.25 V is about 1.25 mV, the size of the errors seen, and the
+mismatched pair no longer cancels the error on its two sides as the nominal one does. The reversals of
+`ramp_reversals_mc_nmos` were this error: the copies alternated inside a band of 1 to 2 mV
+while their decisions came 3.1 to 3.8 ns after the edge. offset_mc now runs at reltol=1e-4
+(with the project's trtol=1), about twice the CPU of a sample. The null
+bench keeps reltol=1e-3, because at 1.6 times the cost its 48 samples would take `.ci/run` past
+its 120 minutes. Its comparator_nmos codes and residuals therefore carry errors of the same
+kind: paired runs of two ss_cold samples moved the thresholds by 1 to 6.5 mV between reltol=1e-3
+and 1e-4, and at 1e-4 every residual of both samples lay within 1.46 mV with no reversal
+(`offset_after_null` stays open for this reason).
 
 ## Whole circuit
 
@@ -628,6 +699,17 @@ regulates with a sawtooth of about 3 mV, and its highest tooth fell in the last 
 run. A reservoir now counts as still rising only when its last peak exceeds every earlier value
 after its crossing by more than 2 mV (tests/test_figures.py has both cases), and the rerun of the
 start-up bench at tt on commit ec44b2f gives a crossing of 1.00 us and 11 mV of overshoot.
+
+**The coarse-rail DAC made each iteration dearer, not the steps shorter.** A 705 ns copy of
+the regulation deck at tt took 11406 time points and 46902 iterations with the cells of
+b726428, against 11177 and 44601 with the cells from before the coarse-rail DAC (a6852ba). The
+DAC's 450 extra transistors (1545 in the deck against 1095) raised the cost of each iteration
+by about 70%, although every trim code is 16 in regulation and they sit still. The packets take
+119 of the 428 time points of a regulating cycle. An attempt that made both comparator types
+reset about 1.1 ns after kick falls, so that the five resets share their short steps, cut a
+null sample's iterations by 8% and the whole-circuit runs by 0 to 4% (within the spread of the
+decision sequence), and was not merged. Fewer devices are the way on, for example one coarse
+and one fine switch per direction shared by the plate drivers (about 14 devices a comparator).
 
 ## Crossed corners
 
