@@ -29,61 +29,53 @@ controller nulls the five comparators' offsets at start-up and then releases the
 
 ## Results
 
-These figures come from one run of `.ci/run` on a clean clone of commit b726428 (2026-12-20,
-80 minutes for `signoff run signoff/okerep.toml` on eight cores), on the schematic with
-estimated wire loads. Every whole-circuit run ended without an ngspice error.
+These figures come from one run of `.ci/run` on a clean clone of commit 4eb2159 (2026-12-20),
+on the schematic with estimated wire loads. Every whole-circuit run ended without an ngspice
+error.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Clean error, worst of VREFP, VREFN clean and VREFcm (mV) | 0.57 | 0.38 | 0.69 | 0.68 | 3 |
-| Clean differential ripple (uV rms) | 175 | 144 | 146 | 156 | 300 |
-| Mean error of the clean replicas (mV) | 0.22 | 0.18 | 0.29 | 0.17 | 2 |
-| Dirty error at the switch to clean (mV) | 3.7 | 5.4 | 3.7 | 3.5 | 40 |
-| Packet-cell nodes beyond the rails, regulation (mV) | 128 | **798** | 125 | 249 | 300 |
+| Clean error, worst of VREFP, VREFN clean and VREFcm (mV) | 0.62 | 0.36 | 0.64 | 0.65 | 3 |
+| Clean differential ripple (uV rms) | 172 | 146 | 140 | 176 | 300 |
+| Mean error of the clean replicas (mV) | 0.12 | 0.03 | 0.12 | 0.14 | 2 |
+| Dirty error at the switch to clean (mV) | 3.7 | 5.2 | 3.4 | 3.6 | 40 |
+| Packet-cell nodes beyond the rails, regulation (mV) | 128 | 131 | 124 | 248 | 300 |
 | Start-up crossing after the null (us) | 1.00 | 1.52 | 1.60 | 0.64 | 3 |
-| Start-up overshoot (mV) | 11 | 12 | 11 | 30 | 150 |
-| Packet-cell nodes beyond the rails, start-up (mV) | 129 | 131 | 125 | 241 | 300 |
-| Power at 40 MS/s (uW) | 362 | | | | 600 |
-| Comparator resolve, 1 mV (ns) | | 3.35 | 3.58 | | 8 |
+| Start-up overshoot (mV) | 12 | 12 | 13 | 30 | 150 |
+| Packet-cell nodes beyond the rails, start-up (mV) | 128 | 130 | 126 | 245 | 300 |
+| Power at 40 MS/s (uW) | 392 | | | | 600 |
+| Comparator resolve, 1 mV (ns) | | 4.27 | 4.40 | | 8 |
 
-In that run the start-up figure script rejected the tt run, because VREFP dirty, which now also
-feeds the trim DAC's coarse rail, regulates with a sawtooth of a few mV whose highest tooth came
-in the last 100 ns. The script now tells such a tooth from a reservoir that still rises, and the
-tt start-up figures above are its output on that run's waveforms. `signoff sim
-signoff/okerep.toml startup --corner tt` on commit ec44b2f gives the same figures, and its three
-start-up rows are met. The power ratio between 40 and
-4 MS/s is 9.5 (stretch row, at least 8). The full table is in [doc/results.md](doc/results.md),
-every comparator's offset before and after the null in [doc/offsets.md](doc/offsets.md), and
-[doc/datasheet.md](doc/datasheet.md) describes the design.
+The full table is in [doc/results.md](doc/results.md), every comparator's offset before and
+after the null in [doc/offsets.md](doc/offsets.md), and [doc/datasheet.md](doc/datasheet.md)
+describes the design.
 
-The comparator rows of that run: offset sigma 5.1 and 7.6 mV for comparator_nmos and 6.1 and
-6.2 mV for comparator_pmos at tt and ss_cold (mean of four samples of eight copies, limit 8 mV),
-trim steps of 2.89 to 2.95 mV with at least 43.6 mV of range at every corner, a code-16 trip of
-at most 0.10 mV, a move of 0.05 mV between 1.62 and 1.98 V at tt, and no decision reversal on
-the nominal ramp.
+The comparator rows of that run: the kick difference between the two inputs is 0.05 mV at
+most and the input references carry 0.52 uA at most (ff_cold), trim steps of 2.88 to 2.94 mV
+with at least 43.5 mV of range, a code-16 trip within 0.1 mV and a move of 0.05 mV between 1.62
+and 1.98 V, no decision reversal on the nominal ramp or in the mismatch copies, and no move of
+above after ready at a tie (`tie`, bisected to within 1 uV of the trip at every corner).
+The offset sigma without trim is 6.0 mV (tt) and 8.45 mV (ss_cold) for comparator_nmos, against
+its 8 mV row, and 7.7 and 7.8 mV for comparator_pmos (mean of four samples of eight copies, now at
+the converged reltol=1e-4).
 
 What is open, with its figures, is in `signoff/pending`:
 
-- At ss_cold a near-metastable comparator_pmos decision came 9.5 ns after the edge, and above
-  flipped during the packet that ready had started, which drove a floating plate to -0.80 V.
-  ready must follow the hold latch instead of racing it.
-- After the null, 23 of the 48 mismatch samples hold every comparator within 2 mV. In 19 samples
-  a comparator lies beyond the 2.2 mV residual ramp (20 of 23 times comparator_nmos at VREFP),
-  with a negative bias from the kick difference (0.33 to 0.68 mV) that the null cannot see
-  (`offset_after_null`).
-- Some comparator_nmos mismatch copies reverse a decision after their first above in 4 of the 8
-  offset samples (`ramp_reversals_mc_nmos`).
-- The trim DAC now takes its plate charge from the dirty reservoirs, which brings the draw on the
-  input references from 13 to 17 uA down to 0.38 to 0.79 uA, but 1.09 uA at ff_cold
-  (`reference_current`).
+- The null bench runs at reltol=1e-3, where a mismatched comparator_nmos trips 1 to 6.5 mV off
+  its converged threshold. In that run 26 of the 48 samples gave a figure (0.52 to
+  2.49 mV, 4 of them above 2 mV) and 22 withheld it because a comparator lay beyond the ramp. At reltol=1e-4 the null would be trustworthy, but
+  it costs 1.6 times as much a sample and would take `.ci/run` past its 120 minutes.
+- That run ended SIGNOFF FAIL. Besides the open rows above, the trim run at ff_cold stayed in
+  ngspice's transient operating point for its 30 minutes and gave no trim figures there, the
+  kickback run at ss_cold started from an operating point with the sense reservoirs 0.21 V off
+  and printed no figure, and offset_sigma_nmos missed at ss_cold. These are listed in
+  `signoff/pending` since, and `.ci/run` has not been rerun on them.
+- CPU: `signoff/okerep.toml` took 837.8 CPU minutes and 115 minutes on eight cores, against the
+  budget of 400 (the goal is 200), which puts `.ci/run` at the edge of its 120 minutes. offset_mc
+  at reltol=1e-4 (about 22 CPU minutes a sample) and the hung trim run account for most of the
+  rise from 615.
 - The real-number model, the controller's bench and flow, the drawn slice and the planted faults
   are not built yet.
-
-CPU: that run took 615 CPU minutes for `signoff/okerep.toml` and 619 in all, over the budget of
-400 (the goal is 200). The coarse-rail DAC made every comparator 81 transistors larger, and the
-whole-circuit runs (about 35 CPU minutes for regulation and 30 for start-up) and the null
-samples (about 4.5 each) grew by about 70%. The held-input trim search cut the four trim runs
-from about 100 to about 30 CPU minutes (doc/design_notes.md, "Simulation cost").
 
 ## Use
 
@@ -115,8 +107,9 @@ step. `make test` checks the gate netlist against the RTL cycle by cycle
 (`tests/test_control_gates.py`).
 
 Every bench runs at `reltol=1e-3 trtol=1 bypass=1 klu` with a 1 ns largest step. trtol=1 is the
-cheapest setting under which each comparator's trip converges within 0.1 mV, and bypass=1 saves
-a quarter of the device evaluations (doc/design_notes.md, "Simulator settings for comparator
+cheapest setting under which a nominal comparator's trip converges within 0.1 mV, and bypass=1
+saves a quarter of the device evaluations. A mismatched comparator_nmos needs reltol=1e-4, which
+offset_mc uses (doc/design_notes.md, "Simulator settings for comparator
 decisions" and "Simulation cost").
 
 ## Sign-off

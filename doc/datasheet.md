@@ -78,8 +78,8 @@ okerep_control (rtl/okerep_control.sv) runs on the falling clock edge:
 ## Results
 
 The figures of every row, with the run that made them, are in [results.md](results.md), and
-the README sums them up. The curves below are the tt regulation and start-up runs of that same
-CI run (commit b726428), drawn by `doc/make_plots.py`.
+the README sums them up. The curves below are the tt regulation and start-up runs of the CI run
+of commit 4eb2159, drawn by `doc/make_plots.py`.
 
 ![Clean replicas at tt](regulation_tt.png)
 
@@ -94,26 +94,30 @@ successive-approximation search with three votes per bit, with the threshold low
 step, so a comparator without mismatch keeps code 16 and the residual is at most half a step.
 
 The plates take the bulk of their charge from coarse rails tied to VREFP dirty and VREFN dirty
-and settle on vrefp_in and vrefn_in, so the input references carry only the remainder (0.38 to
-0.79 uA at tt, ss_cold and ss_hot, 1.09 uA at ff_cold, against 13 to 17 uA when the plates swung
-between the input references). The ref-side dummy plates rest behind switches of the same size
-as the sense plates, which holds the code-16 trip within 0.10 mV at every corner.
+and settle on vrefp_in and vrefn_in. During the coarse part of each kick the rest rails also sit
+on the coarse rails, and half-width dummies take the pin-side channel charge of the
+comparator_nmos sampling switches. The input references then carry 0.26 to 0.52 uA, and the
+kick difference between the two inputs is 0.05 mV at most (CI run of 4eb2159). The ref-side
+dummy plates rest behind switches of the same size as the sense plates, which holds the code-16
+trip within 0.10 mV.
 
-Without trim, the offset sigma is 5.1 mV (tt) and 7.6 mV (ss_cold) for comparator_nmos and
-6.1 and 6.2 mV for comparator_pmos, each the mean of four samples of eight copies.
-[offsets.md](offsets.md) lists, for all 48 mismatch samples of the null bench (16 at each of tt,
-ss_cold and ss_hot, CI run of b726428), each comparator's raw offset, its code and its residual.
-No code ended at 0 or 31. Where the residual lay within the ramp it was -2.55 to +1.14 mV for
-comparator_nmos at VREFP, with a negative bias from the kick difference that the null cannot
-see, -2.09 to +1.36 mV for comparator_pmos and -1.39 to +1.22 mV at VREFcm. In 19 samples a
-comparator lay beyond the ramp (20 of the 23 such comparators at VREFP), so 23 of the 48 samples hold every comparator within
-2 mV and the offset row is open.
+Without trim, the offset sigma is 6.0 mV (tt) and 8.45 mV (ss_cold) for comparator_nmos and
+7.7 and 7.8 mV for comparator_pmos, each the mean of four samples of eight copies (CI run of
+4eb2159, at reltol=1e-4). [offsets.md](offsets.md) lists, for all 48 mismatch samples of the null
+bench (16 at each of tt, ss_cold and ss_hot), each comparator's raw offset, its code and its
+residual. The null bench runs at reltol=1e-3, where a mismatched comparator_nmos can trip 1 to
+6.5 mV off its converged threshold, so its codes and residuals are not yet trustworthy. In that
+run 26 samples gave a worst residual of 0.52 to 2.49 mV and 22 had a comparator beyond the
+residual ramp.
+
+ready is taken from the hold latch, and the comparator_pmos output buffers switch well below the
+level at which its latch outputs hover on a tie, so above cannot move once ready has started a
+packet, and a decision that comes after the clock has fallen starts none.
 
 ## Limits of this cut
 
 Every figure comes from the schematic with estimated wire loads, and the VREFP clean slice is
-not drawn yet. A near-metastable comparator decision can still change above after ready has
-started a packet (seen once, at ss_cold), the kick difference between the comparator inputs is
-0.3 to 0.7 mV, and the trim DAC draws 1.09 uA from the input references at ff_cold. The
-real-number model, the controller's flow and its bench around the model are not built yet.
-`signoff/pending` lists each of these with its figure.
+not drawn yet. comparator_nmos misses its 8 mV offset sigma at ss_cold (8.45 mV), the null's
+residuals are not yet from converged decisions, and the trim at ff_cold and the kickback at
+ss_cold gave no figure in the last CI run. The real-number model, the controller's flow and its
+bench around the model are not built yet. `signoff/pending` lists each of these with its figure.

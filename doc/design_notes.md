@@ -711,6 +711,14 @@ null sample's iterations by 8% and the whole-circuit runs by 0 to 4% (within the
 decision sequence), and was not merged. Fewer devices are the way on, for example one coarse
 and one fine switch per direction shared by the plate drivers (about 14 devices a comparator).
 
+**The CI run of 4eb2159 took 837.8 CPU minutes and 115 minutes on eight cores** for
+`signoff/okerep.toml`, against 615 and 80 for b726428. offset_mc at reltol=1e-4 costs about 22
+CPU minutes a sample against 9, and the trim run at ff_cold stayed in ngspice's transient
+operating point (source stepping had failed under `gminsteps=0`) until its 30-minute time-out.
+The kickback run at ss_cold in the same CI found an operating point with its sense reservoirs
+0.21 V below their hold level and printed no figure. Both decks start from an operating point
+that the added comparator devices have moved, and neither is mended yet.
+
 ## Crossed corners
 
 **The precharge switch leaked 0.84 uA when off at ff, 1.98 V and 85 C** (`precharge`,
