@@ -51,8 +51,9 @@ after the null in [doc/offsets.md](doc/offsets.md), and [doc/datasheet.md](doc/d
 describes the design.
 
 The comparator rows of that run: the kick difference between the two inputs is 0.05 mV at
-most and the input references carry 0.52 uA at most (ff_cold), trim steps of 2.88 to 2.94 mV
-with at least 43.5 mV of range, a code-16 trip within 0.1 mV and a move of 0.05 mV between 1.62
+most at tt, ss_hot and ff_cold (ss_cold gave no figure), the input references carry 0.52 uA at
+most (ff_cold), trim steps of 2.88 to 2.94 mV with at least 43.5 mV of range and a code-16 trip
+within 0.1 mV at tt, ss_cold and ss_hot (ff_cold gave no figure), a move of 0.05 mV between 1.62
 and 1.98 V, no decision reversal on the nominal ramp or in the mismatch copies, and no move of
 above after ready at a tie (`tie`, bisected to within 1 uV of the trip at every corner).
 The offset sigma without trim is 6.0 mV (tt) and 8.45 mV (ss_cold) for comparator_nmos, against
