@@ -11,6 +11,13 @@ vrefcm_src vrefcm_s 0 {vrefcm}
 * At ff_cold true gmin stepping once ended with the sense reservoirs near the
 * rails, which their 100 kOhm holds cannot pull back within the run.
 .option gminsteps=0
+* At ss_cold the transient's operating point once came out with the sense
+* reservoirs 0.21 V below their holds. A nodeset of every pin at its level
+* starts the search there.
+.nodeset
++ v(sense_phi)={vrefp+10m} v(ref_phi)={vrefp} v(sense_plo)={vrefp-10m} v(ref_plo)={vrefp}
++ v(sense_chi)={vrefcm+10m} v(ref_chi)={vrefcm} v(sense_clo)={vrefcm-10m} v(ref_clo)={vrefcm}
++ v(sense_nhi)={vrefn+10m} v(ref_nhi)={vrefn} v(sense_nlo)={vrefn-10m} v(ref_nlo)={vrefn}
 
 * coarse DAC rails, in place of the dirty reservoirs
 * The dirty loops replace the charge that the plates take, so each rail is a

@@ -45,8 +45,22 @@ xn31 clk low high high high high high vrefn_s vrefp_s vrefn_s ab_n31 vdd trip_pm
 * Skipping gmin stepping leaves source stepping or the transient operating
 * point, and the first decisions are not used anyway.
 .option gminsteps=0
+* With the devices of 4eb2159, source stepping in the transient's operating
+* point failed at ff_cold and the fallback transient operating point ran past
+* 30 minutes, although op on the same circuit converged. Holding every pin at
+* its source's level during the operating point lets source stepping converge
+* in each round; a nodeset alone did not after the offsets moved.
+.ic
++ v(xp00.sense)={vrefp+at_p00*1m} v(xp00.ref)={vrefp} v(xp16.sense)={vrefp+at_p16*1m} v(xp16.ref)={vrefp} v(xp31.sense)={vrefp+at_p31*1m} v(xp31.ref)={vrefp}
++ v(xc00.sense)={vrefcm+at_c00*1m} v(xc00.ref)={vrefcm} v(xc16.sense)={vrefcm+at_c16*1m} v(xc16.ref)={vrefcm} v(xc31.sense)={vrefcm+at_c31*1m} v(xc31.ref)={vrefcm}
++ v(xn00.sense)={vrefn+at_n00*1m} v(xn00.ref)={vrefn} v(xn16.sense)={vrefn+at_n16*1m} v(xn16.ref)={vrefn} v(xn31.sense)={vrefn+at_n31*1m} v(xn31.ref)={vrefn}
 
 .control
+* Source stepping still fails in some rounds at ff_cold. The fallback
+* transient operating point then runs 200 ns in 1 ns steps, which brings the
+* pins within a microvolt of their sources. Its default of 10 us in 100 ns
+* steps had not finished after 30 minutes.
+optran 1 0 1 1n 200n 0
 set cases = ( p00 p16 p31 c00 c16 c31 n00 n16 n31 )
 
 * Results live in a plot of their own, because each reset starts a new one,

@@ -2,7 +2,6 @@
 .subckt comparator_nmos clk sense ref nulling trim4 trim3 trim2 trim1 trim0 dach dacl coarse_high coarse_low above ready vdd vss
 * The null port is named nulling inside: ngspice takes a net called null as
 * one global node, which would tie the five comparators together.
-* Logic without a note is minimum size.
 
 * clock phases
 * Each phase waits for the one before it, so the order is track open, kick,
@@ -10,8 +9,8 @@
 * edge without a delay line.
 xtk1p tk1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the pulldown
 xtk2p track eval tk1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the pulldown
-xtk1n track clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtk2n track eval vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtk1n track clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast fall, sets the sampling instant
+xtk2n track eval vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast fall, sets the sampling instant
 xtbp trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ drives the PMOS switch gates
 xtbn trackb track vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ drives the PMOS switch gates
 xkk1p kickb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives kick_down and the slow stage
@@ -28,16 +27,16 @@ xein eval evalb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 * null select, break before make
 * Each NAND waits for the other switch's gate to be high, so the reservoir
 * and the ref pin never meet.
-xnbp nullb nulling vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnbn nullb nulling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsl1ap sel_s nullb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsl1bp sel_s sel_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsl1an sel_s nullb sl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsl1bn sl1 sel_r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsl2ap sel_r nulling vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsl2bp sel_r sel_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsl2an sel_r nulling sl2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsl2bn sl2 sel_s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnbp nullb nulling vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xnbn nullb nulling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xsl1ap sel_s nullb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xsl1bp sel_s sel_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xsl1an sel_s nullb sl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
+xsl1bn sl1 sel_r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
+xsl2ap sel_r nulling vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xsl2bp sel_r sel_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xsl2an sel_r nulling sl2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
+xsl2bn sl2 sel_s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
 
 * input select, PMOS only
 * At 1.25 V an NMOS switch is off, so the wide lvt PMOS carries the 0.9 V
@@ -71,20 +70,20 @@ xcsr gate_r vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36 m=199  $ 1.1 pF gate to
 * codes 16 to 31 drop (k - 16) other units, so code 16 moves nothing. Every
 * plate rests at the same level whatever the code, so a trim change puts no
 * charge on the pins.
-xt4bp t4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xt4bn t4b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt4bp t4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xt4bn t4b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 * drop enable, above code 16 only
 * At code 16 no DAC switch toggles, so no switch charge reaches the pins.
-xdnap down_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn3p dn_a trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn2p dn_b trim2 dn_a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn1p dn_c trim1 dn_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn0p down_b trim0 dn_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdnan down_b trim4 dn_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn3n dn_d trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn2n dn_d trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn1n dn_d trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn0n dn_d trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdnap down_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static decode
+xdn3p dn_a trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static decode
+xdn2p dn_b trim2 dn_a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static decode
+xdn1p dn_c trim1 dn_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static decode
+xdn0p down_b trim0 dn_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static decode
+xdnan down_b trim4 dn_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xdn3n dn_d trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xdn2n dn_d trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xdn1n dn_d trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xdn0n dn_d trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 
 * rest gates
 * They follow clk or kick, whichever is later to fall, so a plate's lift or
@@ -92,10 +91,10 @@ xdn0n dn_d trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * track opens.
 xckap ck1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pair
 xckbp ckn kick ck1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pair
-xckan ckn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xckbn ckn kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xckip ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xckin ck ckn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xckan ckn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xckbn ckn kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xckip ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xckin ck ckn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xkuap kick_up_b t4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the rest gates of the lifted plates
 xkubp kick_up_b ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the rest gates of the lifted plates
 xkuan kick_up_b t4b kua vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, drives the rest gates of the lifted plates
@@ -115,12 +114,12 @@ xkdbn kick_down ckn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * nulling the coarse rails may sit at 0 V, so only the fine path is used.
 xslp slow kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel, sets the rest window
 xsln slow kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel, sets the coarse window
-xfnap fine slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfnbp fine nullb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfnap fine slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xfnbp fine nullb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
 xfnan fine slow fn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair
 xfnbn fn nullb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair
-xcrp coarse fine vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcrn coarse fine vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrp coarse fine vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xcrn coarse fine vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 
 * lift gates, coarse then fine
 xcut4p cu_b t4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives five lift gates
@@ -159,38 +158,38 @@ xfdcon fd coarse vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * rail, which dach and dacl used to take. The fine rail switches are small and
 * the coarse ones turn off slowly, so little of their own charge reaches the
 * pins.
-xwcbp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwcbn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwcbp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xwcbn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 
 * window_b, low for clk low with fine or clk high with coarse
-xwa1p wa clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwa2p wa fine vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwa3p window_b clk wa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwa4p window_b coarse wa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwa1n window_b clkb wa1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwa2n wa1 fine vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwa3n window_b clk wa2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwa4n wa2 coarse vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwa1p wa clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xwa2p wa fine vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xwa3p window_b clk wa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xwa4p window_b coarse wa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xwa1n window_b clkb wa1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
+xwa2n wa1 fine vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
+xwa3n window_b clk wa2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
+xwa4n wa2 coarse vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
 
 * rest_low
 xwl1p ru1 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
 xwl2p ru2 window_b ru1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
 xwl3p ruc nulling ru2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
-xwltrn ruc trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwlnun ruc nulling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwltrn ruc trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xwlnun ruc nulling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xwlwin ruc window_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow fall, so the coarse switch hands its charge back to coarse_low
-xwlbp rub ruc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwlbn rub ruc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwlbp rub ruc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xwlbn rub ruc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 
 * rest_high
 xwh1p rd1 down_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
 xwh2p rd2 window_b rd1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
 xwh3p rdc nulling rd2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
-xwhdon rdc down_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwhnun rdc nulling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwhwin rdc window_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwhdon rdc down_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xwhnun rdc nulling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xwhwin rdc window_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xwhbp rdb rdc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow rise, so the coarse switch hands its charge back to coarse_high
-xwhbn rdb rdc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwhbn rdb rdc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xrlc rest_low ruc coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ carries the fall of up to 16 units
 xrlf rest_low rub dacl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the rest level after the coarse window, small for little switch charge
 xrhc rest_high rdb coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ carries the rise of up to 15 units
@@ -215,11 +214,11 @@ xu1fp u1p fu_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 xu1tp up1 trim1 u1p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-up
 xu1an up1 trim1 rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ scaled to its 2 units
 xu1bn up1 kick_up_b rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ scaled to its 2 units
-xu0cp u0p cu_b coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xu0fp u0p fu_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xu0tp up0 trim0 u0p vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xu0an up0 trim0 rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xu0bn up0 kick_up_b rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu0cp u0p cu_b coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
+xu0fp u0p fu_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
+xu0tp up0 trim0 u0p vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
+xu0an up0 trim0 rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xu0bn up0 kick_up_b rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xd3ap dn3 trim3 rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units
 xd3bp dn3 kick_down rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units
 xd3tn dn3 trim3 d3n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-down
@@ -235,57 +234,57 @@ xd1bp dn1 kick_down rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.
 xd1tn dn1 trim1 d1n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-down
 xd1cn d1n cd coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-down
 xd1fn d1n fd dacl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-down
-xd0ap dn0 trim0 rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd0bp dn0 kick_down rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd0ap dn0 trim0 rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
+xd0bp dn0 kick_down rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
 xd0tn dn0 trim0 d0n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: its source sits near 0.55 V
 xd0cn d0n cd coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: its source sits near 0.55 V
 xd0fn d0n fd dacl vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: its source sits near 0.55 V
 
 * sign unit, lifted for every code below 16
-xuxcp upx cu_b coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xuxfp upx fu_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xuxn upx kick_up_b rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xuxcp upx cu_b coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
+xuxfp upx fu_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
+xuxn upx kick_up_b rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 
 * half-step plate, ref side, dropped during the kick while nulling
 * It moves only while nulling, when the coarse rails may sit at 0 V, so it
 * stays on dach and dacl.
-xnlap botnl nulling dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnlbp botnl kick dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnlap botnl nulling dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
+xnlbp botnl kick dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
 xnlan botnl nulling nl vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: its source sits at dacl
 xnlbn nl kick dacl vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: its source sits at dacl
 
 * DAC units, sense gate
-xcu3a gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcu3b gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcu3c gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcu3d gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcu3e gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcu3f gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcu3g gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcu3h gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcu2a gate_s up2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcu2b gate_s up2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcu2c gate_s up2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcu2d gate_s up2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcu1a gate_s up1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcu1b gate_s up1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcu0a gate_s up0 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcux gate_s upx sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcd3a gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcd3b gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcd3c gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcd3d gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcd3e gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcd3f gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcd3g gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcd3h gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcd2a gate_s dn2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcd2b gate_s dn2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcd2c gate_s dn2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcd2d gate_s dn2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcd1a gate_s dn1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcd1b gate_s dn1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcd0a gate_s dn0 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcu3a gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcu3b gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcu3c gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcu3d gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcu3e gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcu3f gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcu3g gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcu3h gate_s up3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcu2a gate_s up2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcu2b gate_s up2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcu2c gate_s up2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcu2d gate_s up2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcu1a gate_s up1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcu1b gate_s up1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcu0a gate_s up0 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcux gate_s upx sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcd3a gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcd3b gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcd3c gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcd3d gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcd3e gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcd3f gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcd3g gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcd3h gate_s dn3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcd2a gate_s dn2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcd2b gate_s dn2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcd2c gate_s dn2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcd2d gate_s dn2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcd1a gate_s dn1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcd1b gate_s dn1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcd0a gate_s dn0 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
 
 * ref-side dummy holds
 * Each dummy group rests on the rest rail of its sense-side group through a
@@ -304,46 +303,46 @@ xdd1 dum_d1 vss rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=
 xdd0 dum_d0 vss rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xd0ap and xd0bp together
 
 * DAC units, ref gate
-xcru3a gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru3b gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru3c gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru3d gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru3e gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru3f gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru3g gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru3h gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru2a gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru2b gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru2c gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru2d gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru1a gate_r dum_u1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru1b gate_r dum_u1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcru0a gate_r dum_u0 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrux gate_r dum_ux sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3a gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3b gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3c gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3d gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3e gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3f gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3g gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd3h gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd2a gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd2b gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd2c gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd2d gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd1a gate_r dum_d1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd1b gate_r dum_d1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcrd0a gate_r dum_d0 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcru3a gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru3b gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru3c gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru3d gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru3e gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru3f gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru3g gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru3h gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru2a gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru2b gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru2c gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru2d gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru1a gate_r dum_u1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru1b gate_r dum_u1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru0a gate_r dum_u0 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrux gate_r dum_ux sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3a gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3b gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3c gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3d gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3e gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3f gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3g gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3h gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd2a gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd2b gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd2c gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd2d gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd1a gate_r dum_d1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd1b gate_r dum_d1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd0a gate_r dum_d0 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
 
 * half-step pairs, two units in series
 * The middle node is reset to dacl while tracking because nothing else
 * gives it a DC level. The sense side pair never moves and only matches load.
-xcnsa mid_s gate_s sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcnsb mid_s dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcnsa mid_s gate_s sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcnsb mid_s dach sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
 xmids mid_s track dacl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds a DC level only
-xcnra mid_r gate_r sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
-xcnrb mid_r botnl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcnra mid_r gate_r sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcnrb mid_r botnl sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
 xmidr mid_r track dacl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds a DC level only
 
 * first stage
@@ -365,20 +364,20 @@ xlir out_r di_r vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * output buffers
 * Each latch output sees one inverter, so its load does not depend on the
 * held decision and the held state cannot bias the next one.
-xbsp osb out_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbsn osb out_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbrp orb out_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbrn orb out_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbsp osb out_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xbsn osb out_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xbrp orb out_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xbrn orb out_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 
 * decision hold, NAND set-reset latch, read out at above
-xq1p above osb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xq2p above qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xq1n above osb qx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xq2n qx qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqb1p qb orb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqb2p qb above vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqb1n qb orb qbx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqb2n qbx above vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq1p above osb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xq2p above qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xq1n above osb qx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
+xq2n qx qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
+xqb1p qb orb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xqb2p qb above vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
+xqb1n qb orb qbx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
+xqb2n qbx above vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
 
 * ready, once the hold latch has taken the decision
 * ready = (osb low and qb low) or (orb low and above low), an OAI22. While

@@ -468,6 +468,20 @@ and neither path is used. The resolve decks had the same trouble at the crossed 
 -40 C with high passives, where no comparator decided, and now skip gmin stepping too. At the
 locked slow corners their runs do not change, because Newton converges there directly.
 
+**Source stepping stopped converging once the comparators grew.** With the cells of 4eb2159 the
+trim run at ff_cold failed source stepping in the transient's operating point and then sat in
+ngspice's transient operating point until its 30-minute time-out. `op` on the same circuit
+converged by source stepping, so the two differ in ngspice, not in the circuit. The default
+transient operating point runs 10 us in 100 ns steps with the clock running, 800 periods of
+nine comparators. The deck now gives every pin an `.ic` at its own source's level, offset
+included, which lets source stepping converge in about half the rounds, and sets `optran` to
+200 ns in 1 ns steps for the others. Those start with every pin within 0.02 mV of its source,
+and the five trim rows are met at ff_cold (2.86 to 2.91 mV steps, 43.5 mV range, 0.08 mV at
+code 16, `signoff sim signoff/okerep.toml trim --corner ff_cold`, this commit). The kickback run at
+ss_cold had found an operating point with the sense reservoirs 0.21 V below their 100 kOhm
+holds. A nodeset of every pin at its hold level puts them there, and the run gives 0.025 mV
+(`signoff sim signoff/okerep.toml kickback --corner ss_cold`, this commit).
+
 **The trip moves little with the supply.** benches/supply.sp holds each case at code 16 on
 1.62 V and on 1.98 V in one deck, each supply with its own clock buffer, with the references
 and DAC rails at their nominal levels. With the resized comparator_pmos the largest move at tt
