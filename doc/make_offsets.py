@@ -44,9 +44,11 @@ def main():
              f"Each row is one fixed-seed mismatch sample of the null bench in `signoff run signoff/okerep.toml` "
              f"({arguments.run}), on the schematic. For each comparator the table gives the raw offset at code 16 "
              "(mV), the code that the null chose and the residual offset after the null "
-             "(mV, from the 0.2 mV-a-cycle ramp); the raw offset is the residual less (code - 16) nominal "
-             "steps of 2.85 mV. A value marked * lies beyond its ramp or at the end of the code, so only its "
-             "sign and a lower bound on its size are known.", "",
+             "(mV, the middle of the bracket that the search after the null found); the raw offset is the "
+             "residual less (code - 16) nominal steps of 2.85 mV. A residual marked * was not found: it lies "
+             "beyond the search (the value is then a bound), its decisions disagree, or its bracket is wider "
+             "than 0.2 mV. A raw offset marked * has no found residual or has its code at the end of the "
+             "range.", "",
              "| Corner | Sample | " + " | ".join(REPLICAS) + " |",
              "|---|---|" + "---|" * len(REPLICAS)]
     for corner, sample, values in samples:

@@ -15,6 +15,8 @@ PEAK_MARGIN = 100e-9      # a start-up peak must lie this far before the end of 
 RISE_MARGIN = 2e-3        # a later peak must exceed the earlier ones by this much to count as a rise
 ZERO_CODE = 16            # trim code with no threshold shift
 TRIM_STEP = 2.85e-3       # nominal trim step, trim bench 2.79 to 2.90 mV over the corners
+SEARCH_START = 445e-9     # just ahead of the null bench's first search decision at 455 ns
+RESOLUTION = 0.2e-3       # widest bracket that counts as a found residual
 
 SLICES = ("vrefp_dirty", "vrefp_clean", "vrefn_dirty", "vrefn_clean", "vrefcm")
 
@@ -231,40 +233,55 @@ def rising_edges(waves, column, threshold):
     return edges
 
 
-def trip_points(waves, vdd, ramp_from, ramp_to=None, comparators=5, bounded=False):
-    """Input at which each comparator's decision first turns above on a rising ramp from ramp_from to ramp_to.
+def falling_edges(waves, column, threshold):
+    values, times, edges = waves[column], waves.time, []
+    for index in range(1, len(times)):
+        if values[index - 1] >= threshold > values[index]:
+            share = (values[index - 1] - threshold) / (values[index - 1] - values[index])
+            edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return edges
 
-    A decision is taken at a rising clock edge and read half a period later, at the next
-    falling edge. The trip is the mean of the inputs at the last below and the first above.
-    A comparator that reads above from the start, or never, has its trip outside the ramp. That
-    fails unless bounded is set, in which case its trip is given as the ramp's first or last
-    input, which is a bound on its magnitude, and the comparator is listed in outside.
-    """
-    edges = [time for time in rising_edges(waves, "clk", vdd / 2) if time >= ramp_from and (ramp_to is None or time <= ramp_to)]
+
+def search_decisions(waves, vdd, start, comparators=5):
+    """(input at the rising clock edge, above read at the following falling edge) for each rising edge
+    from start on, for each comparator. The last rising edge is dropped when the run ends before it falls."""
+    rises = [time for time in rising_edges(waves, "clk", vdd / 2) if time >= start]
+    falls = falling_edges(waves, "clk", vdd / 2)
+    edges = []
+    for index, rise in enumerate(rises):
+        later = [fall for fall in falls if fall > rise]
+        if not later:
+            if index != len(rises) - 1:
+                raise BadData(f"clk does not fall after its edge at {rise:.4g} s")
+            break
+        if index + 1 < len(rises) and later[0] > rises[index + 1]:
+            raise BadData(f"clk rises twice without falling, at {rise:.4g} and {rises[index + 1]:.4g} s")
+        edges.append((rise, later[0]))
     if len(edges) < 3:
-        raise BadData("fewer than three clock edges after the ramp starts")
-    trips, outside = [], []
+        raise BadData(f"fewer than three decisions after {start:.4g} s")
+    table = []
     for index in range(comparators):
-        diff, above = f"diff{index}", f"above{index}"
-        decisions = []
-        for edge, following in zip(edges, edges[1:]):
-            decisions.append((waves.at(diff, edge), waves.at(above, (edge + following) / 2) > vdd / 2))
-        if decisions[0][1]:
-            if not bounded:
-                raise BadData(f"comparator {index} already reads above at the start of the ramp")
-            trips.append(decisions[0][0])
-            outside.append(index)
-            continue
-        for (before, was_above), (after, is_above) in zip(decisions, decisions[1:]):
-            if is_above and not was_above:
-                trips.append((before + after) / 2)
-                break
-        else:
-            if not bounded:
-                raise BadData(f"comparator {index} never reads above during the ramp")
-            trips.append(decisions[-1][0])
-            outside.append(index)
-    return (trips, outside) if bounded else trips
+        table.append([(waves.at(f"diff{index}", rise), waves.at(f"above{index}", fall) > vdd / 2) for rise, fall in edges])
+    return edges, table
+
+
+def bracket(decisions):
+    """Residual of one comparator from its (input, above) pairs, as (residual, width, found).
+
+    The trip lies between the highest input decided below and the lowest decided above, and the
+    residual is their midpoint. With every decision on one side, the residual is the input
+    nearest the trip, which bounds its size, and the width is infinite. Decisions that disagree
+    (a below at or above an above) give a width of zero or less. Only a width above zero and up to
+    RESOLUTION counts as found.
+    """
+    below = [value for value, above in decisions if not above]
+    above = [value for value, above in decisions if above]
+    if not above:
+        return max(below), math.inf, False
+    if not below:
+        return min(above), math.inf, False
+    width = min(above) - max(below)
+    return (min(above) + max(below)) / 2, width, 0 < width <= RESOLUTION
 
 
 def trim_codes(waves, vdd, time, comparators=5):
@@ -275,32 +292,53 @@ def trim_codes(waves, vdd, time, comparators=5):
     return codes
 
 
-def null_figures(waves, vdd, ramp, step=TRIM_STEP):
-    """Offsets after and before the null, from the ramp (start, end in seconds) that follows it.
+def check_held(waves, vdd, start, end, comparators=5):
+    """Fail unless null is low and every trim bit stays on one side of vdd / 2 from start to end."""
+    window = [index for index, time in enumerate(waves.time) if start <= time <= end]
+    if not window:
+        raise BadData(f"no time point lies between {start:.4g} and {end:.4g} s")
+    if any(waves["nulling"][index] >= vdd / 2 for index in window):
+        raise BadData(f"null is still high after {start:.4g} s")
+    for index in range(comparators):
+        for bit in range(5):
+            levels = {waves[f"trim{index}_{bit}"][row] > vdd / 2 for row in window}
+            if len(levels) > 1:
+                raise BadData(f"trim{index}_{bit} changes during the search")
 
-    The residual is the trip on the ramp. The raw offset at code 16 is the residual less the
-    threshold that the searched code k adds, -(k - 16) steps, taken with the nominal step. A
-    residual beyond the ramp is printed as the input at the ramp's end and flagged with
-    REPLICA_outside_after = 1; a code at either end of the DAC is flagged with
-    REPLICA_outside_before = 1, since the raw offset may then lie beyond the trim range. The
-    reference input droops with the DAC's draw, so such an end value can lie inside the limit
-    although the offset does not: the worst-case figures are then withheld, and the row cannot
+
+def null_figures(waves, vdd, start=SEARCH_START, step=TRIM_STEP):
+    """Offsets after and before the null, from the search that follows it from start on.
+
+    The codes are read at the first search edge and must hold, with null low, until the last
+    decision is read. The raw offset at code 16 is the residual less the threshold that the
+    searched code k adds, -(k - 16) steps, taken with the nominal step. A residual that is not
+    found (see bracket) is flagged with REPLICA_outside_after = 1, and a code at either end of
+    the DAC with REPLICA_outside_before = 1, since the raw offset may then lie beyond the trim
+    range. The worst-case figures are withheld when any comparator is flagged, so the row cannot
     pass on that sample.
     """
-    after, outside = trip_points(waves, vdd, *ramp, bounded=True)
-    codes = trim_codes(waves, vdd, ramp[0])
+    edges, table = search_decisions(waves, vdd, start)
+    check_held(waves, vdd, edges[0][0], edges[-1][1])
+    codes = trim_codes(waves, vdd, edges[0][0])
+    found = [bracket(decisions) for decisions in table]
+    after = [residual for residual, _, _ in found]
+    widths = [width for _, width, _ in found]
+    missed = [index for index, (_, _, ok) in enumerate(found) if not ok]
     before = [residual - (code - ZERO_CODE) * step for residual, code in zip(after, codes)]
     ends = [index for index, code in enumerate(codes) if code in (0, 2 * ZERO_CODE - 1)]
-    figures = {"outside_ramp": len(outside), "code_at_end": len(ends)}
-    if not outside:
+    figures = {"search_decisions": len(edges), "unbracketed": len(missed), "code_at_end": len(ends)}
+    if not missed:
         figures["offset_after_null_mv"] = max(map(abs, after)) * 1e3
+        figures["bracket_mv"] = max(widths) * 1e3
         if not ends:
             figures["offset_before_null_mv"] = max(map(abs, before)) * 1e3
     for index, replica in enumerate(SLICES):
         figures[f"{replica}_code"] = codes[index]
         figures[f"{replica}_after_null_mv"] = after[index] * 1e3
         figures[f"{replica}_before_null_mv"] = before[index] * 1e3
-        figures[f"{replica}_outside_after"] = int(index in outside)
+        if math.isfinite(widths[index]):
+            figures[f"{replica}_bracket_mv"] = widths[index] * 1e3
+        figures[f"{replica}_outside_after"] = int(index in missed)
         figures[f"{replica}_outside_before"] = int(index in ends)
     return figures
 
@@ -321,8 +359,8 @@ def main(argv=None):
     parser.add_argument("--first", type=int, default=34)
     parser.add_argument("--count", type=int, default=96)
     parser.add_argument("--codes", default="tests/cases/mdac_stimulus.txt")
-    parser.add_argument("--nulled-ramp", type=float, nargs=2, default=(455e-9, 1005e-9),
-                        help="start and end of the ramp after the null (s)")
+    parser.add_argument("--search-start", type=float, default=SEARCH_START,
+                        help="the residual search uses every rising clock edge from this time on (s)")
     arguments = parser.parse_args(argv)
     try:
         folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR", "."))
@@ -331,7 +369,7 @@ def main(argv=None):
         targets = {"vrefp_dirty": references["vrefp"], "vrefp_clean": references["vrefp"], "vrefn_dirty": references["vrefn"],
                    "vrefn_clean": references["vrefn"], "vrefcm": references["vrefcm"]}
         if arguments.bench == "null":
-            figures = null_figures(Waves(folder / "null.data"), vdd, arguments.nulled_ramp)
+            figures = null_figures(Waves(folder / "null.data"), vdd, arguments.search_start)
         elif arguments.bench == "regulation":
             waves = Waves(folder / "regulation.data")
             figures = regulation(waves, arguments.start, arguments.period, arguments.first, arguments.count, targets, vdd,

@@ -226,48 +226,85 @@ def test_code_table_must_be_complete(tmp_path):
         figures.read_codes(table)
 
 
-def ramp_waves(tmp_path, name, offsets, slope=0.1e-3, start=100e-9, codes=(16,) * 5, base=-5e-3):
-    """Five comparators on a rising ramp (slope volts a cycle from base at start); comparator i
-    decides at each rising edge whether the ramp exceeds offsets[i], and holds that until the next
-    decision. The trims read back as codes."""
-    period = 25e-9
+def search_waves(tmp_path, name, offsets, codes=(16,) * 5, cycles=8, first=1.558e-3, radix=1.6,
+                 swapped=(), reversed_at=None, trim_change=None, null_end=380e-9):
+    """Five comparators under the null bench's search: a rising clock edge every 25 ns from 455 ns,
+    comparator i decides whether its input exceeds offsets[i] at the edge and shows the decision from
+    4 ns later, and its input steps against that decision by first / radix**n at 11 ns. A comparator
+    listed in swapped decides the wrong way round, and reversed_at = (comparator, cycle) turns one
+    decision over. trim_change = (comparator, time) flips trim bit 0 of that comparator at that time."""
+    period, start = 25e-9, 455e-9
+    levels = []
+    for index in range(5):
+        inputs, decisions, level = [], [], 0.0
+        for cycle in range(cycles):
+            above = (level > offsets[index]) ^ (index in swapped) ^ (reversed_at == (index, cycle))
+            inputs.append(level)
+            decisions.append(above)
+            level += -first / radix ** cycle if above else first / radix ** cycle
+        levels.append((inputs, decisions))
 
-    def ramp(time):
-        return base + slope * max(0.0, time - start) / period
+    def cycle_at(time, delay):
+        return math.floor((time - start - delay) / period)
 
-    def clk(time, row):
-        return VDD if (time % period) < period / 2 else 0.0
+    def diff(index):
+        def value(time, row):
+            cycle = cycle_at(time, 11e-9) + 1
+            return levels[index][0][min(max(cycle, 0), cycles - 1)]
+        return value
 
     def above(index):
-        def level(time, row):
-            decision = math.floor(time / period) * period
-            return VDD if ramp(decision) > offsets[index] else 0.0
-        return level
+        def value(time, row):
+            cycle = cycle_at(time, 4e-9)
+            return VDD if cycle >= 0 and levels[index][1][min(cycle, cycles - 1)] else 0.0
+        return value
 
-    columns = {"clk": clk}
+    def trim(index, bit):
+        level = (codes[index] >> bit) & 1
+        if trim_change and trim_change[0] == index and bit == 0:
+            return lambda time, row: VDD * (level if time < trim_change[1] else 1 - level)
+        return lambda time, row: VDD * level
+
+    columns = {"clk": lambda time, row: VDD if ((time - 5e-9) % period) < period / 2 else 0.0,
+               "nulling": lambda time, row: VDD if time < null_end else 0.0}
     for index in range(5):
-        columns[f"diff{index}"] = lambda time, row: ramp(time)
+        columns[f"diff{index}"] = diff(index)
         columns[f"above{index}"] = above(index)
         for bit in range(5):
-            columns[f"trim{index}_{bit}"] = (lambda value: lambda time, row: VDD * value)((codes[index] >> bit) & 1)
-    times = [index * 0.5e-9 for index in range(int(4e-6 / 0.5e-9))]
+            columns[f"trim{index}_{bit}"] = trim(index, bit)
+    stop = start + (cycles - 0.5) * period + 2e-9
+    times = [index * 0.25e-9 for index in range(int(stop / 0.25e-9) + 1)]
     return write(tmp_path / name, columns, times)
 
 
-def test_trip_points_have_known_values(tmp_path):
-    offsets = [0.0012, -0.0031, 0.0, 0.0024, -0.0007]
-    waves = ramp_waves(tmp_path, "a.data", offsets)
-    trips = figures.trip_points(waves, VDD, 100e-9)
-    for trip, offset in zip(trips, offsets):
-        assert trip == pytest.approx(offset, abs=0.06e-3)
+def test_search_finds_known_residuals(tmp_path):
+    offsets = [0.0012, -0.0031, 0.0, 0.0024, -0.00071]
+    result = figures.null_figures(search_waves(tmp_path, "a.data", offsets), VDD)
+    for name, offset in zip(figures.SLICES, offsets):
+        assert result[f"{name}_after_null_mv"] == pytest.approx(offset * 1e3, abs=0.05)
+        assert 0 < result[f"{name}_bracket_mv"] <= 0.1
+        assert result[f"{name}_outside_after"] == 0
+    assert result["search_decisions"] == 8
+    assert result["unbracketed"] == 0
+    assert result["offset_after_null_mv"] == pytest.approx(3.1, abs=0.05)
+    assert result["bracket_mv"] <= 0.1
+
+
+def test_decisions_are_read_after_their_edge(tmp_path):
+    # Each decision shows 4 ns after its edge, so one read at the edge itself would be the one before.
+    waves = search_waves(tmp_path, "a.data", [0.0012, -0.0031, 0.0, 0.0024, -0.00071])
+    edges, table = figures.search_decisions(waves, VDD, figures.SEARCH_START)
+    assert len(edges) == 8
+    assert [above for _, above in table[0][:4]] == [False, True, False, False]
+    assert [value for value, _ in table[0][:4]] == pytest.approx([0.0, 1.558e-3, 0.584e-3, 1.193e-3], abs=1e-6)
+    assert edges[0][1] - edges[0][0] == pytest.approx(12.5e-9, abs=0.3e-9)
 
 
 def test_null_figures_pick_the_largest_magnitude_in_either_order(tmp_path):
     codes = (3, 16, 17, 31, 0)
     for offsets, expected in (([0.0015, -0.0004, 0.0, 0.0, 0.0], 1.5), ([0.0004, -0.0019, 0.0, 0.0, 0.0], 1.9)):
-        nulled = ramp_waves(tmp_path, "nulled.data", offsets, codes=codes)
-        result = figures.null_figures(nulled, VDD, (100e-9, None))
-        assert result["offset_after_null_mv"] == pytest.approx(expected, abs=0.06)
+        result = figures.null_figures(search_waves(tmp_path, "nulled.data", offsets, codes=codes), VDD)
+        assert result["offset_after_null_mv"] == pytest.approx(expected, abs=0.05)
         assert [result[f"{name}_code"] for name in figures.SLICES] == list(codes)
 
 
@@ -275,51 +312,89 @@ def test_raw_offset_follows_code_and_residual(tmp_path):
     # Code 3 takes 13 steps off the threshold, code 17 adds one, and a residual adds on top.
     codes = (3, 16, 17, 20, 9)
     offsets = [0.0010, -0.0004, 0.0, 0.0012, -0.0008]
-    result = figures.null_figures(ramp_waves(tmp_path, "n.data", offsets, codes=codes), VDD, (100e-9, None), step=2.8e-3)
+    result = figures.null_figures(search_waves(tmp_path, "n.data", offsets, codes=codes), VDD, step=2.8e-3)
     expected = [offset - (code - 16) * 2.8e-3 for offset, code in zip(offsets, codes)]
     for name, value in zip(figures.SLICES, expected):
-        assert result[f"{name}_before_null_mv"] == pytest.approx(value * 1e3, abs=0.06)
-    assert result["offset_before_null_mv"] == pytest.approx(37.4, abs=0.06)
+        assert result[f"{name}_before_null_mv"] == pytest.approx(value * 1e3, abs=0.05)
+    assert result["offset_before_null_mv"] == pytest.approx(37.4, abs=0.05)
     assert result["vrefp_dirty_before_null_mv"] > 0 > result["vrefn_dirty_before_null_mv"]
     assert not any(result[f"{name}_outside_before"] for name in figures.SLICES)
 
 
 def test_raw_offset_at_the_end_of_the_code_is_flagged(tmp_path):
     for codes, index in (((0, 16, 16, 16, 16), 0), ((16, 16, 16, 31, 16), 3)):
-        result = figures.null_figures(ramp_waves(tmp_path, "n.data", [0.0] * 5, codes=codes), VDD, (100e-9, None))
+        result = figures.null_figures(search_waves(tmp_path, "n.data", [0.0001] * 5, codes=codes), VDD)
         flagged = [name for name in figures.SLICES if result[f"{name}_outside_before"]]
         assert flagged == [figures.SLICES[index]]
         assert result["code_at_end"] == 1
         assert "offset_before_null_mv" not in result and result["offset_after_null_mv"] < 0.2
 
 
-def test_trip_fails_when_a_comparator_never_turns(tmp_path):
-    waves = ramp_waves(tmp_path, "a.data", [0.0, 0.0, 0.020, 0.0, 0.0])
+@pytest.mark.parametrize("offset, sign", [(0.020, 1), (-0.008, -1)])
+def test_residual_beyond_the_search_is_flagged_with_a_bound(tmp_path, offset, sign):
+    # The search reaches 4 mV either way, so a comparator at +20 mV never reads above and one at
+    # -8 mV always does.
+    offsets = [0.0, 0.0001, 0.0, 0.0, -0.0004]
+    offsets[1] = offset
+    result = figures.null_figures(search_waves(tmp_path, "n.data", offsets), VDD)
+    assert result["vrefp_clean_outside_after"] == 1
+    assert result["unbracketed"] == 1
+    assert sum(result[f"{name}_outside_after"] for name in figures.SLICES) == 1
+    assert math.copysign(1, result["vrefp_clean_after_null_mv"]) == sign
+    assert abs(result["vrefp_clean_after_null_mv"]) >= 3.9
+    assert "vrefp_clean_bracket_mv" not in result
+    assert "offset_after_null_mv" not in result and "offset_before_null_mv" not in result
+
+
+def test_swapped_decisions_are_flagged(tmp_path):
+    # A comparator of the wrong sign drives its input away from the trip, so every decision is the same.
+    for index in (0, 4):
+        result = figures.null_figures(search_waves(tmp_path, "n.data", [0.0005, 0.0001, 0.0, 0.0, -0.0003], swapped=(index,)), VDD)
+        flagged = [name for name in figures.SLICES if result[f"{name}_outside_after"]]
+        assert flagged == [figures.SLICES[index]]
+        assert abs(result[f"{figures.SLICES[index]}_after_null_mv"]) >= 3.9
+        assert result["unbracketed"] == 1 and "offset_after_null_mv" not in result
+
+
+def test_reversed_decision_is_flagged(tmp_path):
+    # The search recovers from a reversal in its fourth cycle, but the pairs no longer agree.
+    result = figures.null_figures(search_waves(tmp_path, "n.data", [0.0005, 0.0001, 0.0, 0.0, 0.0], reversed_at=(0, 3)), VDD)
+    assert result["vrefp_dirty_outside_after"] == 1
+    assert result["vrefp_dirty_bracket_mv"] < 0
+    assert result["unbracketed"] == 1 and "offset_after_null_mv" not in result
+
+
+def test_short_search_is_flagged(tmp_path):
+    # Four decisions leave a bracket of about 0.4 mV, wider than the 0.2 mV resolution.
+    result = figures.null_figures(search_waves(tmp_path, "n.data", [0.0007, 0.0, 0.0, 0.0, 0.0], cycles=4), VDD)
+    assert result["vrefp_dirty_outside_after"] == 1
+    assert result["vrefp_dirty_bracket_mv"] > 0.2
+    assert "offset_after_null_mv" not in result
+
+
+def test_codes_must_hold_through_the_search(tmp_path):
+    waves = search_waves(tmp_path, "n.data", [0.0] * 5, trim_change=(2, 540e-9))
     with pytest.raises(figures.BadData):
-        figures.trip_points(waves, VDD, 100e-9)
-    early = ramp_waves(tmp_path, "b.data", [0.0, -0.010, 0.0, 0.0, 0.0])
+        figures.null_figures(waves, VDD)
+    late = search_waves(tmp_path, "m.data", [0.0] * 5, null_end=520e-9)
     with pytest.raises(figures.BadData):
-        figures.trip_points(early, VDD, 100e-9)
+        figures.null_figures(late, VDD)
 
 
-def test_null_figures_bound_an_offset_beyond_the_ramp(tmp_path):
-    # The nulled ramp runs from -5 mV at 0.1 mV a cycle for about 110 cycles, so a residual of
-    # +20 mV is never reached and one of -8 mV reads above from the start.
-    for offsets, index, sign in (([0.0, 0.020, 0.0, 0.0, -0.0004], 1, 1), ([-0.008, 0.0, 0.0003, 0.0, 0.0], 0, -1)):
-        nulled = ramp_waves(tmp_path, "nulled.data", offsets)
-        result = figures.null_figures(nulled, VDD, (100e-9, 100e-9 + 110 * 25e-9))
-        replica = figures.SLICES[index]
-        assert result[f"{replica}_outside_after"] == 1
-        assert result["outside_ramp"] == 1
-        assert sum(result[f"{name}_outside_after"] for name in figures.SLICES) == 1
-        assert math.copysign(1, result[f"{replica}_after_null_mv"]) == sign
-        assert abs(result[f"{replica}_after_null_mv"]) >= 4.9
-        assert "offset_after_null_mv" not in result and "offset_before_null_mv" not in result
-
-
-def test_trip_is_only_sought_within_its_ramp(tmp_path):
-    # comparator 2 turns at +1.5 mV, which the ramp from -5 mV reaches 65 cycles after its start
-    waves = ramp_waves(tmp_path, "a.data", [0.0, 0.0, 0.0015, 0.0, 0.0])
-    assert figures.trip_points(waves, VDD, 100e-9, 100e-9 + 70 * 25e-9)[2] == pytest.approx(0.0015, abs=0.06e-3)
-    with pytest.raises(figures.BadData):
-        figures.trip_points(waves, VDD, 100e-9, 100e-9 + 60 * 25e-9)
+def test_null_fails_on_missing_or_garbled_input(tmp_path, monkeypatch):
+    for name, value in (("vdd", "1.8"), ("vrefp", "1.25"), ("vrefn", "0.55"), ("vrefcm", "0.9")):
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", value)
+    assert figures.main(["null", "--folder", str(tmp_path / "absent")]) == 1
+    search_waves(tmp_path, "null.data", [0.0] * 5)
+    assert figures.main(["null", "--folder", str(tmp_path)]) == 0
+    text = (tmp_path / "null.data").read_text().split("\n")
+    header = text[0].split()
+    without = [" ".join(word for column, word in zip(header, line.split()) if column != "above3") for line in text]
+    (tmp_path / "null.data").write_text("\n".join(without))
+    assert figures.main(["null", "--folder", str(tmp_path)]) == 1
+    garbled = text[:500] + [text[500].replace("e", "x", 1)] + text[501:]
+    (tmp_path / "null.data").write_text("\n".join(garbled))
+    assert figures.main(["null", "--folder", str(tmp_path)]) == 1
+    # cut off in the first search cycle, before any decision can be read
+    (tmp_path / "null.data").write_text("\n".join(text[:int(460e-9 / 0.25e-9)]))
+    assert figures.main(["null", "--folder", str(tmp_path)]) == 1

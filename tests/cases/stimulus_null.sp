@@ -1,5 +1,5 @@
 * null timing and MDAC stimulus, written by tests/cases/make_stimulus.py (seed 20261219); do not edit
-.param stim_start=5e-09 stim_stop=1.03e-06 stim_first_load=1000000000 stim_cycles=41
+.param stim_start=5e-09 stim_stop=6.55e-07 stim_first_load=1000000000 stim_cycles=26
 vclk_src clk_src 0 pwl(
 + 0.0000n 0 5.0000n 0 5.1000n {vdd} 17.5000n {vdd} 17.6000n 0 30.0000n 0 30.1000n {vdd} 42.5000n {vdd}
 + 42.6000n 0 55.0000n 0 55.1000n {vdd} 67.5000n {vdd} 67.6000n 0 80.0000n 0 80.1000n {vdd} 92.5000n {vdd}
@@ -14,14 +14,7 @@ vclk_src clk_src 0 pwl(
 + 492.6000n 0 505.0000n 0 505.1000n {vdd} 517.5000n {vdd} 517.6000n 0 530.0000n 0 530.1000n {vdd} 542.5000n {vdd}
 + 542.6000n 0 555.0000n 0 555.1000n {vdd} 567.5000n {vdd} 567.6000n 0 580.0000n 0 580.1000n {vdd} 592.5000n {vdd}
 + 592.6000n 0 605.0000n 0 605.1000n {vdd} 617.5000n {vdd} 617.6000n 0 630.0000n 0 630.1000n {vdd} 642.5000n {vdd}
-+ 642.6000n 0 655.0000n 0 655.1000n {vdd} 667.5000n {vdd} 667.6000n 0 680.0000n 0 680.1000n {vdd} 692.5000n {vdd}
-+ 692.6000n 0 705.0000n 0 705.1000n {vdd} 717.5000n {vdd} 717.6000n 0 730.0000n 0 730.1000n {vdd} 742.5000n {vdd}
-+ 742.6000n 0 755.0000n 0 755.1000n {vdd} 767.5000n {vdd} 767.6000n 0 780.0000n 0 780.1000n {vdd} 792.5000n {vdd}
-+ 792.6000n 0 805.0000n 0 805.1000n {vdd} 817.5000n {vdd} 817.6000n 0 830.0000n 0 830.1000n {vdd} 842.5000n {vdd}
-+ 842.6000n 0 855.0000n 0 855.1000n {vdd} 867.5000n {vdd} 867.6000n 0 880.0000n 0 880.1000n {vdd} 892.5000n {vdd}
-+ 892.6000n 0 905.0000n 0 905.1000n {vdd} 917.5000n {vdd} 917.6000n 0 930.0000n 0 930.1000n {vdd} 942.5000n {vdd}
-+ 942.6000n 0 955.0000n 0 955.1000n {vdd} 967.5000n {vdd} 967.6000n 0 980.0000n 0 980.1000n {vdd} 992.5000n {vdd}
-+ 992.6000n 0 1005.0000n 0 1005.1000n {vdd} 1017.5000n {vdd} 1017.6000n 0
++ 642.6000n 0
 + )
 vreset_src reset_src 0 pwl(
 + 0.0000n {vdd} 12.0000n {vdd} 12.1000n 0
