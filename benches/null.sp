@@ -45,7 +45,7 @@ xreset2 reset_b 0 0 vddb vddb reset sky130_fd_sc_hd__inv_2
 * add up to search_reach.
 * The search starts at 455 ns and skips the decision at 430 ns, the first on
 * the final codes, so that every comparator has tracked for a whole cycle
-* since its code last moved by eight steps (at 417.5 ns).
+* since its code last moved by up to eight steps (at 417.5 ns).
 .param search_start=455n search_cycles=8 search_radix=1.6 search_reach=4m
 .param search_first={search_reach*(1 - 1/search_radix)/(1 - pow(search_radix, 1 - search_cycles))}
 .param search_rate={log(search_radix)/25n}
