@@ -58,7 +58,7 @@ xreset2 reset_b 0 0 vddb vddb reset sky130_fd_sc_hd__inv_2
 
 * step window, 8 ns wide from 7 ns after each rising edge
 * It opens once the held decision has settled and closes 9.5 ns before the
-* next edge, so the pin is still while the comparator tracks it.
+* next edge, so the pin has settled well before the comparator samples it.
 vwindow window 0 pulse(0 1 {search_start + 7n} 0.5n 0.5n 7.5n 25n)
 
 * sense inputs: a 50 pF reservoir on the reference plus a search level
