@@ -126,7 +126,18 @@ save clk nulling sense0 sense1 sense2 sense3 sense4 vrefp_in vrefn_in vrefcm_in 
 + trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
 + trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
 + trim4_4 trim4_3 trim4_2 trim4_1 trim4_0
+
+* null at the project's settings, search at reltol=1e-4
+* A mismatched comparator_nmos decides 1 to 6 mV off its converged trip at
+* reltol=1e-3, and the search needs each decision right to 0.1 mV. The run
+* stops in the cycle before the search, after the last null decision, and
+* resumes with the tighter tolerance, which doubles the cost of the search
+* cycles alone. 440 ns is search_start less 15 ns.
+stop when time > 440n
 run
+delete all
+option reltol=1e-4
+resume
 let diff0 = v(sense0) - v(vrefp_in)
 let diff1 = v(sense1) - v(vrefp_in)
 let diff2 = v(sense2) - v(vrefn_in)
