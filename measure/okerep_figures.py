@@ -17,6 +17,7 @@ ZERO_CODE = 16            # trim code with no threshold shift
 TRIM_STEP = 2.85e-3       # nominal trim step, trim bench 2.79 to 2.90 mV over the corners
 SEARCH_START = 445e-9     # just ahead of the null bench's first search decision at 455 ns
 RESOLUTION = 0.2e-3       # widest bracket that counts as a found residual
+TIE = 0.02e-3             # widest crossing of below and above that still counts as a tie at the trip
 
 SLICES = ("vrefp_dirty", "vrefp_clean", "vrefn_dirty", "vrefn_clean", "vrefcm")
 
@@ -271,8 +272,9 @@ def bracket(decisions):
     The trip lies between the highest input decided below and the lowest decided above, and the
     residual is their midpoint. With every decision on one side, the residual is the input
     nearest the trip, which bounds its size, and the width is infinite. Decisions that disagree
-    (a below at or above an above) give a width of zero or less. Only a width above zero and up to
-    RESOLUTION counts as found.
+    (a below at or above an above) give a width of zero or less. A crossing no wider than TIE is a
+    tie at the trip, which the search met within the simulator's accuracy, and counts as found,
+    as does a width up to RESOLUTION. A wider crossing is a wrong decision.
     """
     below = [value for value, above in decisions if not above]
     above = [value for value, above in decisions if above]
@@ -281,7 +283,7 @@ def bracket(decisions):
     if not below:
         return min(above), math.inf, False
     width = min(above) - max(below)
-    return (min(above) + max(below)) / 2, width, 0 < width <= RESOLUTION
+    return (min(above) + max(below)) / 2, width, -TIE <= width <= RESOLUTION
 
 
 def trim_codes(waves, vdd, time, comparators=5):

@@ -364,6 +364,16 @@ def test_reversed_decision_is_flagged(tmp_path):
     assert result["unbracketed"] == 1 and "offset_after_null_mv" not in result
 
 
+def test_narrow_crossing_is_a_tie():
+    # A below 10 uV above an above puts the trip between them; 50 uV is a wrong decision.
+    residual, width, found = figures.bracket([(0.0001, False), (0.00009, True), (0.0003, True), (-0.0002, False)])
+    assert found and width == pytest.approx(-0.00001) and residual == pytest.approx(0.000095)
+    residual, width, found = figures.bracket([(0.0001, False), (0.00005, True), (0.0003, True), (-0.0002, False)])
+    assert not found and width == pytest.approx(-0.00005)
+    residual, width, found = figures.bracket([(0.00005, True), (0.0001, False)])
+    assert not found
+
+
 def test_short_search_is_flagged(tmp_path):
     # Four decisions leave a bracket of about 0.4 mV, wider than the 0.2 mV resolution.
     result = figures.null_figures(search_waves(tmp_path, "n.data", [0.0007, 0.0, 0.0, 0.0, 0.0], cycles=4), VDD)
