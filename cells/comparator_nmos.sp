@@ -349,8 +349,8 @@ xmidr mid_r track dacl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 a
 xtail src eval vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ first-stage current, integration speed
 xins di_s gate_s src vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ WL for 2.7 mV pair sigma, wide for gm/Id and first-stage gain
 xinr di_r gate_r src vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ WL for 2.7 mV pair sigma, wide for gm/Id and first-stage gain
-xpres di_s eval vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ area for matched release of di at eval
-xprer di_r eval vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ area for matched release of di at eval
+xpres di_s eval vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ area for matched release of di, its mismatch was the largest offset term
+xprer di_r eval vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ area for matched release of di, its mismatch was the largest offset term
 
 * latch
 xlt lt evalb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ latch tail, scaled with the latch pairs
