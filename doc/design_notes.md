@@ -543,6 +543,18 @@ resolve decks do. Its start stays fragile, because the reservoirs hold through 1
 attempts were not kept: a faster window edge (0.47 uA at ff_cold, but no operating point at
 ss_hot) and a start from initial conditions (the gates pulled the reservoirs 20 mV off).
 
+**The di resets set most of the comparator_nmos offset.** offset_sigma_nmos was 8.45 mV at
+ss_cold in the CI run of 4eb2159, with 12.50 mV in its first sample. We reran that sample (eight
+copies, seed 1, reltol=1e-4) with one pair of devices changed at a time, which keeps every
+other device's draw. Longer latch devices (L = 0.3 um) raised the sigma to 15.2 mV and longer
+latch inputs to 14.0 mV, and an eval driver of twice the width left it at 12.6 mV. The 2 x 0.3 um
+PMOS resets of di were the term: at 4 x 0.6 um the sigma fell to 9.5 mV, at 4 x 1 um to 7.8 mV
+and at 8 x 0.6 um to 7.6 mV, and every copy's trip moved towards zero (the worst from -22 to
+-13 mV). Each reset is 2 x 0.3 um of pfet_01v8 with about 7.6 mV of threshold sigma, and a
+reset that lets go later keeps its di node up while the pair has already started to pull it
+down. The resets are now 8 x 0.6 um. The copy's comparator power at ss_cold rose from 40 to
+45 uW.
+
 ## Simulator settings for comparator decisions
 
 **At reltol=1e-3 with a 1 ns largest step a lone comparator decided at random.** On a ramp
@@ -610,6 +622,24 @@ its 120 minutes. Its comparator_nmos codes and residuals therefore carry errors 
 kind: paired runs of two ss_cold samples moved the thresholds by 1 to 6.5 mV between reltol=1e-3
 and 1e-4, and at 1e-4 every residual of both samples lay within 1.46 mV with no reversal
 (`offset_after_null` stays open for this reason).
+
+**The null bench now searches its residuals at reltol=1e-4.** The 22-cycle ramp gave way to a
+successive-approximation search of eight decisions from 455 ns, which steps each sense input
+against its comparator's held decision by a step that shrinks by 1.6 a cycle (a B-source
+current into a 1 pF bench integrator, the pin on 25 Ohm into its 50 pF reservoir). Each residual
+is the midpoint of the highest input decided below and the lowest decided above, within about
+0.06 to 0.09 mV. A sample ends at 644.5 ns in place of 1030 ns. The run stops at 440 ns, after
+the last null decision, and resumes with `option reltol=1e-4`, which doubles the cost of the
+search cycles only. Two tt samples took 3.9 CPU minutes each (`signoff sim signoff/okerep.toml
+null --corner tt --samples 2`, commit of this note), against about 4.3 for the old ramp at
+reltol=1e-3 and 6.3 for the whole search sample at reltol=1e-4. The null itself still runs at
+reltol=1e-3, and its codes can be a step off: sample 2 at tt ended with vrefp_clean and
+vrefn_clean at 16 and 19, where a run at reltol=1e-4 throughout chose 15 and 18. The search
+then reads the residual of the code the null chose, +1.80 mV for both against -1.15 and -1.18,
+so a wrong code shows as a larger residual, never a smaller one. One decision of that sample
+read below 6.6 uV above an input that it had read above. Such a crossing, up to 0.02 mV, is
+taken as a tie at the trip. At reltol=1e-3 the search had found crossings of 5 uV and more on
+the mismatched comparator_nmos copies, and residuals up to 1.5 mV off.
 
 ## Whole circuit
 
