@@ -1,7 +1,4 @@
-* offset figures from the pairs of pin difference and decision of each copy
-* The deck leaves diff_<case> (sense minus ref, V) and above_<case> in the
-* tran plot for the sixteen copies n1 .. n8 and p1 .. p8 in $cases, with
-* period, edges and mid set. Edge k is at 2 ns + k*period.
+* offset figures from the pin differences (diff_<case>, V) and decisions (above_<case>) of copies n1 .. p8
 
 * bracket of each copy
 * lo is the highest pin difference decided below and hi the lowest decided
@@ -9,7 +6,7 @@
 * its edge, because a comparator_pmos near a tie can decide after the clock
 * has fallen.
 * A failed meas keeps the value it had, so each one starts from a value that
-* no waveform reaches, and a copy that is left with it is not bracketed.
+* no waveform reaches, and a pair left with it withholds every figure.
 let read_ok = 1
 foreach c $cases
   let lo_$c = -1e3
@@ -45,8 +42,9 @@ end
 
 * decision reversals
 * A decision reverses when it is below at a pin difference above hi, or above
-* at one below lo, by more than tol_mv. tol_mv covers the 1 uV within which
-* reltol=1e-4 agrees with reltol=1e-5 and the ref pin's drift near the edge.
+* at one below lo, by more than tol_mv. Each such decision counts once. tol_mv
+* is five times the 1 uV within which trips at reltol=1e-4 agree with those at
+* reltol=1e-5, so a tie that lands within the simulator's error is no reversal.
 let tol_mv = 0.005
 foreach c $cases
   let rev_$c = 0
