@@ -25,7 +25,10 @@ xcoarse_n coarse_n 0 reservoir c=50e-12
 * decision, first_mv at first and 1/radix as much every cycle. A radix below
 * 2 leaves room to walk back from a decision that came after the step had
 * begun. Pairs of pin difference and decision are read from edge 2 to the
-* last edge.
+* last edge. At ss_cold a step comes out at about 0.72 of its nominal size,
+* because the MIM is high there and the sampling caps join the pin in the
+* second half of the window. Eight steps from 40 mV then reach +/-64 mV and
+* end with brackets of 0.2 to 0.45 mV.
 .param period=25n first_mv=40 radix=1.8 cres=20e-12
 .param window_start={2n+period+9n} window=8n
 
