@@ -219,8 +219,8 @@ the corners, and worked a lone comparator on a slow ramp in ngspice.
      - serious
      - trtol=1 in every bench, the cheapest setting whose trips stay within 0.1 mV of a
        reltol=1e-5, 20 ps reference at tt and ss_cold.
-     - ``ramp`` reversals, zero for both types at every corner; ``ramp_reversals_mc_nmos``
-       and ``ramp_reversals_mc_pmos`` in every ``offset_mc`` sample
+     - ``ramp`` reversals, zero for both types at every corner; ``search_reversals_mc_nmos``
+       and ``search_reversals_mc_pmos`` in every ``offset_mc`` sample
    * - 26
      - Two mismatch samples of the null at ss_cold put three of ten raw offsets beyond the
        DAC's +/-43 mV, and a Monte Carlo of the comparators alone gave about 26 mV sigma for
@@ -275,12 +275,12 @@ the corners, and worked a lone comparator on a slow ramp in ngspice.
    * - 31
      - The study of simulator settings used nominal comparators. A mismatched comparator_nmos
        trips 1 to 2 mV off at reltol=1e-3 trtol=1 and alternates on a 1 mV ramp, which gave
-       the reversals of ``ramp_reversals_mc_nmos`` and errors of 1 to 6.5 mV in the null's
+       the reversals on the offset bench's old ramp and errors of 1 to 6.5 mV in the null's
        thresholds.
      - serious
-     - offset_mc runs at reltol=1e-4. The null bench stays at reltol=1e-3 for its cost and its
-       row stays open.
-     - ``ramp_reversals_mc_nmos`` (``offset_mc``); ``offset_after_null``
+     - offset_mc runs at reltol=1e-4. The null bench runs its residual search at reltol=1e-4
+       and the null itself at reltol=1e-3 for its cost, and its row stays open.
+     - ``search_reversals_mc_nmos`` (``offset_mc``); ``offset_after_null``
    * - 32
      - The rest switches of the dropped plates open at the rising edge while rest_high sits on
        dach, which pumps 3 to 7 fC a cycle into vrefp_in, 1.09 uA at ff_cold.

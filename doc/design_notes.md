@@ -543,6 +543,29 @@ resolve decks do. Its start stays fragile, because the reservoirs hold through 1
 attempts were not kept: a faster window edge (0.47 uA at ff_cold, but no operating point at
 ss_hot) and a start from initial conditions (the gates pulled the reservoirs 20 mV off).
 
+**The offset bench searches in place of its two ramps.** Each copy now runs a
+successive-approximation search inside one transient of ten edges at reltol=1e-4. After every
+decision a charge step moves the copy's 20 pF sense reservoir against it, 40 mV first and 1/1.8
+of the one before after that, so the search reaches +/-64 mV even at ss_cold, where a step lands
+at about 0.72 of its nominal size (high MIM, and the sampling caps join the pin late in the
+step). The step is shaped by a sin^2 window from 9 to 17 ns after each edge, so it adds no
+breakpoints. benches/offset_pairs.inc reads the pairs of pin difference at the edge and
+decision, takes the trip as the middle of the highest input decided below and the lowest decided
+above, and withholds a type's figures if a copy's bracket is wider than 1 mV or one-sided. The
+reversal rows became `search_reversals_mc_nmos` and `search_reversals_mc_pmos`: a decision
+counts when it contradicts another of the same copy by more than 5 uV. Against the ramps on the
+same seeds (samples 1 and 2 at tt and ss_cold, commit ca9575c), every trip lies in the old 1 mV
+grid step, the sigmas agree within 0.23 mV, and a sample took 10.0 CPU minutes at ss_cold and
+8.9 at tt against 26.9 and 22.2 on a loaded machine. The reversal rows now see eight pairs a
+copy near its trip, where the ramps gave 27 cycles, so a contradiction several mV from the trip
+is seen only when a step lands there.
+
+**A B-source current into the sense node tripled the Newton iterations.** With the step as a
+B-source current into the reservoir, the first 4 ns at ss_cold took 3320 iterations against 1005
+without it, and 1458 even with the current held at zero. The step is now a B voltage source
+feeding a linear VCCS, which took 1005. The null bench's search still drives a bench integrator
+with a B-source current and may gain from the same change.
+
 **The di resets set most of the comparator_nmos offset.** offset_sigma_nmos was 8.45 mV at
 ss_cold in the CI run of 4eb2159, with 12.50 mV in its first sample. We reran that sample (eight
 copies, seed 1, reltol=1e-4) with one pair of devices changed at a time, which keeps every
