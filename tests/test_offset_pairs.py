@@ -97,33 +97,30 @@ def test_worst_is_found_in_either_order(tmp_path, swap):
     assert figures["offset_worst_pmos_mv"] == pytest.approx(9.5, abs=1e-4)
 
 
+def with_last(case, offset, above):
+    """The known copies, with the last decision of case replaced by (trip + offset, above)."""
+    copies = known()
+    pairs = consistent(TRIPS[case])
+    pairs[-1] = (TRIPS[case] + offset, above)
+    copies[case] = pairs
+    return copies
+
+
 def test_a_late_below_counts_with_every_above_it_contradicts(tmp_path):
     # below at +0.3 mV after aboves at +0.2, +0.15 and +0.1 mV
-    copies = known()
-    pairs = consistent(TRIPS["n3"])
-    pairs[-1] = (TRIPS["n3"] + 0.3, False)
-    copies["n3"] = pairs
-    figures, _ = run(tmp_path, copies)
+    figures, _ = run(tmp_path, with_last("n3", 0.3, False))
     assert figures["search_reversals_mc_nmos"] == 4
     assert figures["search_reversals_mc_pmos"] == 0
 
 
 @pytest.mark.parametrize("last", [(0.12, False), (-0.12, True)])
 def test_a_contradiction_of_20_uv_counts_on_either_side(tmp_path, last):
-    copies = known()
-    pairs = consistent(TRIPS["p5"])
-    pairs[-1] = (TRIPS["p5"] + last[0], last[1])
-    copies["p5"] = pairs
-    figures, _ = run(tmp_path, copies)
+    figures, _ = run(tmp_path, with_last("p5", *last))
     assert figures["search_reversals_mc_pmos"] == 2
 
 
 def test_a_contradiction_within_the_tolerance_is_not_counted(tmp_path):
-    copies = known()
-    pairs = consistent(TRIPS["p4"])
-    pairs[-1] = (TRIPS["p4"] + 0.103, False)
-    copies["p4"] = pairs
-    figures, _ = run(tmp_path, copies)
+    figures, _ = run(tmp_path, with_last("p4", 0.103, False))
     assert figures["search_reversals_mc_pmos"] == 0
 
 
