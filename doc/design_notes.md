@@ -563,8 +563,9 @@ is seen only when a step lands there.
 **A B-source current into the sense node tripled the Newton iterations.** With the step as a
 B-source current into the reservoir, the first 4 ns at ss_cold took 3320 iterations against 1005
 without it, and 1458 even with the current held at zero. The step is now a B voltage source
-feeding a linear VCCS, which took 1005. The null bench's search still drives a bench integrator
-with a B-source current and may gain from the same change.
+feeding a linear VCCS, which took 1005. The null bench's search drives a separate 1 pF
+integrator with a B-source current and buffers it onto the pin with an E-source, and there the
+same change made no difference (53947 against 53959 iterations for tt sample 1).
 
 **The di resets set most of the comparator_nmos offset.** offset_sigma_nmos was 8.45 mV at
 ss_cold in the CI run of 4eb2159, with 12.50 mV in its first sample. We reran that sample (eight
