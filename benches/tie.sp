@@ -20,10 +20,16 @@ xlow vdd 0 0 vdd vdd low sky130_fd_sc_hd__inv_2
 xn clk low high low low low low vrefp_s vrefp_s vrefn_s ab_n vdd trip_nmos offset={at_n}
 xp clk low high low low low low vrefn_s vrefp_s vrefn_s ab_p vdd trip_pmos offset={at_p}
 
-* gmin stepping can end on a false operating point (see benches/trim.sp)
+* gmin stepping can end on a false operating point, and source stepping fails
+* in some rounds at ff_cold. As in benches/trim.sp, the pins are held at their
+* sources for the operating point, and the fallback transient operating point
+* runs 200 ns.
 .option gminsteps=0
+.ic v(xn.sense)={vrefp+at_n*1m} v(xn.ref)={vrefp} v(xp.sense)={vrefn+at_p*1m} v(xp.ref)={vrefn}
 
 .control
+optran 1 0 1 1n 200n 0
+
 * Each round holds the offsets for three clock cycles and bisects them on
 * the third decision, so the last rounds sit within microvolts of the trip,
 * where the latch decides late. In every round and for each copy, above must
