@@ -482,6 +482,13 @@ ss_cold had found an operating point with the sense reservoirs 0.21 V below thei
 holds. A nodeset of every pin at its hold level puts them there, and the run gives 0.025 mV
 (`signoff sim signoff/okerep.toml kickback --corner ss_cold`, this commit).
 
+**The tie bench hung the same way at ff_cold** once the di resets were 8 x 0.6 um. In the CI
+run of 68dec27, 11 of its rounds failed source stepping, and the fallback ran past 17 minutes in
+its 21st round. The tie deck now holds its pins for the operating point and bounds the fallback
+as the trim deck does. At ff_cold 11 of 22 rounds then took the fallback, the bisection closed
+within 1 uV on both types, the row read 0, and the run took 3.3 CPU minutes (`signoff sim
+signoff/okerep.toml tie --corner ff_cold`, commit c1c3ab4).
+
 **The trip moves little with the supply.** benches/supply.sp holds each case at code 16 on
 1.62 V and on 1.98 V in one deck, each supply with its own clock buffer, with the references
 and DAC rails at their nominal levels. With the resized comparator_pmos the largest move at tt
