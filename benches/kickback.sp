@@ -11,10 +11,12 @@ vrefcm_src vrefcm_s 0 {vrefcm}
 * At ff_cold true gmin stepping once ended with the sense reservoirs near the
 * rails, which their 100 kOhm holds cannot pull back within the run.
 .option gminsteps=0
-* At ss_cold the transient's operating point once came out with the sense
-* reservoirs 0.21 V below their holds. A nodeset of every pin at its level
-* starts the search there.
-.nodeset
+* The 50 pF reservoirs settle through their 100 kOhm holds in microseconds, so
+* they must start at their holds. At ss_cold the operating point once came out
+* with them 0.21 V low, and at ff_cold source stepping failed and the fallback
+* transient operating point left them 90 mV low. Every pin is held at its
+* level for the operating point.
+.ic
 + v(sense_phi)={vrefp+10m} v(ref_phi)={vrefp} v(sense_plo)={vrefp-10m} v(ref_plo)={vrefp}
 + v(sense_chi)={vrefcm+10m} v(ref_chi)={vrefcm} v(sense_clo)={vrefcm-10m} v(ref_clo)={vrefcm}
 + v(sense_nhi)={vrefn+10m} v(ref_nhi)={vrefn} v(sense_nlo)={vrefn-10m} v(ref_nlo)={vrefn}
