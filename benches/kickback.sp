@@ -15,7 +15,10 @@ vrefcm_src vrefcm_s 0 {vrefcm}
 * they must start at their holds. At ss_cold the operating point once came out
 * with them 0.21 V low, and at ff_cold source stepping failed and the fallback
 * transient operating point left them 90 mV low. Every pin is held at its
-* level for the operating point.
+* level for the operating point, and each reservoir sits on its hold through
+* 100 Ohm until 50 ns, a cycle before the first measured kick.
+vinit init 0 pwl(0 1 50n 1 50.2n 0)
+.model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 .ic
 + v(sense_phi)={vrefp+10m} v(ref_phi)={vrefp} v(sense_plo)={vrefp-10m} v(ref_plo)={vrefp}
 + v(sense_chi)={vrefcm+10m} v(ref_chi)={vrefcm} v(sense_clo)={vrefcm-10m} v(ref_clo)={vrefcm}
@@ -46,6 +49,7 @@ xlow vdd 0 0 vdd vdd low sky130_fd_sc_hd__inv_2
 * comparator_nmos at vrefp, sense 10 mV above
 vhold_phi hold_phi 0 {vrefp+10m}
 rhold_phi hold_phi sense_phi 100k
+shold_phi hold_phi sense_phi init 0 hold_switch
 xres_phi sense_phi 0 reservoir c=50e-12
 rref_phi vrefp_s ref_phi 200
 cref_phi ref_phi 0 10p
@@ -58,6 +62,7 @@ xlr_phi ready_phi 0 0 vdd vdd ready_phi_b sky130_fd_sc_hd__inv_2
 * comparator_nmos at vrefp, sense 10 mV below
 vhold_plo hold_plo 0 {vrefp-10m}
 rhold_plo hold_plo sense_plo 100k
+shold_plo hold_plo sense_plo init 0 hold_switch
 xres_plo sense_plo 0 reservoir c=50e-12
 rref_plo vrefp_s ref_plo 200
 cref_plo ref_plo 0 10p
@@ -70,6 +75,7 @@ xlr_plo ready_plo 0 0 vdd vdd ready_plo_b sky130_fd_sc_hd__inv_2
 * comparator_nmos at vrefcm, sense 10 mV above
 vhold_chi hold_chi 0 {vrefcm+10m}
 rhold_chi hold_chi sense_chi 100k
+shold_chi hold_chi sense_chi init 0 hold_switch
 xres_chi sense_chi 0 reservoir c=50e-12
 rref_chi vrefcm_s ref_chi 200
 cref_chi ref_chi 0 10p
@@ -84,6 +90,7 @@ xlr_chi ready_chi 0 0 vdd vdd ready_chi_b sky130_fd_sc_hd__inv_2
 * comparator_nmos at vrefcm, sense 10 mV below
 vhold_clo hold_clo 0 {vrefcm-10m}
 rhold_clo hold_clo sense_clo 100k
+shold_clo hold_clo sense_clo init 0 hold_switch
 xres_clo sense_clo 0 reservoir c=50e-12
 rref_clo vrefcm_s ref_clo 200
 cref_clo ref_clo 0 10p
@@ -98,6 +105,7 @@ xlr_clo ready_clo 0 0 vdd vdd ready_clo_b sky130_fd_sc_hd__inv_2
 * comparator_pmos at vrefn, sense 10 mV above
 vhold_nhi hold_nhi 0 {vrefn+10m}
 rhold_nhi hold_nhi sense_nhi 100k
+shold_nhi hold_nhi sense_nhi init 0 hold_switch
 xres_nhi sense_nhi 0 reservoir c=50e-12
 rref_nhi vrefn_s ref_nhi 200
 cref_nhi ref_nhi 0 10p
@@ -110,6 +118,7 @@ xlr_nhi ready_nhi 0 0 vdd vdd ready_nhi_b sky130_fd_sc_hd__inv_2
 * comparator_pmos at vrefn, sense 10 mV below
 vhold_nlo hold_nlo 0 {vrefn-10m}
 rhold_nlo hold_nlo sense_nlo 100k
+shold_nlo hold_nlo sense_nlo init 0 hold_switch
 xres_nlo sense_nlo 0 reservoir c=50e-12
 rref_nlo vrefn_s ref_nlo 200
 cref_nlo ref_nlo 0 10p
