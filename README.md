@@ -29,52 +29,50 @@ controller nulls the five comparators' offsets at start-up and then releases the
 
 ## Results
 
-These figures come from one run of `.ci/run` on a clean clone of commit 4eb2159 (2026-12-20),
+These figures come from one run of `.ci/run` on a clean clone of commit 68dec27 (2026-12-21),
 on the schematic with estimated wire loads. Every whole-circuit run ended without an ngspice
 error.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Clean error, worst of VREFP, VREFN clean and VREFcm (mV) | 0.62 | 0.36 | 0.64 | 0.65 | 3 |
-| Clean differential ripple (uV rms) | 172 | 146 | 140 | 176 | 300 |
-| Mean error of the clean replicas (mV) | 0.12 | 0.03 | 0.12 | 0.14 | 2 |
-| Dirty error at the switch to clean (mV) | 3.7 | 5.2 | 3.4 | 3.6 | 40 |
-| Packet-cell nodes beyond the rails, regulation (mV) | 128 | 131 | 124 | 248 | 300 |
+| Clean error, worst of VREFP, VREFN clean and VREFcm (mV) | 0.63 | 0.39 | 0.62 | 0.65 | 3 |
+| Clean differential ripple (uV rms) | 168 | 144 | 139 | 168 | 300 |
+| Mean error of the clean replicas (mV) | 0.11 | 0.04 | 0.11 | 0.14 | 2 |
+| Dirty error at the switch to clean (mV) | 3.7 | 5.2 | 3.6 | 3.6 | 40 |
+| Packet-cell nodes beyond the rails, regulation (mV) | 128 | 130 | 124 | 248 | 300 |
 | Start-up crossing after the null (us) | 1.00 | 1.52 | 1.60 | 0.64 | 3 |
-| Start-up overshoot (mV) | 12 | 12 | 13 | 30 | 150 |
-| Packet-cell nodes beyond the rails, start-up (mV) | 128 | 130 | 126 | 245 | 300 |
-| Power at 40 MS/s (uW) | 392 | | | | 600 |
+| Start-up overshoot (mV) | 12 | 16 | 13 | 30 | 150 |
+| Packet-cell nodes beyond the rails, start-up (mV) | 129 | 129 | 127 | 245 | 300 |
+| Power at 40 MS/s (uW) | 442 | | | | 600 |
 | Comparator resolve, 1 mV (ns) | | 4.27 | 4.40 | | 8 |
 
 The full table is in [doc/results.md](doc/results.md), every comparator's offset before and
 after the null in [doc/offsets.md](doc/offsets.md), and [doc/datasheet.md](doc/datasheet.md)
 describes the design.
 
-The comparator rows of that run: the kick difference between the two inputs is 0.05 mV at
-most at tt, ss_hot and ff_cold (ss_cold gave no figure), the input references carry 0.52 uA at
-most (ff_cold), trim steps of 2.88 to 2.94 mV with at least 43.5 mV of range and a code-16 trip
-within 0.1 mV at tt, ss_cold and ss_hot (ff_cold gave no figure), a move of 0.05 mV between 1.62
-and 1.98 V, no decision reversal on the nominal ramp or in the mismatch copies, and no move of
-above after ready at a tie (`tie`, bisected to within 1 uV of the trip at every corner).
-The offset sigma without trim is 6.0 mV (tt) and 8.45 mV (ss_cold) for comparator_nmos, against
-its 8 mV row, and 7.7 and 7.8 mV for comparator_pmos (mean of four samples of eight copies, now at
-the converged reltol=1e-4).
+The comparator rows of that run: the input references carry 0.52 uA at most (ff_cold), the trim
+steps are 2.83 to 2.92 mV with at least 42.2 mV of range and a code-16 trip within 0.07 mV at
+every corner, the trip moves 0.05 mV between 1.62 and 1.98 V, no decision reverses on the nominal
+ramp or in the mismatch searches, and above never moves after ready at a tie (`tie`, bisected
+to within 1 uV of the trip at every corner). The offset sigma without trim is 4.1 mV (tt) and
+5.0 mV (ss_cold) for comparator_nmos, since its di resets grew to 8 x 0.6 um, and 7.6 and 7.7 mV
+for comparator_pmos, against the 8 mV row (mean of four samples of eight copies, at reltol=1e-4).
+The kick difference had no figure at ff_cold in that run. Its deck now holds each reservoir on
+its hold until 50 ns, and gives 0.017 to 0.046 mV at the four corners (`signoff sim`, commit
+97a57dd).
 
 What is open, with its figures, is in `signoff/pending`:
 
-- The null bench runs at reltol=1e-3, where a mismatched comparator_nmos trips 1 to 6.5 mV off
-  its converged threshold. In that run 26 of the 48 samples gave a figure (0.52 to
-  2.49 mV, 4 of them above 2 mV) and 22 withheld it because a comparator lay beyond the ramp. At reltol=1e-4 the null would be trustworthy, but
-  it costs 1.6 times as much a sample and would take `.ci/run` past its 120 minutes.
-- That run ended SIGNOFF FAIL. Besides the open rows above, the trim run at ff_cold stayed in
-  ngspice's transient operating point for its 30 minutes and gave no trim figures there, the
-  kickback run at ss_cold started from an operating point with the sense reservoirs 0.21 V off
-  and printed no figure, and offset_sigma_nmos missed at ss_cold. These are listed in
-  `signoff/pending` since, and `.ci/run` has not been rerun on them.
-- CPU: `signoff/okerep.toml` took 837.8 CPU minutes and 115 minutes on eight cores, against the
-  budget of 400 (the goal is 200), which puts `.ci/run` at the edge of its 120 minutes. offset_mc
-  at reltol=1e-4 (about 22 CPU minutes a sample) and the hung trim run account for most of the
-  rise from 615.
+- The null itself runs at reltol=1e-3, where a mismatched comparator_nmos decides 1 to 6.5 mV off
+  its converged threshold, so it can end a code or more away from the one a converged run picks.
+  The residual search after it runs at reltol=1e-4. In that run 47 of the 48 samples gave a
+  figure, 0.34 to 3.90 mV, and 8 of them lie above 2 mV, all on a comparator_nmos. A null at
+  reltol=1e-4 throughout costs about 6.3 CPU minutes a sample.
+- That run ended SIGNOFF FAIL on the kick difference at ff_cold, mended since, besides the open
+  rows. The tie deck, whose fallback operating point ran for 17 minutes at ff_cold in that run,
+  now bounds it as the trim deck does. Neither change has had a whole CI run.
+- CPU: `signoff/okerep.toml` took 634.3 CPU minutes and 83 minutes on eight cores, against the
+  budget of 400 (the goal is 200). The regulation and start-up runs are now the largest part.
 - The real-number model, the controller's bench and flow, the drawn slice and the planted faults
   are not built yet.
 
@@ -110,8 +108,8 @@ step. `make test` checks the gate netlist against the RTL cycle by cycle
 Every bench runs at `reltol=1e-3 trtol=1 bypass=1 klu` with a 1 ns largest step. trtol=1 is the
 cheapest setting under which a nominal comparator's trip converges within 0.1 mV, and bypass=1
 saves a quarter of the device evaluations. A mismatched comparator_nmos needs reltol=1e-4, which
-offset_mc uses (doc/design_notes.md, "Simulator settings for comparator
-decisions" and "Simulation cost").
+offset_mc uses throughout and the null bench uses for its residual search (doc/design_notes.md,
+"Simulator settings for comparator decisions" and "Simulation cost").
 
 ## Sign-off
 

@@ -489,6 +489,15 @@ as the trim deck does. At ff_cold 11 of 22 rounds then took the fallback, the bi
 within 1 uV on both types, the row read 0, and the run took 3.3 CPU minutes (`signoff sim
 signoff/okerep.toml tie --corner ff_cold`, commit c1c3ab4).
 
+**The kickback run at ff_cold then lost its reservoirs.** With the larger di resets, source
+stepping failed there in the CI run of 68dec27, and the fallback transient operating point left
+the sense reservoirs up to 90 mV below their holds, which a 100 kOhm hold on 50 pF cannot mend
+within the run, so the decisions went against the 10 mV input and no figure was printed. An
+`.ic` on the pins does not reach the fallback. Each reservoir now also sits on its hold through a
+100 Ohm bench switch that opens at 50 ns, a cycle before the first measured kick. The kick
+difference is 0.046, 0.017, 0.045 and 0.042 mV at tt, ss_cold, ss_hot and ff_cold (`signoff
+sim signoff/okerep.toml kickback`, commit 97a57dd).
+
 **The trip moves little with the supply.** benches/supply.sp holds each case at code 16 on
 1.62 V and on 1.98 V in one deck, each supply with its own clock buffer, with the references
 and DAC rails at their nominal levels. With the resized comparator_pmos the largest move at tt
