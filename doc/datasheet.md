@@ -70,7 +70,7 @@ okerep_control (rtl/okerep_control.sv) runs on the falling clock edge:
 | reset | asynchronous, active high; holds nulling high and the trims at 16 |
 | above[4:0] | decisions, slice order vrefp_dirty, vrefp_clean, vrefn_dirty, vrefn_clean, vrefcm |
 | nulling | high from reset to the end of the search |
-| trim[slice][4:0] | threshold code, level (k - 16) steps of 2.89 to 2.95 mV over the four corners (trim bench, CI run of b726428) |
+| trim[slice][4:0] | threshold code, level (k - 16) steps of 2.83 to 2.92 mV over the four corners (trim bench, CI run of 68dec27) |
 | arm[4:0] | one-cycle pulse that sets a slice's precharge latch |
 | run | releases the loops |
 | ready | start-up done, held until reset |
@@ -79,7 +79,7 @@ okerep_control (rtl/okerep_control.sv) runs on the falling clock edge:
 
 The figures of every row, with the run that made them, are in [results.md](results.md), and
 the README sums them up. The curves below are the tt regulation and start-up runs of the CI run
-of commit 4eb2159, drawn by `doc/make_plots.py`.
+of commit 68dec27, drawn by `doc/make_plots.py`.
 
 ![Clean replicas at tt](regulation_tt.png)
 
@@ -88,7 +88,7 @@ of commit 4eb2159, drawn by `doc/make_plots.py`.
 ## Comparator offsets
 
 Each comparator samples its inputs onto MIM gate capacitors, and a 5-bit MIM threshold DAC
-shifts the sense gate by (k - 16) steps of 2.89 to 2.95 mV over the four corners (trim bench, CI run of b726428). At
+shifts the sense gate by (k - 16) steps of 2.83 to 2.92 mV over the four corners (trim bench, CI run of 68dec27). At
 start-up the controller shorts each comparator's inputs to its reference and runs a
 successive-approximation search with three votes per bit, with the threshold lowered by half a
 step, so a comparator without mismatch keeps code 16 and the residual is at most half a step.
@@ -97,18 +97,21 @@ The plates take the bulk of their charge from coarse rails tied to VREFP dirty a
 and settle on vrefp_in and vrefn_in. During the coarse part of each kick the rest rails also sit
 on the coarse rails, and half-width dummies take the pin-side channel charge of the
 comparator_nmos sampling switches. The input references then carry 0.26 to 0.52 uA, and the
-kick difference between the two inputs is 0.05 mV at most (CI run of 4eb2159). The ref-side
+kick difference between the two inputs is 0.05 mV at most (`kickback` at the four corners, commit 97a57dd). The ref-side
 dummy plates rest behind switches of the same size as the sense plates, which holds the code-16
 trip within 0.10 mV.
 
-Without trim, the offset sigma is 6.0 mV (tt) and 8.45 mV (ss_cold) for comparator_nmos and
-7.7 and 7.8 mV for comparator_pmos, each the mean of four samples of eight copies (CI run of
-4eb2159, at reltol=1e-4). [offsets.md](offsets.md) lists, for all 48 mismatch samples of the null
-bench (16 at each of tt, ss_cold and ss_hot), each comparator's raw offset, its code and its
-residual. The null bench runs at reltol=1e-3, where a mismatched comparator_nmos can trip 1 to
-6.5 mV off its converged threshold, so its codes and residuals are not yet trustworthy. In that
-run 26 samples gave a worst residual of 0.52 to 2.49 mV and 22 had a comparator beyond the
-residual ramp.
+Without trim, the offset sigma is 4.1 mV (tt) and 5.0 mV (ss_cold) for comparator_nmos and
+7.6 and 7.7 mV for comparator_pmos, each the mean of four samples of eight copies found by a
+successive-approximation search at reltol=1e-4 (CI run of 68dec27). The largest term of the
+comparator_nmos offset was the mismatch of its di resets, which are now 8 x 0.6 um.
+[offsets.md](offsets.md) lists, for all 48 mismatch samples of the null bench (16 at each of tt,
+ss_cold and ss_hot), each comparator's raw offset, its code and its residual. The residual is
+searched at reltol=1e-4, but the null itself runs at reltol=1e-3, where a mismatched
+comparator_nmos can decide 1 to 6.5 mV off its converged threshold, so its code can be a step
+off and its residual then larger. In that run the worst residual of a sample was 0.34 to 3.90
+mV, above 2 mV in 8 samples, 7 of them on a comparator_nmos, and one sample had a residual beyond the
+search's 4 mV.
 
 ready is taken from the hold latch, and the comparator_pmos output buffers switch well below the
 level at which its latch outputs hover on a tie, so above cannot move once ready has started a
@@ -117,7 +120,7 @@ packet, and a decision that comes after the clock has fallen starts none.
 ## Limits of this cut
 
 Every figure comes from the schematic with estimated wire loads, and the VREFP clean slice is
-not drawn yet. comparator_nmos misses its 8 mV offset sigma at ss_cold (8.45 mV), the null's
-residuals are not yet from converged decisions, and the trim at ff_cold and the kickback at
-ss_cold gave no figure in the last CI run. The real-number model, the controller's flow and its
-bench around the model are not built yet. `signoff/pending` lists each of these with its figure.
+not drawn yet. The null's codes are not yet from converged decisions, so the residual after the
+null misses its 2 mV row in 8 of the 48 samples. The real-number model, the controller's flow
+and its bench around the model are not built yet. `signoff/pending` lists each of these with its
+figure.
