@@ -681,6 +681,13 @@ read below 6.6 uV above an input that it had read above. Such a crossing, up to 
 taken as a tie at the trip. At reltol=1e-3 the search had found crossings of 5 uV and more on
 the mismatched comparator_nmos copies, and residuals up to 1.5 mV off.
 
+**The unconverged null picks the wrong code.** In the CI run of 68dec27, 8 of the 48 samples
+had a residual above 2 mV. We reran the two worst at reltol=1e-4 throughout. In tt sample 12
+vrefp_clean ended at code 14 in place of 13, and its residual went from -2.87 to -0.005 mV, so
+the sample's worst fell to 1.53 mV. In ss_cold sample 11 vrefp_dirty ended at 16 in place of 15,
+and its residual went from -3.90 to -0.87 mV, but vrefp_clean's decisions then crossed by 34 uV,
+which withholds the sample's figure. Each run took about 7.5 CPU minutes against 3.9.
+
 ## Whole circuit
 
 **A 136-cycle regulation run did not finish within 30 minutes** at tt. A 30 ns copy of the deck
