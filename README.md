@@ -67,7 +67,7 @@ What is open, with its figures, is in `signoff/pending`:
   its converged threshold, so it can end a code or more away from the one a converged run picks.
   The residual search after it runs at reltol=1e-4. In that run 47 of the 48 samples gave a
   figure, 0.34 to 3.90 mV, and 8 of them lie above 2 mV, 7 of those on a comparator_nmos. A null
-  at reltol=1e-4 throughout costs about 6.3 CPU minutes a sample.
+  at reltol=1e-4 throughout costs 6.3 to 7.5 CPU minutes a sample against 3.9.
 - That run ended SIGNOFF FAIL on the kick difference at ff_cold, mended since, besides the open
   rows. The tie deck, whose fallback operating point ran for 17 minutes at ff_cold in that run,
   now bounds it as the trim deck does. Neither change has had a whole CI run.
