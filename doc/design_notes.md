@@ -595,6 +595,14 @@ reset that lets go later keeps its di node up while the pair has already started
 down. The resets are now 8 x 0.6 um. The copy's comparator power at ss_cold rose from 40 to
 45 uW.
 
+In the CI run of 68dec27 offset_sigma_nmos was 4.1 mV at tt and 5.0 mV at ss_cold. The same
+test on comparator_pmos, whose di resets are 0.5 x 0.15 um NMOS, moved its sigma in ss_cold
+sample 1 from 8.73 mV to 8.40 mV at 1 x 0.3 um and to 7.70 mV at 2 x 0.5 um, with no reversal
+(offset_mc searches of that sample run directly in ngspice on the cells of 64c0e50). So the
+resets are a smaller part of the comparator_pmos offset. That cell keeps its resets, because a
+larger reset once made its decisions erratic at ss_cold and the change has not been run at the
+other corners.
+
 ## Simulator settings for comparator decisions
 
 **At reltol=1e-3 with a 1 ns largest step a lone comparator decided at random.** On a ramp
