@@ -49,7 +49,7 @@ xn31 clk low high high high high high vrefn_s vrefp_s vrefn_s ab_n31 vdd trip_pm
 * point failed at ff_cold and the fallback transient operating point ran past
 * 30 minutes, although op on the same circuit converged. Holding every pin at
 * its source's level during the operating point lets source stepping converge
-* in each round; a nodeset alone did not after the offsets moved.
+* in about half the rounds; a nodeset alone did not after the offsets moved.
 .ic
 + v(xp00.sense)={vrefp+at_p00*1m} v(xp00.ref)={vrefp} v(xp16.sense)={vrefp+at_p16*1m} v(xp16.ref)={vrefp} v(xp31.sense)={vrefp+at_p31*1m} v(xp31.ref)={vrefp}
 + v(xc00.sense)={vrefcm+at_c00*1m} v(xc00.ref)={vrefcm} v(xc16.sense)={vrefcm+at_c16*1m} v(xc16.ref)={vrefcm} v(xc31.sense)={vrefcm+at_c31*1m} v(xc31.ref)={vrefcm}

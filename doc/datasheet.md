@@ -99,7 +99,7 @@ on the coarse rails, and half-width dummies take the pin-side channel charge of 
 comparator_nmos sampling switches. The input references then carry 0.26 to 0.52 uA, and the
 kick difference between the two inputs is 0.05 mV at most (`kickback` at the four corners, commit 97a57dd). The ref-side
 dummy plates rest behind switches of the same size as the sense plates, which holds the code-16
-trip within 0.10 mV.
+trip within 0.07 mV at every corner (CI run of 68dec27).
 
 Without trim, the offset sigma is 4.1 mV (tt) and 5.0 mV (ss_cold) for comparator_nmos and
 7.6 and 7.7 mV for comparator_pmos, each the mean of four samples of eight copies found by a

@@ -688,6 +688,16 @@ so a wrong code shows as a larger residual, never a smaller one. One decision of
 read below 6.6 uV above an input that it had read above. Such a crossing, up to 0.02 mV, is
 taken as a tie at the trip. At reltol=1e-3 the search had found crossings of 5 uV and more on
 the mismatched comparator_nmos copies, and residuals up to 1.5 mV off.
+The offset bench counts a crossing above 5 uV as a reversal, and the null bench takes one up to
+20 uV as a tie. The tighter figure rests on the 1 uV agreement of trips between reltol=1e-4 and
+1e-5 in offset_mc, where each copy has its own clock buffer and networks. In the null bench the
+five comparators share the references and the controller, and its one crossing at reltol=1e-4
+was 6.6 uV, so the two benches do not use the same figure yet.
+
+**Arithmetic in braces inside a B-source came out wrong.** In the first search deck,
+`{search_start + 11.25n}` inside a B-source expression evaluated to 11.25n, so the steps were
+0.66 of their size. Every sum is now a `.param` of its own, and the B-sources use plain
+parameters only.
 
 **The unconverged null picks the wrong code.** In the CI run of 68dec27, 8 of the 48 samples
 had a residual above 2 mV. We reran the two worst at reltol=1e-4 throughout. In tt sample 12
