@@ -25,12 +25,16 @@ xcoarse_n coarse_n 0 reservoir c=50e-12
 * decision, first_mv at first and 1/radix as much every cycle. A radix below
 * 2 leaves room to walk back from a decision that came after the step had
 * begun. Pairs of pin difference and decision are read from edge 2 to the
-* last edge. At ss_cold a step comes out at about 0.72 of its nominal size,
+* last edge. At ss_cold a step comes out at about 0.87 of its nominal size,
 * because the MIM is high there and the sampling caps join the pin in the
-* second half of the window. Eight steps from 40 mV then reach +/-64 mV and
-* end with brackets of 0.2 to 0.45 mV.
-.param period=25n first_mv=40 radix=1.8 cres=20e-12
+* second half of the window. Eight steps from 33.14 mV then reach +/-64 mV
+* and end with brackets of 0.2 to 0.45 mV.
+* 33.14 mV is the first step that the CI run of 68dec27 used. Its deck asked
+* for 40 mV, but ngspice dropped the brackets of {window_start+window/2} after
+* a minus sign inside the B-source, which put the decay's centre 8 ns early.
+.param period=25n first_mv=33.14 radix=1.8 cres=20e-12
 .param window_start={2n+period+9n} window=8n
+.param step_centre={window_start+window/2}
 
 * clock and trims through kit inverters
 vclk clk_src 0 pulse(0 {vdd} 2n 200p 200p {period/2-200p} {period})
@@ -43,7 +47,7 @@ xlow vdd 0 0 vdd vdd low sky130_fd_sc_hd__inv_2
 * decision is held, and closes 8 ns before the next edge, so the gates track
 * a still pin. It is a smooth function of time rather than a pulse, which
 * would add four breakpoints a cycle.
-bsize size 0 v={first_mv*1m}*exp(-ln({radix})*(time-{window_start+window/2})/{period})*u(time-{window_start})*
+bsize size 0 v={first_mv*1m}*exp(-ln({radix})*(time-{step_centre})/{period})*u(time-{window_start})*
 + ((time-{window_start})/{period}-floor((time-{window_start})/{period}) < {window/period} ?
 + sin(((time-{window_start})/{period}-floor((time-{window_start})/{period}))*{pi*period/window})^2 : 0)
 

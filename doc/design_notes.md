@@ -561,9 +561,9 @@ ss_hot) and a start from initial conditions (the gates pulled the reservoirs 20 
 
 **The offset bench searches in place of its two ramps.** Each copy now runs a
 successive-approximation search inside one transient of ten edges at reltol=1e-4. After every
-decision a charge step moves the copy's 20 pF sense reservoir against it, 40 mV first and 1/1.8
-of the one before after that, so the search reaches +/-64 mV even at ss_cold, where a step lands
-at about 0.72 of its nominal size (high MIM, and the sampling caps join the pin late in the
+decision a charge step moves the copy's 20 pF sense reservoir against it, 33.14 mV first and
+1/1.8 of the one before after that, so the search reaches +/-64 mV even at ss_cold, where a step
+lands at about 0.87 of its nominal size (high MIM, and the sampling caps join the pin late in the
 step). The step is shaped by a sin^2 window from 9 to 17 ns after each edge, so it adds no
 breakpoints. benches/offset_pairs.inc reads the pairs of pin difference at the edge and
 decision, takes the trip as the middle of the highest input decided below and the lowest decided
@@ -694,10 +694,15 @@ The offset bench counts a crossing above 5 uV as a reversal, and the null bench 
 five comparators share the references and the controller, and its one crossing at reltol=1e-4
 was 6.6 uV, so the two benches do not use the same figure yet.
 
-**Arithmetic in braces inside a B-source came out wrong.** In the first search deck,
-`{search_start + 11.25n}` inside a B-source expression evaluated to 11.25n, so the steps were
-0.66 of their size. Every sum is now a `.param` of its own, and the B-sources use plain
-parameters only.
+**A sum in braces after a minus sign loses its brackets in a B-source.** In ngspice,
+`time - {search_start + 11.25n}` inside a B-source expression reads as time - 455n + 11.25n, so
+the first null search deck's steps were 0.66 of their size. The null deck now makes every such
+sum a `.param` of its own. The offset deck had the same fault in `time-{window_start+window/2}`,
+which put its step decay's centre 8 ns early, so its first step was 33.14 mV, not the 40 mV it
+asked for, in every run up to the CI run of 68dec27. The deck now names the centre as a
+`.param` and asks for 33.14 mV, which gives the same steps as that run (checked on the step
+source alone in a short ngspice deck). The helper's 0.72 of nominal at ss_cold is 0.83 from
+this fault times about 0.87 from the pin.
 
 **The unconverged null picks the wrong code.** In the CI run of 68dec27, 8 of the 48 samples
 had a residual above 2 mV. We reran the two worst at reltol=1e-4 throughout. In tt sample 12
