@@ -701,7 +701,8 @@ sum a `.param` of its own. The offset deck had the same fault in `time-{window_s
 which put its step decay's centre 8 ns early, so its first step was 33.14 mV, not the 40 mV it
 asked for, in every run up to the CI run of 68dec27. The deck now names the centre as a
 `.param` and asks for 33.14 mV, which gives the same steps as that run (checked on the step
-source alone in a short ngspice deck). The helper's 0.72 of nominal at ss_cold is 0.83 from
+source alone in a short ngspice deck, and `signoff sim signoff/okerep.toml offset_mc --corner
+ss_cold --samples 2` on commit c228156 gave sigmas within 0.03 mV of that run's). The helper's 0.72 of nominal at ss_cold is 0.83 from
 this fault times about 0.87 from the pin.
 
 **The unconverged null picks the wrong code.** In the CI run of 68dec27, 8 of the 48 samples
