@@ -39,8 +39,9 @@ stimulus-check:
 
 test: gates stimulus-check logic pytest
 
+# python3 on the PATH may lack pytest, so the runner finds or installs one
 pytest:
-	$(PYTHON) -m pytest -q tests
+	tests/run_pytest.sh tests
 
 # main regulation bench at the typical corner
 regulation: gates

@@ -14,7 +14,7 @@ def main():
     folder = Path(arguments.out)
     table = (folder / "spec" / "table.md").read_text()
     verdict = json.loads((folder / "report.json").read_text()).get("verdict", "unknown")
-    text = [f"<!-- written by doc/make_table.py from {folder}; do not edit -->",
+    text = [f"<!-- written by doc/make_table.py from the signoff run of {arguments.run}; do not edit -->",
             "# Sign-off results", "",
             f"These figures come from `signoff run signoff/okerep.toml` ({arguments.run}), "
             f"whose verdict was {verdict}. Every figure is from the schematic with estimated wire loads, "

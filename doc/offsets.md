@@ -1,4 +1,4 @@
-<!-- written by doc/make_offsets.py from /work/ci/main/build/signoff/okerep; do not edit -->
+<!-- written by doc/make_offsets.py from the signoff run of the CI run of 68dec27; do not edit -->
 # Comparator offsets before and after the null
 
 Each row is one fixed-seed mismatch sample of the null bench in `signoff run signoff/okerep.toml` (CI run of 68dec27), on the schematic. For each comparator the table gives the raw offset at code 16 (mV), the code that the null chose and the residual offset after the null (mV, the middle of the bracket that the search after the null found); the raw offset is the residual less (code - 16) nominal steps of 2.85 mV. A residual marked * was not found: it lies beyond the search (the value is then a bound), its decisions disagree, or its bracket is wider than 0.2 mV. A raw offset marked * has no found residual or has its code at the end of the range.

@@ -1,4 +1,4 @@
-<!-- written by doc/make_table.py from /work/ci/main/build/signoff/okerep; do not edit -->
+<!-- written by doc/make_table.py from the signoff run of the CI run of 68dec27; do not edit -->
 # Sign-off results
 
 These figures come from `signoff run signoff/okerep.toml` (CI run of 68dec27), whose verdict was FAIL. Every figure is from the schematic with estimated wire loads, since no block is drawn yet.
