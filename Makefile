@@ -26,7 +26,7 @@ build/logic/okerep_control_tb.vvp: $(CONTROL_RTL) tests/logic/okerep_control_tb.
 	mkdir -p build/logic
 	$(IVERILOG) -g2012 -s okerep_control_tb -o $@ $^
 
-.PHONY: all stimulus stimulus-check test pytest regulation null crossed
+.PHONY: all stimulus stimulus-check test pytest regulation null crossed regulation-mismatch
 
 all: gates stimulus-check
 
@@ -61,3 +61,9 @@ CROSSED ?= $(CROSSED_CORNERS)
 CROSSED_BENCHES ?= packet switches precharge resolve pairs trim
 crossed:
 	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j 2 --out build/crossed/make
+
+# Regulation with mismatch at ss_cold, four fixed-seed samples that each null themselves, at the
+# settings that converge a mismatched comparator, outside CI (results in
+# doc/regulation_mismatch.md)
+regulation-mismatch: gates
+	signoff sim benches/regulation_mismatch.toml regulation --corner ss_cold --samples 4 -j 2 --out build/regulation_mismatch

@@ -12,6 +12,9 @@ Okerep regulation under live MDAC load
 save vrefp_clean vrefn_clean vrefcm dac_p dac_n reset nulling ready vdd i(vdd_ip)
 save xdut.xcell0.top_p xdut.xcell0.bottom_p xdut.xcell1.top_p xdut.xcell1.bottom_p xdut.xcell1.top_m xdut.xcell1.bottom_m xdut.xcell2.top_m xdut.xcell2.bottom_m xdut.xcell3.top_p xdut.xcell3.bottom_p xdut.xcell3.top_m xdut.xcell3.bottom_m xdut.xcell4.top_p xdut.xcell4.bottom_p xdut.xcell4.top_m xdut.xcell4.bottom_m
 save xdut.xpre0.gate xdut.xpre1.gate xdut.xpre2.gate xdut.xpre3.gate xdut.xpre4.gate
+save trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
++ trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
++ trim4_4 trim4_3 trim4_2 trim4_1 trim4_0
 run
 
 * supply power over the 96 measured cycles
@@ -51,4 +54,7 @@ let pre2 = v(xdut.xpre2.gate)
 let pre3 = v(xdut.xpre3.gate)
 let pre4 = v(xdut.xpre4.gate)
 wrdata regulation.data vpc vnc vcm dacp dacn reset nulling pk0 pk1 pk2 pk3 pk4 pk5 pk6 pk7 pk8 pk9 pk10 pk11 pk12 pk13 pk14 pk15 pre0 pre1 pre2 pre3 pre4
++ trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
++ trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
++ trim4_4 trim4_3 trim4_2 trim4_1 trim4_0
 .endc

@@ -20,6 +20,7 @@ RESOLUTION = 0.2e-3       # widest bracket that counts as a found residual
 TIE = 0.02e-3             # widest crossing of below and above that still counts as a tie at the trip
 
 SLICES = ("vrefp_dirty", "vrefp_clean", "vrefn_dirty", "vrefn_clean", "vrefcm")
+COMPARATOR_TYPES = {"nmos": (0, 1, 4), "pmos": (2, 3)}
 
 
 class BadData(Exception):
@@ -286,6 +287,14 @@ def bracket(decisions):
     return (min(above) + max(below)) / 2, width, -TIE <= width <= RESOLUTION
 
 
+def reversals(decisions, tie=TIE):
+    """Pairs of decisions that contradict each other: a below at an input more than tie above an
+    input decided above."""
+    below = [value for value, above in decisions if not above]
+    above = [value for value, above in decisions if above]
+    return sum(1 for low in below for high in above if low - high > tie)
+
+
 def trim_codes(waves, vdd, time, comparators=5):
     codes = []
     for index in range(comparators):
@@ -318,6 +327,10 @@ def null_figures(waves, vdd, start=SEARCH_START, step=TRIM_STEP):
     the DAC with REPLICA_outside_before = 1, since the raw offset may then lie beyond the trim
     range. The worst-case figures are withheld when any comparator is flagged, so the row cannot
     pass on that sample.
+
+    For each comparator type the mean square of the raw offsets (mV^2) is an unbiased estimate of
+    its offset variance about the nominal trip, and is withheld when one of them is flagged. The
+    reversals count pairs of decisions that contradict each other by more than TIE.
     """
     edges, table = search_decisions(waves, vdd, start)
     check_held(waves, vdd, edges[0][0], edges[-1][1])
@@ -334,6 +347,10 @@ def null_figures(waves, vdd, start=SEARCH_START, step=TRIM_STEP):
         figures["bracket_mv"] = max(widths) * 1e3
         if not ends:
             figures["offset_before_null_mv"] = max(map(abs, before)) * 1e3
+    for kind, members in COMPARATOR_TYPES.items():
+        figures[f"search_reversals_{kind}"] = sum(reversals(table[index]) for index in members)
+        if not any(index in missed or index in ends for index in members):
+            figures[f"offset_ms_{kind}_mv2"] = sum((before[index] * 1e3) ** 2 for index in members) / len(members)
     for index, replica in enumerate(SLICES):
         figures[f"{replica}_code"] = codes[index]
         figures[f"{replica}_after_null_mv"] = after[index] * 1e3
@@ -377,6 +394,8 @@ def main(argv=None):
             figures = regulation(waves, arguments.start, arguments.period, arguments.first, arguments.count, targets, vdd,
                                  read_codes(arguments.codes))
             figures["precharge_on_ns"] = precharge_time(waves, vdd) * 1e9
+            for replica, code in zip(SLICES, trim_codes(waves, vdd, waves.time[-1])):
+                figures[f"{replica}_code"] = code
         else:
             inputs = {"refp": references["vrefp"], "refn": references["vrefn"], "refcm": references["vrefcm"]}
             figures = startup(Waves(folder / "startup.data"), targets, vdd, inputs)

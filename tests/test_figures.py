@@ -1,5 +1,7 @@
 """Known-answer tests of measure/okerep_figures.py."""
 
+import contextlib
+import io
 import math
 import sys
 from pathlib import Path
@@ -42,7 +44,10 @@ def dither(level, step):
 
 def regulation_waves(tmp_path, **overrides):
     columns = {"vpc": steady(1.25), "vnc": steady(0.55), "vcm": steady(0.9), "dacp": steady(1.25), "dacn": steady(0.55),
-               "pk0": steady(0.5)}
+               "pk0": steady(0.5), "reset": steady(0.0), "nulling": steady(0.0), "pre0": steady(VDD)}
+    for index in range(5):
+        for bit in range(5):
+            columns[f"trim{index}_{bit}"] = steady(VDD if bit == 4 else 0.0)
     columns.update(overrides)
     return write(tmp_path / "regulation.data", columns, grid(60))
 
@@ -408,3 +413,57 @@ def test_null_fails_on_missing_or_garbled_input(tmp_path, monkeypatch):
     # cut off in the first search cycle, before any decision can be read
     (tmp_path / "null.data").write_text("\n".join(text[:int(460e-9 / 0.25e-9)]))
     assert figures.main(["null", "--folder", str(tmp_path)]) == 1
+
+
+def test_mean_square_of_raw_offsets_per_type(tmp_path):
+    # comparator_nmos on slices 0, 1 and 4, comparator_pmos on 2 and 3
+    codes = (13, 16, 18, 16, 20)
+    offsets = [0.0010, -0.0004, 0.0002, 0.0012, -0.0008]
+    result = figures.null_figures(search_waves(tmp_path, "n.data", offsets, codes=codes), VDD, step=2.8e-3)
+    raw = [(offset - (code - 16) * 2.8e-3) * 1e3 for offset, code in zip(offsets, codes)]
+    assert result["offset_ms_nmos_mv2"] == pytest.approx((raw[0] ** 2 + raw[1] ** 2 + raw[4] ** 2) / 3, rel=0.02)
+    assert result["offset_ms_pmos_mv2"] == pytest.approx((raw[2] ** 2 + raw[3] ** 2) / 2, rel=0.02)
+    assert result["offset_ms_nmos_mv2"] == pytest.approx(77.5, abs=0.5)
+    assert result["offset_ms_pmos_mv2"] == pytest.approx(15.3, abs=0.5)
+    assert result["search_reversals_nmos"] == 0 and result["search_reversals_pmos"] == 0
+
+
+def test_mean_square_follows_each_type_in_either_order(tmp_path):
+    for codes, larger in (((4, 16, 16, 16, 16), "nmos"), ((16, 16, 16, 4, 16), "pmos")):
+        result = figures.null_figures(search_waves(tmp_path, "n.data", [0.0] * 5, codes=codes), VDD, step=2.8e-3)
+        smaller = "pmos" if larger == "nmos" else "nmos"
+        assert result[f"offset_ms_{larger}_mv2"] > 300 and result[f"offset_ms_{smaller}_mv2"] < 0.1
+
+
+def test_mean_square_is_withheld_for_a_flagged_type(tmp_path):
+    result = figures.null_figures(search_waves(tmp_path, "n.data", [0.0] * 5, codes=(16, 16, 31, 16, 16)), VDD)
+    assert "offset_ms_pmos_mv2" not in result and "offset_ms_nmos_mv2" in result
+    result = figures.null_figures(search_waves(tmp_path, "m.data", [0.0, 0.0, 0.0, 0.0, 0.020]), VDD)
+    assert "offset_ms_nmos_mv2" not in result and "offset_ms_pmos_mv2" in result
+
+
+def test_reversals_count_contradicting_pairs(tmp_path):
+    result = figures.null_figures(search_waves(tmp_path, "n.data", [0.0005, 0.0001, 0.0, 0.0, 0.0], reversed_at=(0, 3)), VDD)
+    assert result["search_reversals_nmos"] >= 1 and result["search_reversals_pmos"] == 0
+    result = figures.null_figures(search_waves(tmp_path, "m.data", [0.0, 0.0, 0.0005, 0.0, 0.0], reversed_at=(2, 3)), VDD)
+    assert result["search_reversals_pmos"] >= 1 and result["search_reversals_nmos"] == 0
+    assert figures.reversals([(0.0001, False), (0.00009, True)]) == 0
+    assert figures.reversals([(0.0001, False), (0.00005, True), (0.00004, True)]) == 2
+
+
+def test_regulation_prints_the_held_codes(tmp_path, monkeypatch):
+    for name, value in (("vdd", "1.8"), ("vrefp", "1.25"), ("vrefn", "0.55"), ("vrefcm", "0.9")):
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", value)
+    # vrefp_clean at code 13 (01101) and vrefcm at code 20 (10100), the others at 16
+    overrides = {f"trim1_{bit}": steady(VDD * ((13 >> bit) & 1)) for bit in range(5)}
+    overrides.update({f"trim4_{bit}": steady(VDD * ((20 >> bit) & 1)) for bit in range(5)})
+    overrides["reset"] = lambda time, row: VDD if time < 5e-9 else 0.0
+    overrides["nulling"] = lambda time, row: VDD if time < 20e-9 else 0.0
+    regulation_waves(tmp_path, **overrides)
+    codes = tmp_path / "codes.txt"
+    codes.write_text("".join(f"{index} 0.1 1\n" for index in range(200)))
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        assert figures.main(["regulation", "--folder", str(tmp_path), "--codes", str(codes), "--first", "10", "--count", "40"]) == 0
+    printed = dict(line.split(" = ") for line in out.getvalue().splitlines())
+    assert [int(printed[f"{name}_code"]) for name in figures.SLICES] == [16, 13, 16, 16, 20]
