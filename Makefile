@@ -26,7 +26,7 @@ build/logic/okerep_control_tb.vvp: $(CONTROL_RTL) tests/logic/okerep_control_tb.
 	mkdir -p build/logic
 	$(IVERILOG) -g2012 -s okerep_control_tb -o $@ $^
 
-.PHONY: all stimulus stimulus-check test pytest regulation null crossed regulation-mismatch
+.PHONY: all stimulus stimulus-check test pytest regulation null crossed regulation-mismatch offset-mc
 
 all: gates stimulus-check
 
@@ -67,3 +67,7 @@ crossed:
 # doc/regulation_mismatch.md)
 regulation-mismatch: gates
 	signoff sim benches/regulation_mismatch.toml regulation --corner ss_cold --samples 4 -j 2 --out build/regulation_mismatch
+
+# Comparator offsets, eight copies of each type a sample, four samples at one corner, outside CI
+offset-mc:
+	signoff sim benches/offset_mc.toml offset_mc --corner $(CORNER) --samples 4 -j 2 --out build/offset_mc
