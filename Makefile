@@ -19,12 +19,17 @@ build/okerep_control.json: $(CONTROL_RTL) rtl/okerep_control.ys
 $(CONTROL_GATES): build/okerep_control.json rtl/write_xspice.py
 	$(PYTHON) rtl/write_xspice.py $< $@
 
-logic: build/logic/okerep_control_tb.vvp
-	$(VVP) -n $<
+logic: build/logic/okerep_control_tb.vvp build/logic/okerep_reset_tb.vvp
+	$(VVP) -n build/logic/okerep_control_tb.vvp
+	$(VVP) -n build/logic/okerep_reset_tb.vvp
 
-build/logic/okerep_control_tb.vvp: $(CONTROL_RTL) tests/logic/okerep_control_tb.sv
+build/logic/okerep_control_tb.vvp: $(CONTROL_RTL) tests/logic/okerep_slices.sv tests/logic/okerep_control_tb.sv
 	mkdir -p build/logic
 	$(IVERILOG) -g2012 -s okerep_control_tb -o $@ $^
+
+build/logic/okerep_reset_tb.vvp: $(CONTROL_RTL) tests/logic/okerep_reset_tb.sv
+	mkdir -p build/logic
+	$(IVERILOG) -g2012 -s okerep_reset_tb -o $@ $^
 
 .PHONY: all stimulus stimulus-check test pytest regulation null crossed
 
@@ -60,3 +65,12 @@ CROSSED ?= $(CROSSED_CORNERS)
 CROSSED_BENCHES ?= packet switches precharge resolve pairs trim
 crossed:
 	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j 2 --out build/crossed/make
+
+# Controller sign-off as signoff runs it: the Icarus bench and reset test, then the stock
+# OpenROAD flow (about two minutes on two cores, in build/flow)
+.PHONY: logic-bench flow
+logic-bench:
+	$(PYTHON) measure/logic_bench.py
+
+flow:
+	NUM_CORES=2 flow/okerep_control/run_flow.sh
