@@ -73,8 +73,8 @@ What is open, with its figures, is in `signoff/pending`:
   now bounds it as the trim deck does. Neither change has had a whole CI run.
 - CPU: `signoff/okerep.toml` took 634.3 CPU minutes and 83 minutes on eight cores, against the
   budget of 400 (the goal is 200). The regulation and start-up runs are now the largest part.
-- The real-number model, the controller's bench and flow, the drawn slice and the planted faults
-  are not built yet.
+- The real-number model, the drawn slice and three of the four planted faults are not built yet.
+  The controller's bench, reset test, flow and planted fault came after that run.
 
 ## Use
 
@@ -91,6 +91,12 @@ The comparator offsets with mismatch, 16 fixed-seed samples at one corner, as CI
 tt, ss_cold and ss_hot:
 
     make null CORNER=ss_cold
+
+The controller's sign-off benches, as signoff runs them (the flow takes about four minutes on two
+cores):
+
+    make logic-bench
+    make flow
 
 The block benches at the crossed corners, outside CI (results in
 [doc/crossed_corners.md](doc/crossed_corners.md)):
@@ -137,7 +143,8 @@ each configuration, prints the wall time and CPU minutes of each run and their t
 | cells/ | one SPICE subcircuit a block, and the top level `okerep.sp` |
 | rtl/ | the offset-null controller, its Yosys script and the writer of its XSPICE gate netlist |
 | benches/ | ngspice decks run by signoff |
-| measure/ | figures computed from the decks' waveforms |
+| measure/ | figures computed from the decks' waveforms, and the controller's Icarus bench runner |
+| flow/ | the controller's stock OpenROAD flow: its configuration, SDC, script and report parser |
 | tests/ | tests of the measurement, the stimulus and the controller; `tests/cases/` holds the generated MDAC stimulus |
 | doc/ | datasheet, design notes, the design review, the crossed corners, and the results and offset tables with their generators |
 | signoff/ | the configuration, the locked limits and the open list |

@@ -121,6 +121,39 @@ packet, and a decision that comes after the clock has fallen starts none.
 
 Every figure comes from the schematic with estimated wire loads, and the VREFP clean slice is
 not drawn yet. The null's codes are not yet from converged decisions, so the residual after the
-null misses its 2 mV row in 8 of the 48 samples. The real-number model, the controller's flow
-and its bench around the model are not built yet. `signoff/pending` lists each of these with its
+null misses its 2 mV row in 8 of the 48 samples. The real-number model is not built yet. `signoff/pending` lists each of these with its
 figure.
+
+## Controller
+
+okerep_control nulls the five comparators at start-up, arms precharge where a reservoir is far
+below its target, releases the loops and reports ready. Every flop takes the falling edge of
+`clk`, so the comparators decide at the rising edge and the controller samples them half a cycle
+later. Reset is asynchronous.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk | in | 1 | sample clock, 40 MHz during start-up |
+| reset | in | 1 | active high. Holds nulling high, every trim at 16 and arm, run and ready low |
+| above | in | 5 | comparator decisions, bit 0 vrefp_dirty, then vrefp_clean, vrefn_dirty, vrefn_clean and vrefcm |
+| nulling | out | 1 | high from reset to the end of the search (16 falling edges) |
+| trim | out | 5 x 5 | threshold code of each slice, trim[slice][4:0] |
+| arm | out | 5 | one-cycle pulse that sets a slice's precharge latch |
+| run | out | 1 | releases the loops, 17 falling edges after reset |
+| ready | out | 1 | start-up done, held until reset |
+
+The stock OpenROAD flow on sky130hd (`flow/okerep_control/run_flow.sh`) gives these figures, from
+`signoff sim signoff/okerep.toml flow --corner tt` at commit 6630219. Each slack is the worst of
+setup, hold, recovery and removal, with parasitics extracted on the routed layout and a 5% derate.
+`above` is budgeted to arrive up to 8 ns after the rising edge, and every output settles within
+6 ns of the falling edge.
+
+| Figure | Value |
+|---|---|
+| Clock period | 25 ns |
+| Worst slack, slow corner (ss, 100 C, 1.60 V, max RC) | 0.669 ns |
+| Worst slack, fast corner (ff, -40 C, 1.95 V, min RC) | 0.191 ns |
+| Routing and antenna violations | 0 |
+| Cells, without fill and taps | 601 |
+| Cell area, with taps | 6346 um2 |
+| Core area | 16642 um2 |

@@ -59,6 +59,107 @@ replaced by generate loops, masks and scalar arguments. A reset raised by an ini
 no edge, so the testbenches raise it at 1 ns. Checks run 1 ns after the clock edge, because a
 check at the edge raced the flops.
 
+## Controller sign-off
+
+Two command benches in `signoff/okerep.toml` sign off the controller, both without corners.
+
+`logic` runs `measure/logic_bench.py`, which compiles the RTL in Icarus with two testbenches and
+prints `failures` and `unknown_outputs`. If either testbench cannot be compiled or prints no
+summary, the script leaves that figure out and exits with an error, so a broken bench never reads
+as zero.
+
+The main testbench (`tests/logic/okerep_control_tb.sv`) drives the controller from a model of the
+five slices (`tests/logic/okerep_slices.sv`). Each comparator has its own input offset and each
+reservoir its own error from target. A decision is taken at the rising edge and held until the
+next one, the dirty loops move one way and the clean loops both, and precharge follows the arm
+latch. A scoreboard checks every output after every falling edge from reset: the trial codes of
+the search, the code eight steps lower during the arming cycle, the searched code, nulling, arm,
+run and ready. The expected code is the largest k whose threshold during the null,
+(k - 16) x 2.8 mV - 1.4 mV, lies below the offset, saturated at 0 and 31. For example +39 mV gives
+30, -40 mV gives 2, +3 mV gives 17 and +1.5 mV gives 17, while +45 and -45 mV saturate at 31 and
+0. A slice arms where its offset plus its reservoir error lies at or below the threshold of the
+lowered code.
+
+| Test | What it does |
+|---|---|
+| reset_before_clock | reset raised and released before any clock edge |
+| search_codes | five sets of offsets (+39, -40, +45, -45, -12, +3, +/-1.3, +/-1.5, -47, +44, +42.5, +40, -39 mV and more), each value on a different slice from set to set, with the codes and arm decisions typed in as known answers |
+| majority_vote1_wrong to majority_vote3_wrong | the same vote of every bit wrong on every slice |
+| vote_noise | eight random sets of offsets and errors with at most one wrong vote per bit and slice, from a fixed seed |
+| cold_start | reservoirs from 0 V. Every slice arms once for one cycle, and ready waits until the clean overshoot has been walked back |
+| warm_restart | reservoirs at target. No slice arms, and ready comes within 30 cycles |
+| reset_while_regulating | reset 7 ns after a rising edge and 1.5 ns after a falling edge while the loops regulate, each followed by a new search on other offsets, then reset with the clock stopped high |
+| ready_holdback | forced decisions. Ready waits until every clean slice has read below after reading above |
+
+`failures` is the number of failed checks (12830 checks in all at commit 110b66e), plus one for
+each test that did not report exactly once. The reset test (`tests/logic/okerep_reset_tb.sv`)
+holds the clock low, leaves every other input unknown, raises reset and counts the output bits
+(33 in all) that are x or z after 10 ns and after 1 us. `unknown_outputs` is the larger count.
+`make logic` runs both testbenches alone.
+
+The planted fault `fault-majority-vote` (`tests/faults/majority_last_vote.patch`) makes each bit
+take its third vote in place of the majority. Applied by hand to a copy of commit 110b66e, the
+bench gave `failures = 932`, all of them in majority_vote3_wrong and vote_noise.
+
+`flow` runs `flow/okerep_control/run_flow.sh`. It runs the stock OpenROAD flow on the RTL
+(`config.mk`, `constraint.sdc`) in `build/flow`, or in `$SIGNOFF_DIR/flow` under signoff, with
+CORNERS = slow fast so that the flow repairs against both. It then runs OpenSTA in openroad once
+for each corner on `6_final.odb`, with that corner's Liberty alone and parasitics extracted by
+OpenRCX with the PDK's max rules (slow) or min rules (fast), the SDC with its 5% early and late
+derates, and a propagated clock. `flow_report.py` prints `violations` (the detailed router's DRC
+count plus the nets that `check_antennas` flags) and the worst slack of each corner, taken over
+setup, hold, recovery and removal paths. `make flow` runs the same script.
+
+| Corner | Liberty | RC rules |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 | rules.openrcx.sky130A.max.calibre |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | rules.openrcx.sky130A.min.calibre |
+
+The flops take the falling edge and the analog side works from the rising one, so the SDC counts
+every port from the rising edge of the 25 ns clock. `above` arrives 1 to 8 ns after it (8 ns is
+the comparator's resolve limit) and must reach the flops by the falling edge. Reset is released
+0.5 to 4 ns after the rising edge. The outputs must settle within 6 ns of the falling edge, which
+leaves the second half of the cycle to the trim DAC and the precharge latches. The clock has
+0.25 ns of uncertainty.
+
+`signoff sim signoff/okerep.toml flow --corner tt` at commit 6630219 gave these figures. The run
+took 3.6 minutes and 4.6 CPU minutes with NUM_CORES = 2, nearly all of it in global and detailed
+routing. The same script run alone on the same commit gave the same figures.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup or recovery slack (ns) | 0.669 (above[1] to trim[9]) | 3.219 |
+| Worst hold or removal slack (ns) | 1.160 | 0.191 (code[14] to trim[14]) |
+| Routing DRC and antenna violations | 0 | |
+| Cells other than fill and taps | 601 | |
+| Cell area with taps (um2) | 6346 | |
+
+The flow added 162 buffers, among them 39 at the ports and 32 for hold after the clock tree,
+which it repairs to a HOLD_SLACK_MARGIN of 0.2 ns. At the slow corner the tightest paths run from
+`above` through the vote and the code arithmetic to the trim flops, with 8 ns of the half period
+taken by the comparator.
+
+**Icarus reads $isunknown of a variable-indexed slice of a packed array as 1.** The first slice
+model called `$isunknown(trim[slice])` inside a loop, which returned 1 for a known code, so every
+decision was x. The model copies the slice to a plain variable before the test.
+
+**The stimulus moved before the search started.** The first search cases set the offsets and
+errors while the loops of the previous case were still running, so the first rising edge moved
+VREFP dirty by a 4.4 mV packet and an expected arm decision read above. The testbench now loads
+offsets and errors into the model while reset is high.
+
+**The router could not clear the pins next to the power rails.** With the flow's default core
+margin of 1 um, five met3 spacing violations between pins at the die edge and the VDD rail stayed
+through the router's stubborn-tile iterations. With CORE_MARGIN = 4 the router ends with none. A core at 25% utilization (from 35%) changed the
+time of the run little and gave a little more slack.
+
+**The arming margin shrinks for codes under 8.** The lowered code saturates at 0, so a slice with
+code k below 8 arms only (k x 2.8) mV under its regulation threshold instead of 22.4 mV. Codes
+under 8 mean offsets below -23.8 mV, about 3 sigma of comparator_pmos. At code 0 the margin is
+zero: in reset_while_regulating, VREFN clean with -45 mV of offset armed at target, overshot by
+about 30 mV and took about 200 cycles to come back to ready. The bench expects this as the RTL
+does it, and the RTL is unchanged.
+
 ## Packet cells and phase generator
 
 **Bottom plates left the rails by 0.45 to 0.69 V.** The first kick drivers were weak long-L
