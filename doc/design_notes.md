@@ -98,7 +98,7 @@ holds the clock low, leaves every other input unknown, raises reset and counts t
 `make logic` runs both testbenches alone.
 
 The planted fault `fault-majority-vote` (`tests/faults/majority_last_vote.patch`) makes each bit
-take its third vote in place of the majority. Applied by hand to a copy of commit 110b66e, the
+take its third vote in place of the majority. Applied by hand to a copy of commit 6630219, the
 bench gave `failures = 932`, all of them in majority_vote3_wrong and vote_noise.
 
 `flow` runs `flow/okerep_control/run_flow.sh`. It runs the stock OpenROAD flow on the RTL
@@ -124,7 +124,7 @@ leaves the second half of the cycle to the trim DAC and the precharge latches. T
 
 `signoff sim signoff/okerep.toml flow --corner tt` at commit 6630219 gave these figures. The run
 took 3.6 minutes and 4.6 CPU minutes with NUM_CORES = 2, nearly all of it in global and detailed
-routing. The same script run alone on the same commit gave the same figures.
+routing. The script run alone on the same files gave the same figures.
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -149,14 +149,15 @@ VREFP dirty by a 4.4 mV packet and an expected arm decision read above. The test
 offsets and errors into the model while reset is high.
 
 **The router could not clear the pins next to the power rails.** With the flow's default core
-margin of 1 um, five met3 spacing violations between pins at the die edge and the VDD rail stayed
-through the router's stubborn-tile iterations. With CORE_MARGIN = 4 the router ends with none. A core at 25% utilization (from 35%) changed the
-time of the run little and gave a little more slack.
+margin of 1 um, five met3 spacing violations between pins at the die edge and the VDD rail were
+left after six iterations of the detailed router, and that run was stopped. With CORE_MARGIN = 4
+the router ends with none. A core at 25% utilization (from 35%) changed the time of the run
+little and gave a little more slack (0.669 and 0.191 ns against 0.487 and 0.171 ns).
 
 **The arming margin shrinks for codes under 8.** The lowered code saturates at 0, so a slice with
 code k below 8 arms only (k x 2.8) mV under its regulation threshold instead of 22.4 mV. Codes
 under 8 mean offsets below -23.8 mV, about 3 sigma of comparator_pmos. At code 0 the margin is
-zero: in reset_while_regulating, VREFN clean with -45 mV of offset armed at target, overshot by
+zero. In reset_while_regulating, VREFN clean with -45 mV of offset armed at target, overshot by
 about 30 mV and took about 200 cycles to come back to ready. The bench expects this as the RTL
 does it, and the RTL is unchanged.
 
