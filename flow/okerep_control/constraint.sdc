@@ -10,7 +10,7 @@ set_clock_uncertainty 0.25 [get_clocks clk]
 set_input_delay -clock clk -max 8.0 [get_ports above*]
 set_input_delay -clock clk -min 1.0 [get_ports above*]
 
-# Reset is released 2 ns after a rising edge at the latest, so it recovers well before the falling edge.
+# Reset falls within 4 ns of a rising edge (2 ns in the benches), well ahead of the falling edge.
 set_input_delay -clock clk -max 4.0 [get_ports reset]
 set_input_delay -clock clk -min 0.5 [get_ports reset]
 
@@ -20,8 +20,10 @@ set_input_delay -clock clk -min 0.5 [get_ports reset]
 set_output_delay -clock clk -max [expr {$period / 2.0 - 6.0}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
+# Port loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
+# Derates, on cells and nets
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
