@@ -5,6 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
+
 def run_minutes(folder):
     """Minutes from the first file that signoff writes into a run folder (the deck or the command's
     script) to the last one written (the log or the post-processing log)."""
