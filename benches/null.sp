@@ -127,14 +127,30 @@ save clk nulling sense0 sense1 sense2 sense3 sense4 vrefp_in vrefn_in vrefcm_in 
 + trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
 + trim4_4 trim4_3 trim4_2 trim4_1 trim4_0
 
-* null at the project's settings, search at reltol=1e-4
-* A mismatched comparator_nmos decides 1 to 6 mV off its converged trip at
-* reltol=1e-3, and the search needs each decision right to 0.1 mV. The run
-* stops in the cycle before the search, after the last null decision, and
-* resumes with the tighter tolerance, which doubles the cost of the search
-* cycles alone. 440 ns is search_start less 15 ns.
-stop when time > 440n
+* tight tolerance around each decision
+* A mismatched comparator decides up to a few mV off its converged trip at
+* reltol=1e-3, and the null's codes and the residual search need each decision
+* right to 0.1 mV. From 1 ns before each rising clock edge (5 ns + k 25 ns) to
+* 10 ns after it the run steps at reltol=1e-4, which covers the end of
+* tracking, the DAC kick and the regeneration of a near tie; the reset half of
+* the cycle runs at the project's 1e-3. From the first search edge on the
+* whole run is at 1e-4.
+let cycle = 0
+stop when time > 4n
 run
+while cycle < 18
+  delete all
+  option reltol=1e-4
+  let tight_end = 15n + cycle*25n
+  stop when time > $&tight_end
+  resume
+  delete all
+  option reltol=1e-3
+  let loose_end = 29n + cycle*25n
+  stop when time > $&loose_end
+  resume
+  let cycle = cycle + 1
+end
 delete all
 option reltol=1e-4
 resume
