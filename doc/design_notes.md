@@ -814,6 +814,32 @@ the sample's worst fell to 1.53 mV. In ss_cold sample 11 vrefp_dirty ended at 16
 and its residual went from -3.90 to -0.87 mV, but vrefp_clean's decisions then crossed by 34 uV,
 which withholds the sample's figure. Each run took about 7.5 CPU minutes against 3.9.
 
+**The null now runs at reltol=1e-4 around every decision.** We compared settings on ss_cold
+sample 1 of the null bench (seed 1, commit 0d92287 cells), each a whole null and residual search,
+run by hand with signoff's own start-up file and deck. The reference ran at reltol=1e-5 trtol=1
+without bypass. Residuals after the null (mV):
+
+| Settings | vrefp_dirty | vrefp_clean | vrefn_dirty | vrefn_clean | vrefcm | CPU (s) |
+|---|---|---|---|---|---|---|
+| reltol=1e-5 trtol=1, no bypass (reference) | -0.397 | -0.268 | -0.326 | 1.097 | -1.247 | 844 |
+| reltol=1e-4 trtol=1 throughout | -0.397 | -0.324 | -0.326 | 1.089 | -1.248 | 458 |
+| reltol=1e-4 from 1 ns before each edge to 10 ns after it, 1e-3 between | -0.397 | -0.323 | -0.326 | 1.153 | -1.247 | 405 |
+| reltol=1e-3, search at 1e-4 (the earlier deck) | -0.397 | -0.267 | -0.326 | 1.110 | -1.248 | |
+
+Every setting chose the codes 15, 15, 18, 17 and 15, and every residual lies within 0.06 mV of
+the reference, which is about the width of the search's last bracket (0.05 to 0.09 mV), so the
+differences are the search's quantisation. The three 1e-4 and 1e-5 runs shared the machine, so
+their CPU times compare with each other. On sample 2 the windowed and the plain 1e-4 runs chose the
+same codes and their residuals agree within 3 uV, at 161 s against 241 s. The null bench now
+steps at reltol=1e-4 from 1 ns before each rising clock edge to 10 ns after it, which covers the
+end of tracking, the DAC kick and the regeneration of a near tie, and at 1e-3 for the rest of
+the cycle, with stop and resume in the deck's control block. The residual search runs at 1e-4
+throughout. The earlier deck agreed on these two samples, but not on tt sample 12 of the CI run of 68dec27,
+where it ended vrefp_clean at code 13 with -2.87 mV. The windowed deck (`signoff sim` decks of
+commit 03ef369, rerun by hand with seed 12) and the plain 1e-4 run both chose code 14, with
+residuals of +0.070 and -0.005 mV, and agreed within 1 uV on the other four comparators, at
+291 s against 350 s.
+
 ## Whole circuit
 
 **A 136-cycle regulation run did not finish within 30 minutes** at tt. A 30 ns copy of the deck
