@@ -287,3 +287,92 @@ the corners, and worked a lone comparator on a slow ramp in ngspice.
      - moderate
      - The rest rails sit on the coarse rails during the coarse part of the kick.
      - ``reference_current`` (``refcurrent``)
+
+Fourth review
+-------------
+
+The fourth review read the built cells, the benches, the run logs and a run of ``.ci/run`` on a
+clean clone of 0d92287 on another eight-core machine, tried the project as a new user would, and
+ran the whole circuit with mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - ``signoff/okerep.toml`` took 910 CPU minutes on the other machine (null 323, regulation
+       197, start-up 195, offset_mc 142), which no packing fits into CI's 120 minutes on eight
+       cores, before the converged null, the model, the faults and the drawn slice join.
+     - serious
+     - offset_mc leaves CI and the offset rows take their figures from the null's own samples;
+       the comparators are simplified (see the design notes, "Comparators"); the CPU of every
+       bench is added up before a bench joins.
+     - ``.ci/run`` prints each configuration's time and the CPU total; ``doc/cpu.md``
+   * - 34
+     - In a fresh clone ``make test`` stopped on "No module named pytest", because the python3
+       on the PATH was not the one that ``.ci/run`` installs python3-pytest for.
+     - minor
+     - ``tests/run_pytest.sh`` takes the first Python that has pytest and installs Debian's
+       python3-pytest (or PyPI's pytest) where none has.
+     - ``.ci/run`` calls ``make test`` with an empty HOME
+   * - 35
+     - ``doc/results.md`` named an absolute build folder of the machine that ran CI.
+     - minor
+     - The generators write the run's name (its commit) in place of a path.
+     - the first line of ``doc/results.md``, ``doc/offsets.md`` and ``doc/cpu.md``
+   * - 36
+     - Sharing the DAC's drive switches keeps about 40 of the 81 coarse-rail devices, because the
+       rest-rail window holds the reference current and the ref-side dummies the code-16 trip.
+       Kickback was judged at code 16 alone, where no DAC switch moves.
+     - serious
+     - Any comparator that keeps every comparator row is open; the design notes keep the
+       transistor count and the run costs before and after. The kick difference is the worst
+       over codes 8, 12, 16, 20 and 24.
+     - every comparator row at every corner; ``kickback_difference``
+   * - 37
+     - A null sample holds three comparator_nmos and two comparator_pmos, so the mean of
+       per-sample sigmas reads 0.89 and 0.80 of the true sigma, and the 8 mV row would pass a
+       true 10 mV on comparator_pmos.
+     - serious
+     - Each null sample prints the mean square of its raw offsets for each type, an unbiased
+       estimate of the variance, and the row holds its mean over the 16 samples (48 and 32
+       draws) to 64 mV^2.
+     - ``offset_sigma_nmos``, ``offset_sigma_pmos`` (``null``)
+   * - 38
+     - A fault aimed at model_settling reruns the whole model bench at every corner, with its
+       .noise run and its long noisy run, and a .noise run under the global KLU option could
+       void the binding figure.
+     - minor
+     - The model bench is kept short, and its .noise deck sets its own solver.
+     - ``fault-packet-polarity`` in CI
+   * - 39
+     - The locked rows read ``logic.failures``, ``logic.unknown_outputs`` and ``flow.*``; benches
+       named after the rows would leave the figures unprinted.
+     - minor
+     - One command bench named ``logic`` and one named ``flow``.
+     - ``logic_bench``, ``logic_reset``, ``flow_violations``, ``flow_slack_slow``,
+       ``flow_slack_fast``
+   * - 40
+     - The agreement bench runs a whole regulation deck at tt (about 33 CPU minutes) but was
+       priced at 20 minutes with the model.
+     - minor
+     - It is priced at one regulation run plus the model.
+     - ``doc/cpu.md``
+   * - 41
+     - In the same CI run each regulation run took 42 to 52 minutes against its 60-minute
+       time-out, and each offset_mc run held 2.6 GB, so eight at once fill a 24 GiB machine.
+     - serious
+     - offset_mc leaves CI. Every run is kept under half of its time-out and under 2 GB.
+     - ``doc/cpu.md``; the null runs hold about 0.85 GB
+   * - 42
+     - The whole circuit had never run with mismatch. Two fixed-seed samples at ss_cold at the
+       project's settings put VREFP clean 3.1 mV and 1.0 mV below target.
+     - serious
+     - ``make regulation-mismatch`` runs four fixed-seed samples at ss_cold at reltol=1e-4, each
+       nulling itself, and ``doc/regulation_mismatch.md`` records every sample.
+     - ``doc/regulation_mismatch.md``
