@@ -60,3 +60,13 @@ CROSSED ?= $(CROSSED_CORNERS)
 CROSSED_BENCHES ?= packet switches precharge resolve pairs trim
 crossed:
 	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j 2 --out build/crossed/make
+
+.PHONY: model agreement
+
+# Real-number model: its block runs, start-up and noisy run at one corner
+model:
+	signoff sim signoff/okerep.toml model --corner $(CORNER)
+
+# Model against one transistor regulation run at tt, about 35 CPU minutes
+agreement: gates
+	signoff sim signoff/okerep.toml agreement --corner tt
