@@ -38,9 +38,9 @@ NOISY_CYCLES = 100000
 NOISY_WARMUP = 200
 NOISE_SEED = 20261219
 
-# Load block run: (vd, code) of each cycle after one cycle of tracking, and the
-# offset of the dirty sources from the clean ones in benches/model_load.sp
-LOAD_CYCLES = [(0.0, 0), (0.5, 1), (-0.5, -1), (0.1, 0), (0.3, 1), (-0.3, -1), (-0.1, 0), (0.65, 1), (-0.65, -1)]
+# Load block run: one cycle of tracking, then cycles of the regulation stimulus from its first
+# cycle with load, and the offset of the dirty sources from the clean ones in benches/model_load.sp
+LOAD_CYCLES = [(0.0, 0)] + make_stimulus.codes()[18:18 + 32]
 LOAD_DIRTY_OFFSET = {"vrefp": 5e-3, "vrefn": -5e-3}
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -176,52 +176,93 @@ def integral(waves, column, low, high):
     return total
 
 
-def load_fit(charges, table, levels, common=make_stimulus.VCM):
-    """Load capacitance and the switch charge of each connection from the load block run.
-
-    A side whose plate leaves vin for a dirty reference V takes C (V - vin) + q from it. C is one
-    slope for both references with an intercept each; the clean window then takes
-    C (V_clean - V_dirty) + q_clean, and VREFcm q in each window for each side.
-    """
-    points = {"vrefp": [], "vrefn": []}
-    for (vd, code), charge in list(zip(table, charges))[1:]:
+def plate_history(table, levels, common):
+    """For every cycle after the first: the input and the previous level of each side's plate,
+    and the reference that the code connects it to (vrefp, vrefn or vrefcm)."""
+    cycles, previous = [], None
+    for vd, code in table[1:]:
+        inputs = {"p": common + vd / 2, "n": common - vd / 2}
         if code == 0:
-            continue
-        side_p, side_n = common + vd / 2, common - vd / 2
-        high_side, low_side = (side_p, side_n) if code > 0 else (side_n, side_p)
-        dirty_p = levels["vrefp"] + LOAD_DIRTY_OFFSET["vrefp"]
-        dirty_n = levels["vrefn"] + LOAD_DIRTY_OFFSET["vrefn"]
-        points["vrefp"].append((dirty_p - high_side, charge["ipd_dirty"]))
-        points["vrefn"].append((dirty_n - low_side, charge["ind_dirty"]))
-    if any(len(group) < 2 for group in points.values()):
-        raise BenchError("the load run needs two cycles of each sign")
-    numerator = denominator = 0.0
-    for group in points.values():
-        mean_x = sum(x for x, _ in group) / len(group)
-        mean_y = sum(y for _, y in group) / len(group)
-        numerator += sum((x - mean_x) * (y - mean_y) for x, y in group)
-        denominator += sum((x - mean_x) ** 2 for x, _ in group)
-    capacitance = numerator / denominator
+            targets = {"p": "vrefcm", "n": "vrefcm"}
+        else:
+            targets = {"p": "vrefp", "n": "vrefn"} if code > 0 else {"p": "vrefn", "n": "vrefp"}
+        # Track is held until the first cycle with load, so that plate starts on its input.
+        before = previous or dict(inputs)
+        cycles.append({side: (inputs[side], before[side], targets[side]) for side in inputs})
+        previous = {side: levels[targets[side]] for side in inputs}
+    return cycles
+
+
+def least_squares(rows, values):
+    """Solution of the normal equations of rows x = values, by Gaussian elimination."""
+    size = len(rows[0])
+    matrix = [[sum(row[i] * row[j] for row in rows) for j in range(size)] +
+              [sum(row[i] * value for row, value in zip(rows, values))] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda index: abs(matrix[index][column]))
+        if abs(matrix[pivot][column]) < 1e-30:
+            raise BenchError("the load run does not determine the load")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for index in range(size):
+            if index != column:
+                share = matrix[index][column] / matrix[column][column]
+                matrix[index] = [a - share * b for a, b in zip(matrix[index], matrix[column])]
+    return [matrix[index][size] / matrix[index][index] for index in range(size)]
+
+
+def load_fit(charges, table, levels, common=make_stimulus.VCM):
+    """Load capacitance, tracking residue and switch charges from the load block run.
+
+    A plate that tracks vin from its previous level p starts at vin + a (p - vin), and going to a
+    dirty reference V it takes C (V - vin) - C a (p - vin) + q over the cycle, where q is the
+    switch charge of that reference. C, C a and the two q come from one least-squares fit. The
+    clean window then takes C (V_clean - V_dirty) + q_clean, and VREFcm takes C (V - start) + q
+    for each side in each window.
+    """
+    dirty = {"vrefp": levels["vrefp"] + LOAD_DIRTY_OFFSET["vrefp"],
+             "vrefn": levels["vrefn"] + LOAD_DIRTY_OFFSET["vrefn"], "vrefcm": levels["vrefcm"]}
+    history = plate_history(table, dirty | {"vrefp": levels["vrefp"], "vrefn": levels["vrefn"]}, common)
+    rows, values = [], []
+    for cycle, charge in zip(history, charges[1:]):
+        for vin, before, target in cycle.values():
+            if target == "vrefcm":
+                continue
+            column = "ipd" if target == "vrefp" else "ind"
+            rows.append([dirty[target] - vin, -(before - vin), float(target == "vrefp"), float(target == "vrefn")])
+            values.append(charge[f"{column}_dirty"] + charge[f"{column}_clean"])
+    if len(rows) < 6 or not any(row[2] for row in rows) or not any(row[3] for row in rows):
+        raise BenchError("the load run needs three cycles of each sign")
+    solution = least_squares(rows, values)
+    capacitance, residue_charge, switch_p, switch_n = solution
+    misfit = math.sqrt(sum((sum(a * b for a, b in zip(row, solution)) - value) ** 2
+                           for row, value in zip(rows, values)) / len(rows))
     if capacitance <= 0:
         raise BenchError(f"the load run gives a load of {capacitance * 1e15:.4g} fF")
-    intercept = {name: sum(y - capacitance * x for x, y in group) / len(group) for name, group in points.items()}
+    residue = residue_charge / capacitance
+    if not -0.1 < residue < 0.9:
+        raise BenchError(f"the load run gives a tracking residue of {residue:.3g}")
 
     clean = {"vrefp": [], "vrefn": []}
     common_charge = {"dirty": [], "clean": []}
-    for (vd, code), charge in list(zip(table, charges))[1:]:
-        if code == 0:
-            common_charge["dirty"].append(charge["icm_dirty"] / 2)
+    for cycle, charge in zip(history, charges[1:]):
+        sides = list(cycle.values())
+        if sides[0][2] == "vrefcm":
+            starts = [vin + residue * (before - vin) for vin, before, _ in sides]
+            pulled = sum(capacitance * (levels["vrefcm"] - start) for start in starts)
+            common_charge["dirty"].append((charge["icm_dirty"] - pulled) / 2)
             common_charge["clean"].append(charge["icm_clean"] / 2)
             continue
         clean["vrefp"].append(charge["ipc_clean"] + capacitance * LOAD_DIRTY_OFFSET["vrefp"])
         clean["vrefn"].append(charge["inc_clean"] + capacitance * LOAD_DIRTY_OFFSET["vrefn"])
     if not common_charge["dirty"]:
         raise BenchError("the load run needs a cycle of code 0")
-    mean = lambda values: sum(values) / len(values)
+    mean = lambda numbers: sum(numbers) / len(numbers)
     return {
         "load_ff": capacitance * 1e15,
-        "load_dirty_p_fc": intercept["vrefp"] * 1e15,
-        "load_dirty_n_fc": intercept["vrefn"] * 1e15,
+        "load_track_residue": residue,
+        "load_misfit_fc": misfit * 1e15,
+        "load_dirty_p_fc": switch_p * 1e15,
+        "load_dirty_n_fc": switch_n * 1e15,
         "load_clean_p_fc": mean(clean["vrefp"]) * 1e15,
         "load_clean_n_fc": mean(clean["vrefn"]) * 1e15,
         "load_dirty_cm_fc": mean(common_charge["dirty"]) * 1e15,
@@ -353,6 +394,7 @@ def noise_run(corner, comparator):
 # Parameter file
 
 def parameters(corner, packets, precharge, comparator, load, noise):
+    load = {name: value for name, value in load.items() if name != "load_misfit_fc"}
     values = {"vdd": corner.vdd, "period_ns": corner.period * 1e9, "packet_ns": packets["packet_ns"], **load}
     for name in SLICES:
         case, kind = PACKET_CASE[name], COMPARATOR[name]
@@ -380,10 +422,11 @@ def write_parameters(path, values, corner_name):
 def block_runs(corner):
     comparator = comparator_run(corner)
     noise = noise_run(corner, comparator)
-    values = parameters(corner, packet_run(corner), precharge_run(corner), comparator, load_run(corner), noise)
+    load = load_run(corner)
+    values = parameters(corner, packet_run(corner), precharge_run(corner), comparator, load, noise)
     path = corner.folder / "okerep_model.params"
     write_parameters(path, values, os.environ.get("SIGNOFF_CORNER", "?"))
-    return path, noise
+    return path, noise | {"load_misfit_fc": load["load_misfit_fc"]}
 
 
 # Model runs
@@ -453,7 +496,7 @@ def clean_ripple(rows, first, count):
 
 
 def model_bench(corner):
-    parameter_file, noise = block_runs(corner)
+    parameter_file, extra = block_runs(corner)
     vvp = compile_model(corner.folder)
     figures = {}
 
@@ -475,7 +518,8 @@ def model_bench(corner):
     run_model(vvp, parameter_file, samples, NOISY_WARMUP + NOISY_CYCLES, ["+at_target", "+noise", f"+seed={NOISE_SEED}"])
     figures["noisy_ripple_uv"] = clean_ripple(read_samples(samples), NOISY_WARMUP, NOISY_CYCLES) * 1e6
     for case in sorted(set(NOISE_CASE.values())):
-        figures[f"noise_{case}_uv"] = noise[f"noise_{case}_uv"]
+        figures[f"noise_{case}_uv"] = extra[f"noise_{case}_uv"]
+    figures["load_misfit_fc"] = extra["load_misfit_fc"]
     return figures
 
 

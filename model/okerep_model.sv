@@ -44,7 +44,7 @@ module okerep_model #(
   real step[SLICES];
   real noise[SLICES];
   real offset[SLICES];
-  real load_capacitance;
+  real load_capacitance, track_residue;
   real load_dirty_p, load_clean_p, load_dirty_n, load_clean_n, load_dirty_cm, load_clean_cm;
   integer noise_seed;
   logic noise_on;
@@ -54,6 +54,7 @@ module okerep_model #(
   real updated[SLICES];
   logic [SLICES-1:0] precharging;
   real dac_p, dac_n;
+  logic plates_used;
   logic [1:0] level_p, level_n;
 
   localparam logic [1:0] TO_VREFP = 2'd1;
@@ -74,6 +75,7 @@ module okerep_model #(
     if ($test$plusargs("at_target"))
       for (int k = 0; k < SLICES; k++) voltage[k] = target[k];
     precharging = '0;
+    plates_used = 1'b0;
     above = '0;
     publish();
   end
@@ -163,9 +165,10 @@ module okerep_model #(
   end
 
   // MDAC load
-  // Each side's bottom plate leaves vin for the dirty replica (or VREFcm) in amp and moves on to
-  // the clean replica in fine. The plate shares charge with the reservoir in series,
-  // q = C_L C / (C_L + C) (V - plate), with the block run's switch charge on top.
+  // Each side's bottom plate tracks vin from where the last cycle left it, and keeps a share of
+  // the distance (the tracking residue) when amp begins. It then goes to the dirty replica (or
+  // VREFcm) in amp and on to the clean replica in fine, sharing charge with the reservoir in
+  // series, q = C_L C / (C_L + C) (V - plate), with the block run's switch charge on top.
   function automatic logic [1:0] side_level(logic signed [1:0] sign);
     if (sign > 0) return TO_VREFP;
     if (sign < 0) return TO_VREFN;
@@ -200,8 +203,10 @@ module okerep_model #(
   always @(posedge amp) begin
     level_p = side_level(code);
     level_n = side_level(-code);
-    dac_p = vin_p;
-    dac_n = vin_n;
+    // Track is held on vin until the first cycle with load.
+    dac_p = plates_used ? vin_p + track_residue * (dac_p - vin_p) : vin_p;
+    dac_n = plates_used ? vin_n + track_residue * (dac_n - vin_n) : vin_n;
+    plates_used = 1'b1;
     connect_dirty(dac_p, level_p);
     connect_dirty(dac_n, level_n);
     publish();
@@ -230,11 +235,12 @@ module okerep_model #(
   // Parameter file
   // One "name value" pair a line, # starts a comment. A name that is unknown, repeated or
   // missing, or a value that is not a finite number, stops the run.
-  localparam int GLOBALS = 10;
+  localparam int GLOBALS = 11;
   localparam int PER_SLICE = 10;
   string slice_name[SLICES] = '{"vrefp_dirty", "vrefp_clean", "vrefn_dirty", "vrefn_clean", "vrefcm"};
   string global_name[GLOBALS] = '{"vdd", "period_ns", "packet_ns", "load_ff", "load_dirty_p_fc",
-      "load_clean_p_fc", "load_dirty_n_fc", "load_clean_n_fc", "load_dirty_cm_fc", "load_clean_cm_fc"};
+      "load_clean_p_fc", "load_dirty_n_fc", "load_clean_n_fc", "load_dirty_cm_fc", "load_clean_cm_fc",
+      "load_track_residue"};
   string slice_prefix[PER_SLICE] = '{"target_v", "reservoir_pf", "packet_below_fc", "packet_above_fc",
       "precharge_zero_ua", "precharge_target_ua", "decision_ns", "step_mv", "noise_uv", "offset_mv"};
   logic [GLOBALS-1:0] global_seen;
@@ -251,7 +257,8 @@ module okerep_model #(
       6: load_dirty_n = value * 1.0e-3;
       7: load_clean_n = value * 1.0e-3;
       8: load_dirty_cm = value * 1.0e-3;
-      default: load_clean_cm = value * 1.0e-3;
+      9: load_clean_cm = value * 1.0e-3;
+      default: track_residue = value;
     endcase
   endtask
 
@@ -312,7 +319,8 @@ module okerep_model #(
       if (capacitance[k] <= 0.0 || target[k] <= 0.0 || step[k] <= 0.0 || noise[k] < 0.0
           || precharge_zero[k] <= precharge_target[k] || decision_ns[k] <= 0.0)
         $fatal(1, "okerep_model: %s: a figure of %s is out of range", path, slice_name[k]);
-    if (vdd <= 0.0 || period_ns <= 0.0 || packet_ns < 0.0 || load_capacitance <= 0.0)
+    if (vdd <= 0.0 || period_ns <= 0.0 || packet_ns < 0.0 || load_capacitance <= 0.0 || track_residue < -0.1
+        || track_residue >= 1.0)
       $fatal(1, "okerep_model: %s: a global figure is out of range", path);
   endtask
 

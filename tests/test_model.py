@@ -22,7 +22,7 @@ RESERVOIRS = {"vrefp_dirty": 50.0, "vrefp_clean": 200.0, "vrefn_dirty": 50.0, "v
 def known_parameters(**changes):
     values = {"vdd": VDD, "period_ns": 25.0, "packet_ns": 3.5, "load_ff": 500.0, "load_dirty_p_fc": 0.0,
               "load_clean_p_fc": 0.0, "load_dirty_n_fc": 0.0, "load_clean_n_fc": 0.0, "load_dirty_cm_fc": 0.0,
-              "load_clean_cm_fc": 0.0}
+              "load_clean_cm_fc": 0.0, "load_track_residue": 0.0}
     packets = {"vrefp_dirty": (230.0, 0.0), "vrefp_clean": (23.5, -40.0), "vrefn_dirty": (0.0, -230.0),
                "vrefn_clean": (36.0, -30.0), "vrefcm": (30.0, -36.0)}
     for name in bench.SLICES:
@@ -129,6 +129,24 @@ def test_load_code_minus_one_swaps_the_sides(harness, tmp_path):
     assert rows[0]["vrefn_dirty"] == pytest.approx(dirty_n, abs=1e-9)
 
 
+def test_tracking_residue_keeps_part_of_the_last_level(harness, tmp_path):
+    values = known_parameters(load_track_residue=0.25)
+    _, rows = run_harness(harness, tmp_path, values, "+at_target", "+load=1", "+vd=0.5", "+code=1", "+alternate",
+                          "+cycles=2")
+    # Cycle 1 swaps the sides: side n left VREFN clean at the end of cycle 0 and tracks toward 1.15 V
+    dirty_p0, plate_p = shared(1.15, 1.25, 50e-12)
+    clean_p0, plate_p = shared(plate_p, 1.25, 200e-12)
+    dirty_n0, plate_n = shared(0.65, 0.55, 50e-12)
+    clean_n0, plate_n = shared(plate_n, 0.55, 200e-12)
+    dirty_p1, _ = shared(1.15 + 0.25 * (plate_n - 1.15), dirty_p0, 50e-12)
+    dirty_n1, _ = shared(0.65 + 0.25 * (plate_p - 0.65), dirty_n0, 50e-12)
+    assert rows[0]["vrefp_dirty"] == pytest.approx(dirty_p0, abs=2e-9)
+    assert rows[1]["vrefp_dirty"] == pytest.approx(dirty_p1, abs=2e-9)
+    assert rows[1]["vrefn_dirty"] == pytest.approx(dirty_n1, abs=2e-9)
+    # The residue adds about 0.25 x 0.6 V x 0.5 pF = 75 fC to VREFP dirty
+    assert (dirty_p0 - dirty_p1) * 50e-12 - (1.25 - dirty_p0) * 50e-12 == pytest.approx(74e-15, rel=0.05)
+
+
 def test_load_code_zero_uses_vrefcm_in_both_windows(harness, tmp_path):
     values = known_parameters(load_dirty_cm_fc=5.0, load_clean_cm_fc=-2.0)
     _, rows = run_harness(harness, tmp_path, values, "+at_target", "+load=1", "+vd=0.1", "+code=0", "+cycles=1")
@@ -222,24 +240,28 @@ def test_integrated_noise_of_white_noise_is_density_over_root_two_t():
 
 
 def test_load_fit_recovers_a_known_load():
-    load, levels = 600e-15, {"vrefp": 1.25, "vrefn": 0.55}
-    intercepts = {"ipd": 30e-15, "ind": -12e-15, "ipc": 14e-15, "inc": -8e-15, "icm_dirty": 11e-15, "icm_clean": -1e-15}
-    charges = []
-    for vd, code in bench.LOAD_CYCLES:
-        side_p, side_n = 0.9 + vd / 2, 0.9 - vd / 2
-        high, low = (side_p, side_n) if code > 0 else (side_n, side_p)
-        cycle = {f"{column}_{window}": 0.0 for column in ("ipd", "ipc", "ind", "inc", "icm") for window in ("dirty", "clean")}
-        if code:
-            cycle["ipd_dirty"] = load * (1.255 - high) + intercepts["ipd"]
-            cycle["ind_dirty"] = load * (0.545 - low) + intercepts["ind"]
-            cycle["ipc_clean"] = load * (1.25 - 1.255) + intercepts["ipc"]
-            cycle["inc_clean"] = load * (0.55 - 0.545) + intercepts["inc"]
-        else:
-            cycle["icm_dirty"] = 2 * intercepts["icm_dirty"]
-            cycle["icm_clean"] = 2 * intercepts["icm_clean"]
-        charges.append(cycle)
+    load, residue, levels = 600e-15, 0.2, {"vrefp": 1.25, "vrefn": 0.55, "vrefcm": 0.9}
+    switch = {"ipd": 30e-15, "ind": -12e-15, "ipc": 14e-15, "inc": -8e-15, "icm_dirty": 11e-15, "icm_clean": -1e-15}
+    dirty = {"vrefp": 1.255, "vrefn": 0.545}
+    history = bench.plate_history(bench.LOAD_CYCLES, levels, 0.9)
+    empty = {f"{column}_{window}": 0.0 for column in ("ipd", "ipc", "ind", "inc", "icm") for window in ("dirty", "clean")}
+    charges = [dict(empty)]
+    for cycle in history:
+        charge = dict(empty)
+        for vin, before, target in cycle.values():
+            start = vin + residue * (before - vin)
+            if target == "vrefcm":
+                charge["icm_dirty"] += load * (0.9 - start) + switch["icm_dirty"]
+                charge["icm_clean"] += switch["icm_clean"]
+                continue
+            column, clean = ("ipd", "ipc") if target == "vrefp" else ("ind", "inc")
+            charge[f"{column}_dirty"] = load * (dirty[target] - start) + switch[column]
+            charge[f"{clean}_clean"] = load * (levels[target] - dirty[target]) + switch[clean]
+        charges.append(charge)
     fit = bench.load_fit(charges, bench.LOAD_CYCLES, levels)
     assert fit["load_ff"] == pytest.approx(600, rel=1e-6)
+    assert fit["load_track_residue"] == pytest.approx(0.2, rel=1e-6)
+    assert fit["load_misfit_fc"] == pytest.approx(0, abs=1e-6)
     assert fit["load_dirty_p_fc"] == pytest.approx(30, rel=1e-6)
     assert fit["load_dirty_n_fc"] == pytest.approx(-12, rel=1e-6)
     assert fit["load_clean_p_fc"] == pytest.approx(14, rel=1e-6)
@@ -247,8 +269,8 @@ def test_load_fit_recovers_a_known_load():
     assert fit["load_dirty_cm_fc"] == pytest.approx(11, rel=1e-6)
     assert fit["load_clean_cm_fc"] == pytest.approx(-1, rel=1e-6)
     # Charge that falls as the plate is further from the reference is no load
-    for cycle in charges:
-        cycle["ipd_dirty"], cycle["ind_dirty"] = -cycle["ipd_dirty"], -cycle["ind_dirty"]
+    for charge in charges:
+        charge["ipd_dirty"], charge["ind_dirty"] = -charge["ipd_dirty"], -charge["ind_dirty"]
     with pytest.raises(bench.BenchError):
         bench.load_fit(charges, bench.LOAD_CYCLES, levels)
 

@@ -34,6 +34,11 @@ module model_harness_tb;
       vin_p = 0.9 + difference / 2.0;
       vin_n = 0.9 - difference / 2.0;
       code = code_value;
+      if ($test$plusargs("alternate") && cycle % 2) begin
+        vin_p = 0.9 - difference / 2.0;
+        vin_n = 0.9 + difference / 2.0;
+        code = -code_value;
+      end
       clk = 1'b1;
       #(0.5 * period) clk = 1'b0;
       if (load) begin
