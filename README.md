@@ -73,8 +73,10 @@ What is open, with its figures, is in `signoff/pending`:
   now bounds it as the trim deck does. Neither change has had a whole CI run.
 - CPU: `signoff/okerep.toml` took 634.3 CPU minutes and 83 minutes on eight cores, against the
   budget of 400 (the goal is 200). The regulation and start-up runs are now the largest part.
-- The real-number model, the controller's bench and flow, the drawn slice and the planted faults
-  are not built yet.
+- The real-number model (model/okerep_model.sv) and its two benches, `model` and `agreement`,
+  have not had a CI run yet; their figures from single runs are in doc/design_notes.md
+  ("Model"). The controller's bench and flow, the drawn slice and three of the four planted
+  faults are not built yet.
 
 ## Use
 
@@ -91,6 +93,13 @@ The comparator offsets with mismatch, 16 fixed-seed samples at one corner, as CI
 tt, ss_cold and ss_hot:
 
     make null CORNER=ss_cold
+
+The real-number model at one corner (its block decks, start-up from 0 V and noisy run, about
+2.5 CPU minutes), and its agreement with one transistor regulation run at tt (about 35 CPU
+minutes):
+
+    make model CORNER=ff_cold
+    make agreement
 
 The block benches at the crossed corners, outside CI (results in
 [doc/crossed_corners.md](doc/crossed_corners.md)):
@@ -138,6 +147,7 @@ each configuration, prints the wall time and CPU minutes of each run and their t
 | rtl/ | the offset-null controller, its Yosys script and the writer of its XSPICE gate netlist |
 | benches/ | ngspice decks run by signoff |
 | measure/ | figures computed from the decks' waveforms |
-| tests/ | tests of the measurement, the stimulus and the controller; `tests/cases/` holds the generated MDAC stimulus |
+| model/ | the real-number model of the five slices, its testbench around the controller, and the script of the model and agreement benches |
+| tests/ | tests of the measurement, the stimulus, the controller and the model; `tests/cases/` holds the generated MDAC stimulus, `tests/faults/` the planted faults |
 | doc/ | datasheet, design notes, the design review, the crossed corners, and the results and offset tables with their generators |
 | signoff/ | the configuration, the locked limits and the open list |

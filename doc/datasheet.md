@@ -33,7 +33,7 @@ either way and dither by about half a packet.
 C_P and C_M of the clean cell differ on purpose. At tt, VDD equals VREFP plus VREFN, and equal
 capacitors would make the VREFP and VREFN loops move equal packets and lock in step.
 
-## Start-up
+## Start-up sequence
 
 Reset holds `nulling` high, with no clock needed, so every precharge latch is clear. After reset
 the controller runs the five offset searches side by side, 16 cycles of three votes per bit.
@@ -42,9 +42,20 @@ precharge of every slice that reads below, and releases the loops. Each precharg
 on its slice's first `above`. `ready` comes once every slice has read above, and every clean
 slice has also read below after that, so it is never reported during the clean overshoot.
 
-The start-up bench follows the reservoirs from 0 V until each has crossed its target and
-peaked, about 2.5 us in; `ready` comes later, once the clean overshoot is walked back, and its
-time will be taken from the real-number model.
+| Step | At 40 MS/s, from 0 V | From |
+|---|---|---|
+| Null, after reset falls | 16 falling edges, 0.38 us | controller |
+| Arming decision and release | 1 cycle | controller |
+| Each reservoir crosses its target | 0.64 to 1.60 us after the null | start-up bench, transistors (CI run of 68dec27) |
+| Overshoot past the target | 12 to 30 mV | start-up bench, transistors (CI run of 68dec27) |
+| `ready` | 1.85 to 3.90 us after the null | model bench, four corners (commit b8b6f58) |
+
+**`ready` comes at most 6 us after the null ends.** The model gives 1.85 us at tt, 2.10 us at
+ss_cold, 2.35 us at ss_hot and 3.90 us at ff_cold, where the precharge is fastest and the
+clean overshoot takes longest to walk back, and the 6 us limit leaves 2.1 us over the worst
+corner. The transistor start-up bench ends once every reservoir has crossed and peaked, so the
+ready time comes from the model alone, whose packets, precharge currents and comparator timing
+are taken from block runs at each corner. The project's row `model_ready` holds it.
 
 The clock must stay at 40 MS/s until `ready`. Precharge is stopped by a decision per cycle, so
 a slower clock during start-up lets the reservoirs overshoot by hundreds of mV. After `ready`
@@ -121,6 +132,7 @@ packet, and a decision that comes after the clock has fallen starts none.
 
 Every figure comes from the schematic with estimated wire loads, and the VREFP clean slice is
 not drawn yet. The null's codes are not yet from converged decisions, so the residual after the
-null misses its 2 mV row in 8 of the 48 samples. The real-number model, the controller's flow
-and its bench around the model are not built yet. `signoff/pending` lists each of these with its
-figure.
+null misses its 2 mV row in 8 of the 48 samples. The controller's flow and its bench around the
+model are not built yet. `signoff/pending` lists each of these with its figure. The ready time
+above comes from the real-number model, whose MDAC load fit is poor at ss_cold
+(doc/design_notes.md, "Model").

@@ -857,3 +857,130 @@ ready gate since commit dbfeceb; the hot fast crossings have not been rerun.
 100 mV row. The kit's sf corner moves the pfet_01v8_lvt threshold by 149 mV (37 mV for the
 standard pfet), so the pair's threshold is 0.70 V, and the bench's sampling moment comes 255 ps
 after eval (399 ps at ss_cold), when the common source is at 1.31 V. Not fixed.
+
+## Model
+
+model/okerep_model.sv is a timed real-number model of the five slices, and
+model/okerep_model_tb.sv runs it in Icarus (`iverilog -g2012`) around rtl/okerep_control.sv
+itself, on the MDAC stimulus of the transistor benches (tests/cases/mdac_stimulus.txt, with
+the same clock, windows and reset release as tests/cases/make_stimulus.py). Every number the
+model uses comes from a parameter file, which model/model_bench.py writes from short block
+decks run through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at the bench's own corner. A name
+that is missing, unknown or given twice, or a value that is not a number, stops the model.
+
+### What the model computes
+
+Each slice holds one voltage V on its reservoir capacitance C. The rest is one block per
+effect:
+
+- **Comparator.** At each rising edge the slice reads above when V - V_target + offset + noise
+  is above its trip, (k - 16) steps for trim code k. During the null the input difference is
+  zero (the sense input sits on the reference) and the trip is half a step lower. `above`
+  changes one decision time after the edge. The noise is a Gaussian draw per decision from a
+  fixed seed, and only the noisy run turns it on.
+- **Packet.** A packet lands one packet time after the decision, only while `run` is high and
+  only if the decision came before the clock fell, as the phase generator does. The block run
+  gives the signed charge q_t that each cell moves into a reservoir at its target for each
+  decision. A positive q_t is a pump in, q = C_P (2 VDD - V) with C_P = q_t / (2 VDD - V_target),
+  and a negative one a pump out, q = -C_M (VDD + V) with C_M = -q_t / (VDD + V_target). At tt
+  packet_cell moves +23.7 fC into 1.25 V on a below decision, so C_P is 10.1 fF and a packet
+  into an empty reservoir is 36.3 fC, 0.18 mV on the 202 pF of VREFP clean.
+- **Precharge.** The switch and res_high_po are a conductance g toward an open level V_open,
+  i = g (V_open - V), fitted to the currents at 0 V and at the target. Between events V follows
+  the exact exponential with tau = C / g. The latch sets on `arm` and clears on the slice's own
+  `above` or on `nulling`, and clear wins.
+- **MDAC load.** At the start of amp each side's bottom plate stands at vin plus a tracking
+  residue a times the distance from the level it held at the end of the last cycle. The code
+  sends it to the dirty replica (or VREFcm) in amp and on to the clean replica in fine. Each
+  move shares charge with the reservoir through the series capacitance C_L C / (C_L + C), and
+  each connection adds the fixed switch charge of its reference. For example, at tt a code of
+  +1 with vd = 0.5 V takes 0.61 pF x 0.10 V + 14.6 fC = 79 fC from VREFP dirty.
+- **Controller.** okerep_control runs on the falling edge as in the circuit: the null, the
+  arming decision eight codes lower, the release and `ready`.
+
+### Where the parameters come from
+
+| Parameter | Block deck | What it is |
+|---|---|---|
+| packet charge, each decision (`packet_below_fc_*`, `packet_above_fc_*`) | benches/model_packets.sp | charge of the first packet of packet_cell at 1.25, 0.55 and 0.9 V and of packet_source and packet_sink at their targets, into 20 pF, with above held low and held high; each cell has its own phase_generator |
+| packet time (`packet_ns`) | benches/model_packets.sp | ready to connect falling |
+| reservoir capacitance (`reservoir_pf_*`) | benches/model_precharge.sp | 20 pC into each reservoir over the voltage it makes |
+| precharge current (`precharge_zero_ua_*`, `precharge_target_ua_*`) | benches/model_precharge.sp | current of each slice's precharge cell into a node held at 0 V and at the target |
+| decision time (`decision_ns_*`) | benches/model_comparator.sp | clock edge to a full-swing `above` at 1 mV of either sign, the slower sign, each comparator type |
+| trim step (`step_mv_*`) | benches/model_comparator.sp | gate difference after the DAC kick at code 0 less that at code 31, over 31 |
+| comparator noise (`noise_uv_*`) | noise deck written by model/model_bench.py | see below |
+| load (`load_ff`, `load_track_residue`, `load_*_fc`) | benches/model_load.sp | charge from stiff reference sources over 32 cycles of the regulation stimulus, fitted by least squares |
+
+The trim step from the gate difference is a cheap stand-in for the trim bench's trip search.
+At tt it gives 2.92 mV (comparator_nmos) and 2.79 mV (comparator_pmos), against the trim
+bench's 2.83 to 2.92 mV. The offset of every comparator is zero in the parameter file, because
+the model bench runs the nominal circuit. The code-16 trip that comparator_pmos keeps without
+mismatch (about -0.7 mV at tt) is not in the model, so the model's VREFN clean mean sits about
+that much above the transistor one. Kickback and the reference-input droop are not modelled.
+
+**Comparator noise is an estimate from .noise.** ngspice devices are silent in a transient, so
+the noise deck takes the tail, input pair and di resets of each comparator from the netlist
+that signoff wrote, holds the tail on and the di nodes at 3/4 VDD (comparator_nmos) or 1/4 VDD
+(comparator_pmos), where the pair integrates, and reads the input-referred density of the
+difference of the two drain currents (sparse solver, because KLU breaks .noise). An
+integrating first stage weights that density with sinc^2(pi f T), where T is the time from eval
+to a di node at VDD/2 in the comparator deck (0.21 ns for comparator_nmos and 0.56 ns for
+comparator_pmos at tt). That gives 375 uV rms for comparator_nmos at 1.25 V, 475 uV at 0.9 V
+and 235 uV for comparator_pmos at 0.55 V at tt. The model draws each decision's noise
+independently, so the flicker part is treated as white, and the kT/C of the sampling
+capacitors (about 90 uV differential on 1.1 pF a side) is not included.
+
+**The load fit fails at ss_cold.** The fit follows the transistor charge within 0.15 to 1.2 fC
+rms at tt, ss_hot and ff_cold, but leaves 25.5 fC rms at ss_cold. At 1.62 V and -40 C the
+bench's MDAC track switches (benches/environment.inc) leave a plate that must rise toward a vin
+near 1 V up to 0.22 V short of it, and how far short depends on where it started. A
+least-squares fit with one residue then gives 1.0 pF in place of the 0.65 pF that the other
+corners see, and switch charges of the wrong sign. The model bench prints `load_misfit_fc` at
+every corner, so the size of this error stays in view. The regulation bench at ss_cold carries
+the same slow tracking, so its VREFP dirty reservoir can take more than 300 fC in a cycle,
+more than one 227 fC dirty packet.
+
+### Figures
+
+`signoff sim signoff/okerep.toml model --corner C` at commit b8b6f58, one corner at a time with
+one transistor run beside it on the machine. CPU is user plus system of the signoff process.
+
+| Corner | settle_error_mv | ready_us | noisy_ripple_uv | noise nmos at VREFP, VREFcm, pmos (uV) | load_misfit_fc | CPU (min) |
+|---|---|---|---|---|---|---|
+| tt | 0.70 | 1.85 | 274 | 375, 475, 235 | 0.15 | 2.6 |
+| ss_cold | 0.84 | 2.10 | 243 | 292, 382, 181 | 25.5 | 2.3 |
+| ss_hot | 0.26 | 2.35 | 278 | 399, 496, 257 | 1.2 | 2.1 |
+| ff_cold | 1.22 | 3.90 | 263 | 333, 430, 204 | 0.19 | 2.3 |
+
+The settling figure is the largest distance of a replica's mean over 32 cycles, from 40 us
+after the null ends, from its mean over the last 32 cycles of a 121 us run. ready comes latest
+at ff_cold, where the precharge is fastest and the clean overshoot takes longest to walk back.
+The noisy ripple is the rms of VREFP clean minus VREFN clean over 10^5 cycles after 200 cycles
+of warm-up, from the targets, with the noise above. It is an estimate, since the noise is.
+
+With tests/faults/packet_polarity.patch applied to a copy (`patch -p1`), the packet deck gives
+packet_cell a negative charge for a below decision, the clean loops run away from their targets
+until the load balances them (VREFP clean near 1.277 V), and the model bench at tt gives
+settle_error_mv = 9.65 against the 3 mV limit and no ready (commit b8b6f58, 1.5 CPU minutes).
+
+### Failures met while building it
+
+**The trims of the comparator deck came one cycle late.** The copies took their codes from
+`second`, the inverse of `first`, which is high before 15 ns, so the first cycle ran at code 16
+and the second at code 31 or 0, and the parked decision was the wrong one. The copies that park
+at code 31 take `first`, as in the resolve deck.
+
+**The command bench's netlist held no kit inverters.** A command bench gets only the cells in
+its `cell` list, so the decks stopped on an unknown sky130_fd_sc_hd__inv_2. The inverters the
+decks use are listed with the blocks.
+
+**wrdata after a noise analysis found no spectrum.** Each `noise` command leaves the spectrum
+plot and then a plot of its totals, which is current. The deck selects the spectrum plot
+(noise1, noise3, noise5) before writing it.
+
+**The first load fit double-counted the dirty switch charge.** The dirty switch turns off after
+amp falls, inside the clean window, and gives back about 22 fC to VREFP dirty at tt. The first
+fit took only the amp window, and so it gave 36.6 fC of switch charge in place of 14.6 fC. The
+dirty sources are now summed over the whole cycle. The first fit also used eight hand-picked
+cycles, where the slow tracking at ss_cold gave a load of 1.29 pF. The fit now uses 32 cycles of
+the regulation stimulus and a tracking residue, and prints its misfit.
