@@ -62,13 +62,13 @@ First review
      - The dirty sawtooth makes a single-sample settling figure a coin toss.
      - serious
      - The model's settling figure is taken on 32-cycle means.
-     - ``model_settling`` (pending with the model)
+     - ``model_settling`` on the ``model`` bench at every corner
    * - 8
      - With C_P = C_M the VREFP and VREFN clean loops lock in step at tt, and the
        differential ripple depends on the start state.
      - serious
      - C_P = 10 fF and C_M = 12.5 fF in packet_cell.
-     - ``packet`` charges; ``model_agreement`` (pending with the model)
+     - ``packet`` charges; ``model_agreement`` on the ``agreement`` bench at tt
    * - 9
      - The CI budget was short by about 40%.
      - minor
@@ -170,7 +170,7 @@ the corners, and worked a lone comparator on a slow ramp in ngspice.
      - The deck ends at 2.5 us, once every reservoir has crossed and peaked, and the
        figure script fails if a reservoir still rises in the last 100 ns. Ready is timed
        on the model.
-     - ``startup`` rows at every corner
+     - ``startup`` rows at every corner; ``model_ready`` on the ``model`` bench
    * - 19
      - The CPU total of CI fails a small machine: about 540 CPU minutes, 68 minutes on
        eight cores and far more on two.

@@ -70,10 +70,10 @@ class Corner:
 
 # ngspice
 
-def deck_text(body, corner, title=None):
+def deck_text(body, corner):
     """A deck from a body whose first line is its title: header, cells, then the body."""
     lines = body.split("\n")
-    text = "\n".join([title or lines[0], f".include {corner.header}", f".include {corner.netlist}", *lines[1:]])
+    text = "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}", *lines[1:]])
     return text.replace("$ROOT", str(ROOT)).replace("$RUN", str(corner.folder))
 
 
@@ -369,19 +369,10 @@ def integrated_noise(points, integration):
 
 def noise_run(corner, comparator):
     text, cases = noise_deck(corner)
-    deck = corner.folder / "noise.sp"
-    log = corner.folder / "noise.log"
-    deck.write_text(text)
-    (corner.folder / ".spiceinit").write_text(SPICEINIT)
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=output,
-                                stderr=subprocess.STDOUT, check=False)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice stopped with status {result.returncode} on {deck}; see {log}")
-    printed = log.read_text(errors="replace")
-    check_log(printed, deck)
-    if "klu" in printed.lower() and "sparse" not in printed.lower():
-        raise BenchError(f"{deck} did not run the sparse solver; see {log}")
+    ngspice("noise", text, corner, [])
+    printed = (corner.folder / "noise.log").read_text(errors="replace").lower()
+    if "using sparse" not in printed:
+        raise BenchError(f"{corner.folder / 'noise.sp'} did not run the sparse solver")
     figures = {}
     for case, (kind, _, _) in cases.items():
         integration = comparator[f"integration_{kind}_ns"] * 1e-9

@@ -311,3 +311,20 @@ def test_read_samples_fails_on_garbled_rows(tmp_path):
     path.write_text("")
     with pytest.raises(bench.BenchError):
         bench.read_samples(path)
+
+
+def test_bench_fails_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main(["model"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_integrated_noise_needs_a_spectrum(tmp_path):
+    path = tmp_path / "noise.data"
+    path.write_text(" 1e3 1e-8\n 1e4 x\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_spectrum(path)
+    path.write_text("".join(f" {10 ** (3 + index / 10):.6e} 1e-8\n" for index in range(5)))
+    with pytest.raises(bench.BenchError):
+        bench.read_spectrum(path)
