@@ -4,7 +4,7 @@ Precharge current at 0 V and at the target, and reservoir capacitance, for each 
 vsup vdd 0 {vdd}
 vbench vddb 0 {vdd}
 
-* arm for the first 5 ns, then idle; above and nulling stay low
+* arm from 1 to 5 ns, with above and nulling low
 varm arm_src 0 pulse({vdd} 0 1n 0.2n 0.2n 4n 1u)
 xarm arm_src 0 0 vddb vddb arm sky130_fd_sc_hd__inv_2
 vidle idle_src 0 {vdd}

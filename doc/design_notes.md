@@ -894,7 +894,7 @@ effect:
   sends it to the dirty replica (or VREFcm) in amp and on to the clean replica in fine. Each
   move shares charge with the reservoir through the series capacitance C_L C / (C_L + C), and
   each connection adds the fixed switch charge of its reference. For example, at tt a code of
-  +1 with vd = 0.5 V takes 0.61 pF x 0.10 V + 14.6 fC = 79 fC from VREFP dirty.
+  +1 with vd = 0.5 V takes 0.61 pF x 0.10 V + 14.6 fC = 75 fC from VREFP dirty.
 - **Controller.** okerep_control runs on the falling edge as in the circuit: the null, the
   arming decision eight codes lower, the release and `ready`.
 
@@ -914,9 +914,9 @@ effect:
 The trim step from the gate difference is a cheap stand-in for the trim bench's trip search.
 At tt it gives 2.92 mV (comparator_nmos) and 2.79 mV (comparator_pmos), against the trim
 bench's 2.83 to 2.92 mV. The offset of every comparator is zero in the parameter file, because
-the model bench runs the nominal circuit. The code-16 trip that comparator_pmos keeps without
-mismatch (about -0.7 mV at tt) is not in the model, so the model's VREFN clean mean sits about
-that much above the transistor one. Kickback and the reference-input droop are not modelled.
+the model bench runs the nominal circuit, and the code-16 trip without mismatch (within 0.07 mV
+at every corner in the trim bench of the CI run of 68dec27) is left out. Kickback and the
+reference-input droop are not modelled.
 
 **Comparator noise is an estimate from .noise.** ngspice devices are silent in a transient, so
 the noise deck takes the tail, input pair and di resets of each comparator from the netlist
@@ -934,11 +934,11 @@ capacitors (about 90 uV differential on 1.1 pF a side) is not included.
 rms at tt, ss_hot and ff_cold, but leaves 25.5 fC rms at ss_cold. At 1.62 V and -40 C the
 bench's MDAC track switches (benches/environment.inc) leave a plate that must rise toward a vin
 near 1 V up to 0.22 V short of it, and how far short depends on where it started. A
-least-squares fit with one residue then gives 1.0 pF in place of the 0.65 pF that the other
-corners see, and switch charges of the wrong sign. The model bench prints `load_misfit_fc` at
+least-squares fit with one residue then gives 1.0 pF in place of the 0.55 to 0.69 pF of the
+other corners, and switch charges of the wrong sign. The model bench prints `load_misfit_fc` at
 every corner, so the size of this error stays in view. The regulation bench at ss_cold carries
-the same slow tracking, so its VREFP dirty reservoir can take more than 300 fC in a cycle,
-more than one 227 fC dirty packet.
+the same slow tracking. In the load block run VREFP dirty gave about 300 fC in one cycle
+(vd = -0.3 V after a code of +1), more than one 227 fC dirty packet.
 
 ### Figures
 
@@ -961,7 +961,8 @@ of warm-up, from the targets, with the noise above. It is an estimate, since the
 With tests/faults/packet_polarity.patch applied to a copy (`patch -p1`), the packet deck gives
 packet_cell a negative charge for a below decision, the clean loops run away from their targets
 until the load balances them (VREFP clean near 1.277 V), and the model bench at tt gives
-settle_error_mv = 9.65 against the 3 mV limit and no ready (commit b8b6f58, 1.5 CPU minutes).
+settle_error_mv = 9.65 against the 3 mV limit and no ready (commit b8b6f58, 1.5 CPU minutes),
+and 8.77 mV at ss_cold (1.2 CPU minutes).
 
 ### Failures met while building it
 
