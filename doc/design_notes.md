@@ -964,6 +964,24 @@ until the load balances them (VREFP clean near 1.277 V), and the model bench at 
 settle_error_mv = 9.65 against the 3 mV limit and no ready (commit b8b6f58, 1.5 CPU minutes),
 and 8.77 mV at ss_cold (1.2 CPU minutes).
 
+### Agreement with the transistors
+
+`signoff sim signoff/okerep.toml agreement --corner tt` runs the block decks, then the model on
+the regulation profile (reservoirs at their targets, the same 130 cycles of stimulus, noise off),
+then benches/regulation.sp on the same circuit and stimulus. Both ripples are the rms about its
+mean of VREFP clean minus VREFN clean at 24.9 ns in cycles 34 to 129, the transistor one from
+measure/okerep_figures.py as in the regulation bench.
+
+| Commit | Model (uV) | Transistors (uV) | ripple_error_pct | CPU (min) |
+|---|---|---|---|---|
+| 956ccdf, first load fit | 143.8 | 167.6 | 14.2 | 39.8 |
+| fe961e2 | 151.1 | 167.6 | 9.8 | 25.9 |
+
+The first run shared the machine with the four model corners and the second ran alone, which
+is most of the difference in CPU. Replica by replica at fe961e2, the model gives 102, 98 and
+211 uV rms for VREFP clean, VREFN clean and VREFcm against 116, 98 and 224 uV on the
+transistors, and mean errors of -0.10, +0.04 and -0.09 mV against -0.10, -0.01 and -0.11 mV.
+
 ### Failures met while building it
 
 **The trims of the comparator deck came one cycle late.** The copies took their codes from
