@@ -938,7 +938,7 @@ least-squares fit with one residue then gives 1.0 pF in place of the 0.55 to 0.6
 other corners, and switch charges of the wrong sign. The model bench prints `load_misfit_fc` at
 every corner, so the size of this error stays in view. The regulation bench at ss_cold carries
 the same slow tracking. In the load block run VREFP dirty gave about 300 fC in one cycle
-(vd = -0.3 V after a code of +1), more than one 227 fC dirty packet.
+(vd = -0.3 V after a cycle of code +1), more than one 227 fC dirty packet.
 
 ### Figures
 
