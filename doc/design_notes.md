@@ -942,8 +942,8 @@ the same slow tracking. In the load block run VREFP dirty gave about 300 fC in o
 
 ### Figures
 
-`signoff sim signoff/okerep.toml model --corner C` at commit b8b6f58, one corner at a time with
-one transistor run beside it on the machine. CPU is user plus system of the signoff process.
+`signoff sim signoff/okerep.toml model --corner C` at commit b8b6f58, one corner at a time on a
+machine shared with other runs. CPU is user plus system of the signoff process.
 
 | Corner | settle_error_mv | ready_us | noisy_ripple_uv | noise nmos at VREFP, VREFcm, pmos (uV) | load_misfit_fc | CPU (min) |
 |---|---|---|---|---|---|---|
@@ -977,8 +977,8 @@ measure/okerep_figures.py as in the regulation bench.
 | 956ccdf, first load fit | 143.8 | 167.6 | 14.2 | 39.8 |
 | fe961e2 | 151.1 | 167.6 | 9.8 | 25.9 |
 
-The first run shared the machine with the four model corners and the second ran alone, which
-is most of the difference in CPU. Replica by replica at fe961e2, the model gives 102, 98 and
+Both ran on a machine shared with other runs, the first also beside the four model corners,
+so their CPU differs by the load. Replica by replica at fe961e2, the model gives 102, 98 and
 211 uV rms for VREFP clean, VREFN clean and VREFcm against 116, 98 and 224 uV on the
 transistors, and mean errors of -0.10, +0.04 and -0.09 mV against -0.10, -0.01 and -0.11 mV.
 
