@@ -85,3 +85,13 @@ logic-bench:
 
 flow:
 	NUM_CORES=2 flow/okerep_control/run_flow.sh
+
+.PHONY: model agreement
+
+# Real-number model: its block runs, start-up and noisy run at one corner
+model:
+	signoff sim signoff/okerep.toml model --corner $(CORNER)
+
+# Model against one transistor regulation run at tt, about 35 CPU minutes
+agreement: gates
+	signoff sim signoff/okerep.toml agreement --corner tt
