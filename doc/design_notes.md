@@ -248,8 +248,10 @@ comparator_nmos at 1.25 V).
 
 **comparator_pmos keeps about -0.7 mV at code 16.** Without mismatch its trip sits that far from
 zero (`trim`, tt), so a 1 mV input of that sign found no decision in `resolve` at ff_cold. The
-null removes it within half a step, which is why VREFN clean sits 0.9 mV low in `regulation` at
-tt. The cause in the input network or latch is not found yet.
+null removes it within half a step, which is why VREFN clean sat 0.9 mV low in `regulation` at
+tt in the first cut. The ref-side dummy holds later brought the code-16 trip within 0.07 mV
+(trip_code16), and the regulation run at tt of the model's agreement bench (commit fe961e2) puts
+VREFN clean at -0.01 mV.
 
 **Trim bench edge cases.** A fixed search window missed the comparator_pmos code-0 trip, because
 its -0.7 mV code-16 trip moves the window, and the first decision after the operating point can
