@@ -13,10 +13,10 @@ xtk1n track clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xtk2n track eval vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast fall, sets the sampling instant
 xtbp trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
 xtbn trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xkk1p kickb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives kick_down and the slow stage
-xkk2p kickb trackb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives kick_down and the slow stage
-xkk1n kickb clk kk vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives kick_down and the slow stage
-xkk2n kk trackb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives kick_down and the slow stage
+xkk1p kickb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives kick, kick_down and the eval stage
+xkk2p kickb trackb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives kick, kick_down and the eval stage
+xkk1n kickb clk kk vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives kick, kick_down and the eval stage
+xkk2n kk trackb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives kick, kick_down and the eval stage
 xkip kick kickb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ drives kick_up_b and the half-step plate
 xkin kick kickb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ drives kick_up_b and the half-step plate
 xlbp eval kickb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.2 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ long channel, lets the plates settle before eval
@@ -55,185 +55,67 @@ xtsrn in_r track gate_r vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.
 xcss gate_s vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36 m=203  $ 1.1 pF gate total sets the step near 2.9 mV
 xcsr gate_r vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36 m=203  $ 1.1 pF gate total sets the step near 2.9 mV
 
-* shared DAC phases
-* Codes 0 to 15 lift (16 - k) units of the sense gate during the kick,
-* codes 16 to 31 drop (k - 16) other units, so code 16 moves nothing. Every
-* plate rests at the same level whatever the code, so a trim change puts no
-* charge on the pins.
+* DAC rails
+* In regulation the plates take all their charge from the coarse rails (the
+* dirty reservoirs), so dach and dacl carry only the half-step plate and
+* leakage. While nulling the coarse rails may still sit at 0 V, so the rails
+* move to dach and dacl. The rails are static, so no timing net is needed.
+xrhc rail_high nulling coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ static, carries the lift of up to 16 units
+xrhd rail_high nullb dach vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xrhc, while nulling
+xrlc rail_low nullb coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ static, carries the drop of up to 15 units, lvt at 0.55 V
+xrld rail_low nulling dacl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xrlc, while nulling
+
+* kick steering
+* Codes 0 to 15 lift (16 - k) units of the sense gate during the kick and
+* codes 17 to 31 drop (k - 16) other units. At code 16 kick_down still
+* toggles, but every drop plate is held by its trim PMOS, so nothing moves.
+* Every plate rests at the same level whatever the code, so a trim change
+* puts no charge on the pins.
 xt4bp t4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
 xt4bn t4b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-* drop enable, above code 16 only
-* At code 16 no DAC switch toggles, so no switch charge reaches the pins.
-xdnap down_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static decode
-xdn3p dn_a trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static decode
-xdn2p dn_b trim2 dn_a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static decode
-xdn1p dn_c trim1 dn_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static decode
-xdn0p down_b trim0 dn_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static decode
-xdnan down_b trim4 dn_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xdn3n dn_d trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xdn2n dn_d trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xdn1n dn_d trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xdn0n dn_d trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xku1p kick_up_b kick vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the lift switch and five rest gates
+xku2p kick_up_b t4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the lift switch and five rest gates
+xku1n kick_up_b kick kua vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series pair, fast fall starts the lift
+xku2n kua t4b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series pair, fast fall starts the lift
+xkd1p kdp kickb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair, fast rise starts the drop
+xkd2p kick_down t4b kdp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair, fast rise starts the drop
+xkd1n kick_down kickb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the drop switch and four rest gates
+xkd2n kick_down t4b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the drop switch and four rest gates
 
-* rest gates
-* They follow clk or kick, whichever is later to fall, so a plate's lift or
-* drop path is off before its rest path opens, and the rest path is off before
-* track opens.
-xckap ck1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pair
-xckbp ckn kick ck1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pair
-xckan ckn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xckbn ckn kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xckip ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
-xckin ck ckn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xkuap kick_up_b t4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the rest gates of the lifted plates
-xkubp kick_up_b ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the rest gates of the lifted plates
-xkuan kick_up_b t4b kua vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, drives the rest gates of the lifted plates
-xkubn kua ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, drives the rest gates of the lifted plates
-xkdap kda down_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair, drives the rest gates of the dropped plates
-xkdbp kick_down ckn kda vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair, drives the rest gates of the dropped plates
-xkdan kick_down down_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ slow fall, so the plates return after the rest rail has moved to its coarse rail
-xkdbn kick_down ckn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ slow fall, so the plates return after the rest rail has moved to its coarse rail
+* lift plates
+* upx is the sign unit's plate and also the common source of the other lift
+* groups, so a single switch lifts them all.
+xlift upx kick_up_b rail_high vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ shared by 16 units, twice the 8-unit trim PMOS
+xuxn upx kick_up_b rail_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xu3tp up3 trim3 upx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, in series with the lift switch
+xu3an up3 trim3 rail_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 units, holds a plate that does not lift
+xu3bn up3 kick_up_b rail_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 units
+xu2tp up2 trim2 upx vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units
+xu2an up2 trim2 rail_low vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ scaled to its 4 units
+xu2bn up2 kick_up_b rail_low vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ scaled to its 4 units
+xu1tp up1 trim1 upx vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units
+xu1an up1 trim1 rail_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xu1bn up1 kick_up_b rail_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xu0tp up0 trim0 upx vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
+xu0an up0 trim0 rail_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xu0bn up0 kick_up_b rail_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 
-* coarse and fine windows
-* The plates take their charge from the coarse rails (vrefp_dirty and
-* vrefn_dirty at the top) first and finish on dach and dacl, so the pins carry
-* only the remainder. slow falls a few hundred ps ahead of eval and ends the
-* coarse part of the kick. It rises slowly after the kick, which holds the
-* rest window open. The coarse and fine rails are within a few mV in
-* regulation, so the short overlap of coarse and fine costs nothing. While
-* nulling the coarse rails may sit at 0 V, so only the fine path is used.
-xslp slow kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel, sets the rest window
-xsln slow kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel, sets the coarse window
-xfnap fine slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
-xfnbp fine nullb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
-xfnan fine slow fn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair
-xfnbn fn nullb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair
-xcrp coarse fine vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
-xcrn coarse fine vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-
-* lift gates, coarse then fine
-xcut4p cu_b t4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives five lift gates
-xcukip cu_b kick vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives five lift gates
-xcucop cu_b coarse vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives five lift gates
-xcu1n cu_b t4b cu1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series stack, drives five lift gates
-xcu2n cu1 kick cu2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series stack, drives five lift gates
-xcu3n cu2 coarse vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series stack, drives five lift gates
-xfut4p fu_b t4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives five lift gates
-xfukip fu_b kick vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives five lift gates
-xfufip fu_b fine vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives five lift gates
-xfu1n fu_b t4b fu1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series stack, drives five lift gates
-xfu2n fu1 kick fu2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series stack, drives five lift gates
-xfu3n fu2 fine vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series stack, drives five lift gates
-
-* drop gates, coarse then fine
-xcd1p cd1 down_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series stack, drives four drop gates
-xcd2p cd2 kickb cd1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series stack, drives four drop gates
-xcd3p cd fine cd2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series stack, drives four drop gates
-xcddon cd down_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four drop gates
-xcdkin cd kickb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four drop gates
-xcdfin cd fine vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four drop gates
-xfd1p fd1 down_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series stack, drives four drop gates
-xfd2p fd2 kickb fd1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series stack, drives four drop gates
-xfd3p fd coarse fd2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series stack, drives four drop gates
-xfddon fd down_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four drop gates
-xfdkin fd kickb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four drop gates
-xfdcon fd coarse vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four drop gates
-
-* rest rail windows
-* Lifted plates fall back onto rest_low and dropped ones rise back onto
-* rest_high. Each rest rail sits on its coarse rail in the coarse part of the
-* return and again in the coarse part of the kick, and on dacl or dach for the
-* rest of the cycle. The kick window is there because the plates' rest
-* switches open at the rising edge and drop their channel charge on the rest
-* rail, which dach and dacl used to take. The fine rail switches are small and
-* the coarse ones turn off slowly, so little of their own charge reaches the
-* pins.
-xwcbp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
-xwcbn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-
-* window_b, low for clk low with fine or clk high with coarse
-xwa1p wa clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
-xwa2p wa fine vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
-xwa3p window_b clk wa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
-xwa4p window_b coarse wa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
-xwa1n window_b clkb wa1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
-xwa2n wa1 fine vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
-xwa3n window_b clk wa2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
-xwa4n wa2 coarse vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, doubled
-
-* rest_low
-xwl1p ru1 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
-xwl2p ru2 window_b ru1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
-xwl3p ruc nulling ru2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
-xwltrn ruc trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xwlnun ruc nulling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xwlwin ruc window_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow fall, so the coarse switch hands its charge back to coarse_low
-xwlbp rub ruc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, twice the nfet
-xwlbn rub ruc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-
-* rest_high
-xwh1p rd1 down_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
-xwh2p rd2 window_b rd1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
-xwh3p rdc nulling rd2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series stack, opens the rest window ahead of the plates
-xwhdon rdc down_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xwhnun rdc nulling vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xwhwin rdc window_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xwhbp rdb rdc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow rise, so the coarse switch hands its charge back to coarse_high
-xwhbn rdb rdc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xrlc rest_low ruc coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ carries the fall of up to 16 units
-xrlf rest_low rub dacl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the rest level after the coarse window, small for little switch charge
-xrhc rest_high rdb coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ carries the rise of up to 15 units
-xrhf rest_high rdc dach vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the rest level after the coarse window, small for little switch charge
-
-* plate drivers
-* A lifted plate rises through its coarse or fine PMOS and its trim PMOS, and
-* rests on rest_low. A dropped plate falls through its trim NMOS and its
-* coarse or fine NMOS, and rests on rest_high.
-xu3cp u3p cu_b coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-up
-xu3fp u3p fu_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-up
-xu3tp up3 trim3 u3p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-up
-xu3an up3 trim3 rest_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 units
-xu3bn up3 kick_up_b rest_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 units
-xu2cp u2p cu_b coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-up
-xu2fp u2p fu_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-up
-xu2tp up2 trim2 u2p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-up
-xu2an up2 trim2 rest_low vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ scaled to its 4 units
-xu2bn up2 kick_up_b rest_low vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ scaled to its 4 units
-xu1cp u1p cu_b coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-up
-xu1fp u1p fu_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-up
-xu1tp up1 trim1 u1p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-up
-xu1an up1 trim1 rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ scaled to its 2 units
-xu1bn up1 kick_up_b rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ scaled to its 2 units
-xu0cp u0p cu_b coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
-xu0fp u0p fu_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
-xu0tp up0 trim0 u0p vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
-xu0an up0 trim0 rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xu0bn up0 kick_up_b rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xd3ap dn3 trim3 rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units
-xd3bp dn3 kick_down rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units
-xd3tn dn3 trim3 d3n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-down
-xd3cn d3n cd coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-down
-xd3fn d3n fd dacl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, series pull-down
-xd2ap dn2 trim2 rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 4 units
-xd2bp dn2 kick_down rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 4 units
-xd2tn dn2 trim2 d2n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-down
-xd2cn d2n cd coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-down
-xd2fn d2n fd dacl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units, series pull-down
-xd1ap dn1 trim1 rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ scaled to its 2 units
-xd1bp dn1 kick_down rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ scaled to its 2 units
-xd1tn dn1 trim1 d1n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-down
-xd1cn d1n cd coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-down
-xd1fn d1n fd dacl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units, series pull-down
-xd0ap dn0 trim0 rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
-xd0bp dn0 kick_down rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
-xd0tn dn0 trim0 d0n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: its source sits near 0.55 V
-xd0cn d0n cd coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: its source sits near 0.55 V
-xd0fn d0n fd dacl vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: its source sits near 0.55 V
-
-* sign unit, lifted for every code below 16
-xuxcp upx cu_b coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
-xuxfp upx fu_b dach vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
-xuxn upx kick_up_b rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+* drop plates
+* The PMOS rests are scaled to their units, so every drop group has the same
+* time constant and one dummy switch can stand for all of them at code 16.
+xdrop drop_common kick_down rail_low vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ shared by 15 units, twice the 8-unit trim NMOS
+xd3tn dn3 trim3 drop_common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, lvt: its source sits near 0.55 V
+xd3ap dn3 trim3 rail_high vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units, holds the plate at code 16
+xd3bp dn3 kick_down rail_high vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units, returns a dropped plate
+xd2tn dn2 trim2 drop_common vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units
+xd2ap dn2 trim2 rail_high vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ scaled to its 4 units
+xd2bp dn2 kick_down rail_high vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 4 units
+xd1tn dn1 trim1 drop_common vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units
+xd1ap dn1 trim1 rail_high vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ scaled to its 2 units
+xd1bp dn1 kick_down rail_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest
+xd0tn dn0 trim0 drop_common vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ lvt: its source sits near 0.55 V
+xd0ap dn0 trim0 rail_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
+xd0bp dn0 kick_down rail_high vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lvt pfet at its shortest, one-unit switch
 
 * half-step plate, ref side, dropped during the kick while nulling
 * It moves only while nulling, when the coarse rails may sit at 0 V, so it
@@ -277,53 +159,47 @@ xcd1b gate_s dn1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um s
 xcd0a gate_s dn0 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
 
 * ref-side dummy holds
-* Each dummy group rests on the rest rail of its sense-side group through a
-* switch of the same size, held on. At eval the pair lifts both gates, and
-* plates behind a switch follow a gate for a moment, so bare dummies on the
-* rails gave the sense gate a different divider and a code-16 trip of up to
-* 0.7 mV.
-xdu3 dum_u3 vdd rest_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xu3bn
-xdu2 dum_u2 vdd rest_low vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xu2bn
-xdu1 dum_u1 vdd rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xu1bn
-xdu0 dum_u0 vdd rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xu0bn
-xdux dum_ux vdd rest_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xuxn
-xdd3 dum_d3 vss rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xd3ap and xd3bp together
-xdd2 dum_d2 vss rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xd2ap and xd2bp together
-xdd1 dum_d1 vss rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xd1ap and xd1bp together
-xdd0 dum_d0 vss rest_high vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xd0ap and xd0bp together
+* The ref-side plates rest on the rails through switches that match the
+* sense side at code 16. At eval the pair lifts both gates, and plates behind
+* a switch follow a gate for a moment, so bare dummies on the rails gave the
+* sense gate a different divider and a code-16 trip of up to 0.7 mV. At code
+* 16 every lift plate is joined through its trim PMOS to upx, so one switch
+* matches them exactly.
+xdup dummy_up vdd rail_low vss sky130_fd_pr__nfet_01v8 w=2.76 l=0.15 ad=0.8004 as=0.8004 pd=6.1 ps=6.1  $ xuxn and xu3bn to xu0bn together
+xddn dummy_down vss rail_high vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ xd3ap to xd0ap together
 
 * DAC units, ref gate
-xcru3a gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcru3b gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcru3c gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcru3d gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcru3e gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcru3f gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcru3g gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcru3h gate_r dum_u3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcru2a gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcru2b gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcru2c gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcru2d gate_r dum_u2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcru1a gate_r dum_u1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcru1b gate_r dum_u1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcru0a gate_r dum_u0 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrux gate_r dum_ux sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrd3a gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrd3b gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrd3c gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrd3d gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrd3e gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrd3f gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrd3g gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrd3h gate_r dum_d3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrd2a gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrd2b gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrd2c gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrd2d gate_r dum_d2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrd1a gate_r dum_d1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrd1b gate_r dum_d1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
-xcrd0a gate_r dum_d0 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru3a gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru3b gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru3c gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru3d gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru3e gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru3f gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru3g gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru3h gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru2a gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru2b gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru2c gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru2d gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru1a gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru1b gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcru0a gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrux gate_r dummy_up sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3a gate_r dummy_down sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3b gate_r dummy_down sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3c gate_r dummy_down sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3d gate_r dummy_down sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3e gate_r dummy_down sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3f gate_r dummy_down sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3g gate_r dummy_down sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd3h gate_r dummy_down sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd2a gate_r dummy_down sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd2b gate_r dummy_down sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd2c gate_r dummy_down sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd2d gate_r dummy_down sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd1a gate_r dummy_down sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd1b gate_r dummy_down sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
+xcrd0a gate_r dummy_down sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36  $ DAC unit, 1.36 um square
 
 * half-step pairs, two units in series
 * The middle node is reset to dacl while tracking because nothing else
@@ -406,20 +282,16 @@ cw_kk kick vss 2f
 cw_kb kickb vss 2f
 cw_ku kick_up_b vss 3f
 cw_kd kick_down vss 3f
+cw_rhi rail_high vss 4f
+cw_rlo rail_low vss 3f
+cw_dc drop_common vss 2f
+cw_du dummy_up vss 7.7f
+cw_dd dummy_down vss 7.2f
 cw_u3 up3 vss 3.8f
 cw_u2 up2 vss 1.9f
 cw_u1 up1 vss 1f
 cw_u0 up0 vss 0.5f
 cw_ux upx vss 0.5f
-cw_du3 dum_u3 vss 3.8f
-cw_du2 dum_u2 vss 1.9f
-cw_du1 dum_u1 vss 1f
-cw_du0 dum_u0 vss 0.5f
-cw_dux dum_ux vss 0.5f
-cw_dd3 dum_d3 vss 3.8f
-cw_dd2 dum_d2 vss 1.9f
-cw_dd1 dum_d1 vss 1f
-cw_dd0 dum_d0 vss 0.5f
 cw_d3 dn3 vss 3.8f
 cw_d2 dn2 vss 1.9f
 cw_d1 dn1 vss 1f
@@ -430,16 +302,4 @@ cw_mr mid_r vss 0.3f
 cw_ab above vss 2f
 cw_rd ready vss 2f
 cw_rb readyb vss 1f
-cw_rl rest_low vss 3f
-cw_rh rest_high vss 4f
-cw_cu cu_b vss 3f
-cw_fu fu_b vss 3f
-cw_cd cd vss 3f
-cw_fd fd vss 3f
-cw_sl slow vss 1f
-cw_fi fine vss 2f
-cw_co coarse vss 2f
-cw_win window_b vss 1f
-cw_ck ck vss 1f
-cw_ckn ckn vss 1f
 .ends comparator_pmos
