@@ -1,6 +1,10 @@
 Okerep comparator kickback, sense and ref pins of each type at its reference
 
 * kick: change of a pin from just before its sampling switch opens (track falling through 90%) to the decision (eval rising through 50%); difference = sense minus ref
+* The figure is the worst over trim codes 16, 8, 12, 20 and 24, one transient each. Away from
+* code 16 every hold moves by the nominal trip of its code, (k - 16) x 2.85 mV, so each
+* case still sits 10 mV from its trip. The gate figure is printed for code 16 only, since
+* at other codes it holds the DAC shift.
 
 * supplies and ideal references
 vdd vdd 0 {vdd}
@@ -37,9 +41,19 @@ vclk clk_src 0 pulse(0 {vdd} 2n 200p 200p 12.3n 25n)
 xclk1 clk_src 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
 xclk2 clk_b 0 0 vdd vdd clk sky130_fd_sc_hd__inv_8
 
-* code 16, null off
-xhigh 0 0 0 vdd vdd high sky130_fd_sc_hd__inv_2
+* trim code through kit inverters, code 16 and null off to start
+* Each source drives the inverse of its bit, so code 16 is trim4 alone.
 xlow vdd 0 0 vdd vdd low sky130_fd_sc_hd__inv_2
+vt4 t4_b 0 0
+vt3 t3_b 0 {vdd}
+vt2 t2_b 0 {vdd}
+vt1 t1_b 0 {vdd}
+vt0 t0_b 0 {vdd}
+xt4 t4_b 0 0 vdd vdd t4 sky130_fd_sc_hd__inv_2
+xt3 t3_b 0 0 vdd vdd t3 sky130_fd_sc_hd__inv_2
+xt2 t2_b 0 0 vdd vdd t2 sky130_fd_sc_hd__inv_2
+xt1 t1_b 0 0 vdd vdd t1 sky130_fd_sc_hd__inv_2
+xt0 t0_b 0 0 vdd vdd t0 sky130_fd_sc_hd__inv_2
 
 * One comparator a case, each with its own networks as in a slice: the
 * sense pin on a 50 pF reservoir held 10 mV off through 100 kOhm, the ref pin,
@@ -55,7 +69,7 @@ rref_phi vrefp_s ref_phi 200
 cref_phi ref_phi 0 10p
 rdl_phi vrefn_s dacl_phi 200
 cdl_phi dacl_phi 0 10p
-xphi clk sense_phi ref_phi low high low low low low ref_phi dacl_phi coarse_p coarse_n above_phi ready_phi vdd 0 comparator_nmos
+xphi clk sense_phi ref_phi low t4 t3 t2 t1 t0 ref_phi dacl_phi coarse_p coarse_n above_phi ready_phi vdd 0 comparator_nmos
 xla_phi above_phi 0 0 vdd vdd above_phi_b sky130_fd_sc_hd__inv_2
 xlr_phi ready_phi 0 0 vdd vdd ready_phi_b sky130_fd_sc_hd__inv_2
 
@@ -68,7 +82,7 @@ rref_plo vrefp_s ref_plo 200
 cref_plo ref_plo 0 10p
 rdl_plo vrefn_s dacl_plo 200
 cdl_plo dacl_plo 0 10p
-xplo clk sense_plo ref_plo low high low low low low ref_plo dacl_plo coarse_p coarse_n above_plo ready_plo vdd 0 comparator_nmos
+xplo clk sense_plo ref_plo low t4 t3 t2 t1 t0 ref_plo dacl_plo coarse_p coarse_n above_plo ready_plo vdd 0 comparator_nmos
 xla_plo above_plo 0 0 vdd vdd above_plo_b sky130_fd_sc_hd__inv_2
 xlr_plo ready_plo 0 0 vdd vdd ready_plo_b sky130_fd_sc_hd__inv_2
 
@@ -83,7 +97,7 @@ rdh_chi vrefp_s dach_chi 200
 cdh_chi dach_chi 0 10p
 rdl_chi vrefn_s dacl_chi 200
 cdl_chi dacl_chi 0 10p
-xchi clk sense_chi ref_chi low high low low low low dach_chi dacl_chi coarse_p coarse_n above_chi ready_chi vdd 0 comparator_nmos
+xchi clk sense_chi ref_chi low t4 t3 t2 t1 t0 dach_chi dacl_chi coarse_p coarse_n above_chi ready_chi vdd 0 comparator_nmos
 xla_chi above_chi 0 0 vdd vdd above_chi_b sky130_fd_sc_hd__inv_2
 xlr_chi ready_chi 0 0 vdd vdd ready_chi_b sky130_fd_sc_hd__inv_2
 
@@ -98,7 +112,7 @@ rdh_clo vrefp_s dach_clo 200
 cdh_clo dach_clo 0 10p
 rdl_clo vrefn_s dacl_clo 200
 cdl_clo dacl_clo 0 10p
-xclo clk sense_clo ref_clo low high low low low low dach_clo dacl_clo coarse_p coarse_n above_clo ready_clo vdd 0 comparator_nmos
+xclo clk sense_clo ref_clo low t4 t3 t2 t1 t0 dach_clo dacl_clo coarse_p coarse_n above_clo ready_clo vdd 0 comparator_nmos
 xla_clo above_clo 0 0 vdd vdd above_clo_b sky130_fd_sc_hd__inv_2
 xlr_clo ready_clo 0 0 vdd vdd ready_clo_b sky130_fd_sc_hd__inv_2
 
@@ -111,7 +125,7 @@ rref_nhi vrefn_s ref_nhi 200
 cref_nhi ref_nhi 0 10p
 rdh_nhi vrefp_s dach_nhi 200
 cdh_nhi dach_nhi 0 10p
-xnhi clk sense_nhi ref_nhi low high low low low low dach_nhi ref_nhi coarse_p coarse_n above_nhi ready_nhi vdd 0 comparator_pmos
+xnhi clk sense_nhi ref_nhi low t4 t3 t2 t1 t0 dach_nhi ref_nhi coarse_p coarse_n above_nhi ready_nhi vdd 0 comparator_pmos
 xla_nhi above_nhi 0 0 vdd vdd above_nhi_b sky130_fd_sc_hd__inv_2
 xlr_nhi ready_nhi 0 0 vdd vdd ready_nhi_b sky130_fd_sc_hd__inv_2
 
@@ -124,7 +138,7 @@ rref_nlo vrefn_s ref_nlo 200
 cref_nlo ref_nlo 0 10p
 rdh_nlo vrefp_s dach_nlo 200
 cdh_nlo dach_nlo 0 10p
-xnlo clk sense_nlo ref_nlo low high low low low low dach_nlo ref_nlo coarse_p coarse_n above_nlo ready_nlo vdd 0 comparator_pmos
+xnlo clk sense_nlo ref_nlo low t4 t3 t2 t1 t0 dach_nlo ref_nlo coarse_p coarse_n above_nlo ready_nlo vdd 0 comparator_pmos
 xla_nlo above_nlo 0 0 vdd vdd above_nlo_b sky130_fd_sc_hd__inv_2
 xlr_nlo ready_nlo 0 0 vdd vdd ready_nlo_b sky130_fd_sc_hd__inv_2
 
@@ -141,9 +155,66 @@ save sense_nlo ref_nlo above_nlo xnlo.track xnlo.eval xnlo.gate_s xnlo.gate_r
 run
 
 meas tran supply find v(vdd) at=1n
-let hi = 0.9*supply
-let mid = 0.5*supply
-let low = 0.1*supply
+meas tran level_p find v(vrefp_s) at=1n
+meas tran level_c find v(vrefcm_s) at=1n
+meas tran level_n find v(vrefn_s) at=1n
+set supply_level = "$&supply"
+set level_p = "$&level_p"
+set level_c = "$&level_c"
+set level_n = "$&level_n"
+set failed = 0
+set worst = 0
+set worst_nmos = 0
+set worst_pmos = 0
+set worst_gate = 0
+
+* Vectors live in the plot of one transient, so the worst figures are
+* carried from code to code in variables.
+foreach code 16 8 12 20 24
+  if $code <> 16
+    let bit4 = 0
+    let bit3 = 0
+    let bit2 = 0
+    if $code = 8
+      let bit3 = 1
+    end
+    if $code = 12
+      let bit3 = 1
+      let bit2 = 1
+    end
+    if $code = 20
+      let bit4 = 1
+      let bit2 = 1
+    end
+    if $code = 24
+      let bit4 = 1
+      let bit3 = 1
+    end
+    let in4 = (1 - bit4)*$supply_level
+    let in3 = (1 - bit3)*$supply_level
+    let in2 = (1 - bit2)*$supply_level
+    alter @vt4[dc] = $&in4
+    alter @vt3[dc] = $&in3
+    alter @vt2[dc] = $&in2
+    let shift = ($code - 16)*2.85e-3
+    let h_phi = $level_p + 10e-3 + shift
+    let h_plo = $level_p - 10e-3 + shift
+    let h_chi = $level_c + 10e-3 + shift
+    let h_clo = $level_c - 10e-3 + shift
+    let h_nhi = $level_n + 10e-3 + shift
+    let h_nlo = $level_n - 10e-3 + shift
+    alter @vhold_phi[dc] = $&h_phi
+    alter @vhold_plo[dc] = $&h_plo
+    alter @vhold_chi[dc] = $&h_chi
+    alter @vhold_clo[dc] = $&h_clo
+    alter @vhold_nhi[dc] = $&h_nhi
+    alter @vhold_nlo[dc] = $&h_nlo
+    tran 0.5n 230n
+  end
+
+let hi = 0.9*$supply_level
+let mid = 0.5*$supply_level
+let low = 0.1*$supply_level
 let ok = 1
 let none = 1e6
 
@@ -430,16 +501,43 @@ if abs(kick_gate_nlo_mv) > kick_gate_mv
   let kick_gate_mv = abs(kick_gate_nlo_mv)
 end
 
+
 if ok = 1
-  print kick_sense_phi_mv kick_ref_phi_mv kick_difference_phi_mv kick_gate_phi_mv
-  print kick_sense_plo_mv kick_ref_plo_mv kick_difference_plo_mv kick_gate_plo_mv
-  print kick_sense_chi_mv kick_ref_chi_mv kick_difference_chi_mv kick_gate_chi_mv
-  print kick_sense_clo_mv kick_ref_clo_mv kick_difference_clo_mv kick_gate_clo_mv
-  print kick_sense_nhi_mv kick_ref_nhi_mv kick_difference_nhi_mv kick_gate_nhi_mv
-  print kick_sense_nlo_mv kick_ref_nlo_mv kick_difference_nlo_mv kick_gate_nlo_mv
-  print kick_difference_nmos_mv kick_difference_pmos_mv kick_difference_mv kick_gate_mv
+  let kick_difference_nmos_mv_c$code = kick_difference_nmos_mv
+  let kick_difference_pmos_mv_c$code = kick_difference_pmos_mv
+  let kick_gate_mv_c$code = kick_gate_mv
+  let kick_difference_phi_mv_c$code = kick_difference_phi_mv
+  let kick_difference_plo_mv_c$code = kick_difference_plo_mv
+  let kick_difference_chi_mv_c$code = kick_difference_chi_mv
+  let kick_difference_clo_mv_c$code = kick_difference_clo_mv
+  let kick_difference_nhi_mv_c$code = kick_difference_nhi_mv
+  let kick_difference_nlo_mv_c$code = kick_difference_nlo_mv
+  print kick_difference_phi_mv_c$code kick_difference_plo_mv_c$code kick_difference_chi_mv_c$code kick_difference_clo_mv_c$code kick_difference_nhi_mv_c$code kick_difference_nlo_mv_c$code
+  print kick_difference_nmos_mv_c$code kick_difference_pmos_mv_c$code kick_gate_mv_c$code
+  if kick_difference_mv > $worst
+    set worst = "$&kick_difference_mv"
+  end
+  if kick_difference_nmos_mv > $worst_nmos
+    set worst_nmos = "$&kick_difference_nmos_mv"
+  end
+  if kick_difference_pmos_mv > $worst_pmos
+    set worst_pmos = "$&kick_difference_pmos_mv"
+  end
+  if $code = 16
+    set worst_gate = "$&kick_gate_mv"
+  end
 else
-  echo kickback: a measure failed or a decision had the wrong sign
+  echo kickback: at code $code a measure failed or a decision had the wrong sign
+  set failed = 1
+end
+end
+
+if $failed = 0
+  let kick_difference_nmos_mv = $worst_nmos
+  let kick_difference_pmos_mv = $worst_pmos
+  let kick_gate_mv = $worst_gate
+  let kick_difference_mv = $worst
+  print kick_difference_nmos_mv kick_difference_pmos_mv kick_gate_mv kick_difference_mv
 end
 .endc
 .end
