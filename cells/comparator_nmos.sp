@@ -70,10 +70,15 @@ xcsr gate_r vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36 m=199  $ 1.1 pF gate to
 * dirty reservoirs), so dach and dacl carry only the half-step plate and
 * leakage. While nulling the coarse rails may still sit at 0 V, so the rails
 * move to dach and dacl. The rails are static, so no timing net is needed.
-xrhc rail_high nulling coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ static, carries the lift of up to 16 units
-xrhd rail_high nullb dach vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xrhc, while nulling
-xrlc rail_low nullb coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ static, carries the drop of up to 15 units, lvt at 0.55 V
-xrld rail_low nulling dacl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xrlc, while nulling
+* The rail switches hang on nullb and its own inverter, not on the nulling
+* pin: on the pin their gates slowed the half-step plate by 0.2 ns, which cut
+* the null shift at ff_cold where null rises just after the clock edge.
+xrsp null_rail nullb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, static rail select
+xrsn null_rail nullb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xrhc rail_high null_rail coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ static, so width costs no timing, carries the lift of up to 16 units
+xrhd rail_high nullb dach vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ as xrhc, while nulling
+xrlc rail_low nullb coarse_low vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ static, carries the drop of up to 15 units, lvt at 0.55 V
+xrld rail_low null_rail dacl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xrlc, while nulling
 
 * kick steering
 * Codes 0 to 15 lift (16 - k) units of the sense gate during the kick and
@@ -291,6 +296,7 @@ cw_ku kick_up_b vss 3f
 cw_kd kick_down vss 3f
 cw_rhi rail_high vss 4f
 cw_rlo rail_low vss 3f
+cw_ns null_rail vss 1f
 cw_dc drop_common vss 2f
 cw_du dummy_up vss 7.7f
 cw_dd dummy_down vss 7.2f
