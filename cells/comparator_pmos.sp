@@ -60,9 +60,9 @@ xcsr gate_r vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36 m=203  $ 1.1 pF gate to
 * dirty reservoirs), so dach and dacl carry only the half-step plate and
 * leakage. While nulling the coarse rails may still sit at 0 V, so the rails
 * move to dach and dacl. The rails are static, so no timing net is needed.
-* The rail switches hang on nullb and its own inverter, not on the nulling
-* pin: on the pin their gates slowed the half-step plate by 0.2 ns, which cut
-* the null shift at ff_cold where null rises just after the clock edge.
+* The rail switches hang on nullb and an inverter of their own, not on the
+* nulling pin. On the pin their gates slowed the half-step plate by 0.2 ns
+* and cut the null shift at ff_cold, where null rises just after the edge.
 xrsp null_rail nullb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum pfet, static rail select
 xrsn null_rail nullb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xrhc rail_high null_rail coarse_high vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ static, so width costs no timing, carries the lift of up to 16 units
