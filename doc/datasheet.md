@@ -88,18 +88,21 @@ of commit 68dec27, drawn by `doc/make_plots.py`.
 ## Comparator offsets
 
 Each comparator samples its inputs onto MIM gate capacitors, and a 5-bit MIM threshold DAC
-shifts the sense gate by (k - 16) steps of 2.83 to 2.92 mV over the four corners (trim bench, CI run of 68dec27). At
-start-up the controller shorts each comparator's inputs to its reference and runs a
-successive-approximation search with three votes per bit, with the threshold lowered by half a
-step, so a comparator without mismatch keeps code 16 and the residual is at most half a step.
+shifts the sense gate by (k - 16) steps of 2.79 to 2.88 mV over the four corners (trim bench,
+commit 9adeb5e). At start-up the controller shorts each comparator's inputs to its reference and
+runs a successive-approximation search with three votes per bit, with the threshold lowered by
+half a step, so a comparator without mismatch keeps code 16 and the residual is at most half a
+step.
 
-The plates take the bulk of their charge from coarse rails tied to VREFP dirty and VREFN dirty
-and settle on vrefp_in and vrefn_in. During the coarse part of each kick the rest rails also sit
-on the coarse rails, and half-width dummies take the pin-side channel charge of the
-comparator_nmos sampling switches. The input references then carry 0.26 to 0.52 uA, and the
-kick difference between the two inputs is 0.05 mV at most (`kickback` at the four corners, commit 97a57dd). The ref-side
-dummy plates rest behind switches of the same size as the sense plates, which holds the code-16
-trip within 0.07 mV at every corner (CI run of 68dec27).
+In regulation the plates take all their charge from two static rails on VREFP dirty and VREFN
+dirty, so the step there follows the dirty references, and while nulling the rails move to
+vrefp_in and vrefn_in. A comparator nulled to a code k away from 16 therefore moves its
+threshold by (k - 16) times the step times the relative error of the dirty difference, up to
+0.35 mV at the ends of the code for a 5.3 mV dirty error. The input references carry 0.017 to
+0.023 uA, and the kick difference between the two inputs is 0.087 mV at most, judged at codes 8,
+12, 16, 20 and 24. The ref-side dummy plates rest behind switches that match the sense plates at
+code 16, which holds the code-16 trip within 0.06 mV at every corner (`trim`, `refcurrent` and
+`kickback` at the four corners, commit 9adeb5e).
 
 Without trim, the offset sigma is 4.1 mV (tt) and 5.0 mV (ss_cold) for comparator_nmos and
 7.6 and 7.7 mV for comparator_pmos, each the mean of four samples of eight copies found by a

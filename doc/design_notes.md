@@ -279,6 +279,98 @@ moves the comparator_pmos resolve time at ss_cold from 3.40 to 4.27 ns (`signoff
 signoff/okerep.toml tie resolve --corner ss_cold`, working tree after the change).
 comparator_nmos decided every tie by 5.2 ns in these runs and keeps its buffers.
 
+**The DAC now runs from two static rails.** The coarse-rail DAC held its reference current
+down with timing: a coarse window, a fine window and two rest-rail windows, made by
+long-channel inverters and about 30 gates, and three drive devices for every plate group. Those
+windows toggled in every cycle even at code 16, and with them a comparator had 214 devices
+(comparator_pmos 212). We dropped the fine phase. The plates now run from two rails that do
+not move within a cycle: rail_high sits on coarse_high and rail_low on coarse_low through
+wide static switches, and while nulling both move to dach and dacl, because the coarse rails
+may still be at 0 V then. All lift groups share one PMOS from rail_high. Its drain is the
+sign unit's own plate (upx), and each other group adds only its trim PMOS in series and two
+rest NMOS. The drop groups share one NMOS to rail_low in the same way. kick_up_b and kick_down
+are a NAND and a NOR of the kick with trim4, so the DAC has no timing net of its own beyond the
+kick and eval that the comparator already had. At code 16 every lift plate is joined to upx
+through its trim PMOS, so a single 2.76 um NMOS stands for all of them on the ref side. The drop
+rest PMOS are scaled to their units (same time constant), so a single 7.5 um PMOS stands for
+the drop side. comparator_nmos now has 119 devices and comparator_pmos 117.
+
+The price is that the trim step in regulation is set by VREFP dirty minus VREFN dirty, not by
+vrefp_in minus vrefn_in. The null itself runs on dach and dacl. A comparator nulled to code k
+then has its threshold moved by (k - 16) x 2.85 mV x e / 0.7 V when the dirty difference is
+off by e. With the dirty sawtooth of -2.5 to +5.3 mV, that is up to 0.35 mV at codes 0 and 31
+and under 0.07 mV for codes 13 to 19, the codes that a 5 mV sigma offset mostly lands on (worked
+out, not simulated). No row sees it yet, because the regulation bench runs every comparator at
+code 16 and the trim bench holds its coarse rails at the references. A mismatch regulation run
+with codes far from 16 would show it in the clean mean error. During start-up the DAC does
+nothing until the dirty reservoirs have come up, which only matters for the arming decision of
+a slice whose clean reservoir is at target while its dirty one is not. The dirty loops also
+carry all of the plate charge now, about 3 fC per trim step and comparator a cycle plus the
+short crowbar of each shared switch, the same order as before (the dirty-margin item).
+
+**Rail switches on the nulling pin cut the null shift at ff_cold.** In the first version the
+rail switches (8 um PMOS and 4 um NMOS) hung on the nulling pin. The trim bench raises null
+about 0.6 ns after a clock edge and reads the half-step shift 100 ps after eval, and the extra
+gate load on the bench's null driver made the half-step plate fall 0.18 ns later (15.49 ns
+against 15.31 ns), while eval came 70 ps earlier because kick and kickb carry less load. The
+half step read 0.86 mV against 1.39 mV for comparator_pmos, a null-shift error of 0.52 mV
+(`signoff sim signoff/okerep.toml trim --corner ff_cold`, commit 85204a6). The rail switches
+now hang on nullb and on an inverter of their own, so the pin carries no more than before, and
+the same run gives 0.081 mV (commit 9adeb5e). Being static, the rail switches were also made
+twice as wide, which brought the smallest step at ff_cold from 2.750 to 2.793 mV.
+
+The table compares the cells of 0d92287 (CI run of 68dec27, worst corner of each row) with the
+static-rail cells (commit 9adeb5e unless noted, `signoff sim signoff/okerep.toml BENCH --corner
+C`, worst over the corners run). The kickback figure of 68dec27 is missing, because that run
+printed none, so its column holds the rerun of commit 97a57dd at code 16 alone.
+
+| Row or figure | Before | After |
+|---|---|---|
+| Devices, comparator_nmos / comparator_pmos | 214 / 212 | 119 / 117 |
+| Devices in a whole-circuit deck | 1545 | 1070 |
+| trim_step_min (mV) | 2.830, ff_cold | 2.793, ff_cold |
+| trim_step_max (mV) | 2.917, ss_cold | 2.878, ss_cold |
+| trim_range (mV) | 42.25, ff_cold | 42.26, ff_cold |
+| null_shift (mV) | 0.077, ss_cold | 0.203, ss_cold |
+| trip_code16 (mV) | 0.067, ff_cold | 0.058, ff_cold |
+| trip_supply_shift (mV) | 0.048, tt | 0.049, tt |
+| reference_current (uA) | 0.515, ff_cold | 0.023, tt |
+| kickback_difference (mV) | 0.051, tt (code 16 only) | 0.087, tt (code 20) |
+| tie_hold_changes | 0 | 0 |
+| ramp_reversals_nmos / _pmos | 0 / 0 | 0 / 0 |
+| comparator_resolve (ns) | 4.40, ss_hot | 4.30, ss_hot |
+| pair_overdrive (mV) | 112.5, ss_cold | 112.4, ss_cold |
+| pair_saturation (mV) | 275, ff_cold | 728, ss_hot |
+| offset_sigma_nmos (mV, mean of 4 samples) | 5.03, ss_cold | 4.22, ss_cold |
+| offset_sigma_pmos (mV, mean of 4 samples) | 7.67, ss_cold | 6.96, tt |
+| search_reversals_mc_nmos / _pmos | 0 / 0 | 0 / 0 |
+| Proxy, 30 cycles of regulation at tt (CPU s) | 418 | 253 |
+| Regulation at tt, paired scratch runs (CPU min) | 31.8 | 19.1 |
+| Null sample at ss_cold, seed 1 (CPU min) | 4.77 | 2.29 |
+| Power at tt, regulation (uW) | 442 | 386 |
+
+The offset rows of the first static-rail version (commit 85204a6) read 3.90 and 6.23 mV at tt
+and 4.74 and 6.29 mV at ss_cold. Its netlist draws the mismatch in a different order, so the
+two sets show how far a mean of four samples moves with the draw alone (3.56 and 6.96 mV at tt,
+4.22 and 6.93 mV at ss_cold on 9adeb5e).
+
+The kickback bench now runs one transient at each of the codes 16, 8, 12, 20 and 24 and
+reports the worst, with every hold moved by its code's nominal trip, (k - 16) x 2.85 mV, so
+each case still sits 10 mV from its trip. The worst is comparator_nmos at VREFP at code 20,
+0.087 mV at tt, and the codes away from 16 differ from code 16 by less than 0.015 mV at every
+corner, as the plate charge now goes to the coarse rails. The code-16 figure of comparator_nmos rose from
+about 0.05 to 0.07 mV. The worst null-shift error rose from 0.077 to 0.203 mV (ss_cold),
+all of it comparator_pmos. The trim bench raises null 0.6 ns after a clock edge and reads the
+half step in that same cycle, so the rail switches, which now follow the loaded nullb, change
+over during the kick. In a slice null changes only at the falling edge.
+
+The pairs bench reads the pair at the moment di_s first crosses its threshold after 75 ns, and
+at ff_cold that reading moved a long way with the new cells although the pair is unchanged.
+The same deck with the old cells gives 382 and 384 mV of overdrive (VREFP and VREFcm) and
+275 mV of comparator_pmos saturation margin, against 288, 158 and 796 mV with the new ones. The
+earlier kick moves the reading instant within the evaluation, we take it, but this is not
+traced. The binding figures are at ss_cold and did not move (112.4 mV).
+
 ## Comparator offset
 
 The offset budget is 8 mV sigma for each comparator type at code 16, so that the 40 mV trim
@@ -833,6 +925,40 @@ operating point (source stepping had failed under `gminsteps=0`) until its 30-mi
 The kickback run at ss_cold in the same CI found an operating point with its sense reservoirs
 0.21 V below their hold level and printed no figure. Both decks start from an operating point
 that the added comparator devices have moved, and neither is mended yet.
+
+**The static-rail DAC takes 40% off a whole-circuit iteration.** We ran a 30-cycle copy of the
+regulation deck at tt (the run.sp and cells.spice that `signoff sim signoff/okerep.toml
+regulation --corner tt` writes, stopped at 755 ns, which covers the null and 12 regulating
+cycles), once with the cells of 0d92287 and once with those of 9adeb5e, by `ngspice -b` in a
+scratch folder with the project's `.spiceinit` (one thread, `reltol=1e-3 trtol=1 bypass=1 klu`,
+seed 1) and `rusage all` at the end. The two ran 40 minutes apart, each beside other runs on
+a shared machine, so take the CPU to about 10%.
+
+| Cells | Devices in the deck | Accepted / rejected time points | Iterations | Matrix load (s) | CPU user + sys (s) |
+|---|---|---|---|---|---|
+| 0d92287, coarse-rail DAC | 1545 | 9959 / 3803 | 56096 | 320.8 | 418 |
+| 9adeb5e, static rails | 1070 | 9912 / 3947 | 55237 | 190.5 | 253 |
+
+The whole regulation run at tt, rerun the same way from the deck that signoff wrote for it (both
+versions side by side, 3.255 us), took 31.8 CPU minutes with the old cells and 19.1 with the new
+(57509 and 57169 accepted time points, 323152 and 319281 iterations, matrix load 1344 and 787
+s), and the buffer's power fell from 442 to 386 uW. The same bench through `signoff sim
+signoff/okerep.toml regulation --corner tt` on commit 9adeb5e took 10.6 CPU minutes earlier on a
+less loaded machine, with every regulation row met (0.60 mV worst error, 168 uV ripple, 0.082 mV
+mean error). A null sample at ss_cold (the deck of `signoff sim signoff/okerep.toml null
+--corner ss_cold --samples 2`, sample 1, run again by hand with each cell version) took 4.77 CPU
+minutes with the old cells and 2.29 with the new (10920 and 9690 accepted time points, 60462 and
+52569 iterations). The two samples through signoff took 3.9 CPU minutes together, and
+offset_after_null, which is still open, read 1.39 and 2.98 mV.
+
+In the regulation runs the time points and iterations did not move, so the windows' edges
+were not what set the step size, and the cost went down with the device count, by 39 to 40%.
+The null sample, whose comparators run the DAC at many codes, lost 11% of its time points as
+well and 52% of its CPU. The regulation runs miss the half that the CPU budget asks of the
+comparator-bearing runs. The 119 and 117 devices that are left sit mostly in the parts that
+every row leans on (input network, first stage, latch, hold latch and ready), and the rest of
+the deck (phase generators, packet cells, load_select, controller drivers) now holds about as
+many devices as the five comparators.
 
 ## Crossed corners
 
