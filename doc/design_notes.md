@@ -367,8 +367,8 @@ over during the kick. In a slice null changes only at the falling edge.
 The pairs bench reads the pair at the moment di_s first crosses its threshold after 75 ns, and
 at ff_cold that reading moved a long way with the new cells although the pair is unchanged.
 The same deck with the old cells gives 382 and 384 mV of overdrive (VREFP and VREFcm) and
-275 mV of comparator_pmos saturation margin, against 288, 158 and 796 mV with the new ones. The
-earlier kick moves the reading instant within the evaluation, we take it, but this is not
+275 mV of comparator_pmos saturation margin, against 288, 158 and 796 mV with the new ones. We take
+it that the earlier kick moves the reading instant within the evaluation, but this is not
 traced. The binding figures are at ss_cold and did not move (112.4 mV).
 
 ## Comparator offset
