@@ -97,8 +97,8 @@ step.
 In regulation the plates take all their charge from two static rails on VREFP dirty and VREFN
 dirty, so the step there follows the dirty references, and while nulling the rails move to
 vrefp_in and vrefn_in. A comparator nulled to a code k away from 16 therefore moves its
-threshold by (k - 16) times the step times the relative error of the dirty difference, up to
-0.35 mV at the ends of the code for a 5.3 mV dirty error. The input references carry 0.017 to
+threshold by (k - 16) times the step times the relative error of the dirty difference, about
+0.4 mV at the ends of the code for a 5.3 mV dirty error. The input references carry 0.017 to
 0.023 uA, and the kick difference between the two inputs is 0.087 mV at most, judged at codes 8,
 12, 16, 20 and 24. The ref-side dummy plates rest behind switches that match the sense plates at
 code 16, which holds the code-16 trip within 0.06 mV at every corner (`trim`, `refcurrent` and

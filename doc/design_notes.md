@@ -297,16 +297,18 @@ the drop side. comparator_nmos now has 119 devices and comparator_pmos 117.
 
 The price is that the trim step in regulation is set by VREFP dirty minus VREFN dirty, not by
 vrefp_in minus vrefn_in. The null itself runs on dach and dacl. A comparator nulled to code k
-then has its threshold moved by (k - 16) x 2.85 mV x e / 0.7 V when the dirty difference is
-off by e. With the dirty sawtooth of -2.5 to +5.3 mV, that is up to 0.35 mV at codes 0 and 31
-and under 0.07 mV for codes 13 to 19, the codes that a 5 mV sigma offset mostly lands on (worked
-out, not simulated). No row sees it yet, because the regulation bench runs every comparator at
-code 16 and the trim bench holds its coarse rails at the references. A mismatch regulation run
-with codes far from 16 would show it in the clean mean error. During start-up the DAC does
-nothing until the dirty reservoirs have come up, which only matters for the arming decision of
-a slice whose clean reservoir is at target while its dirty one is not. The dirty loops also
-carry all of the plate charge now, about 3 fC per trim step and comparator a cycle plus the
-short crowbar of each shared switch, the same order as before (the dirty-margin item).
+then has its threshold moved by (k - 16) x 2.85 mV x e / 0.7 V when the dirty difference is off
+by e. The dirty loops carry a sawtooth of -2.5 to +5.3 mV. A scratch copy of the trim deck at tt
+with coarse_high 5.3 mV above vrefp_in (commit 9adeb5e) moved the code-0 trips by -0.36 to -0.41
+mV and the code-31 trips by +0.31 to +0.33 mV, and the code-16 trips by 0.02 mV at most. For
+codes 13 to 19, where a 5 mV sigma offset mostly lands, the same error gives under 0.07 mV. No
+row sees it yet, because the regulation bench runs every comparator at code 16 and the trim
+bench holds its coarse rails at the references. A mismatch regulation run with codes far from 16
+would show it in the clean mean error. During start-up the DAC does nothing until the dirty
+reservoirs have come up, which only matters for the arming decision of a slice whose clean
+reservoir is at target while its dirty one is not. The dirty loops also carry all of the plate
+charge now, about 3 fC per trim step and comparator a cycle plus the short crowbar of each
+shared switch, the same order as before (the dirty-margin item).
 
 **Rail switches on the nulling pin cut the null shift at ff_cold.** In the first version the
 rail switches (8 um PMOS and 4 um NMOS) hung on the nulling pin. The trim bench raises null
