@@ -452,7 +452,7 @@ printed none, so its column holds the rerun of commit 97a57dd at code 16 alone.
 | search_reversals_mc_nmos / _pmos | 0 / 0 | 0 / 0 |
 | Proxy, 30 cycles of regulation at tt (CPU s) | 418 | 253 |
 | Regulation at tt, paired scratch runs (CPU min) | 31.8 | 19.1 |
-| Null sample at ss_cold, seed 1 (CPU min) | 4.77 | 2.29 |
+| Null sample at ss_cold, seed 1, null at reltol=1e-3 and search at 1e-4 (CPU min) | 4.77 | 2.29 |
 | Power at tt, regulation (uW) | 442 | 386 |
 
 The offset rows of the first static-rail version (commit 85204a6) read 3.90 and 6.23 mV at tt
@@ -900,7 +900,7 @@ which put its step decay's centre 8 ns early, so its first step was 33.14 mV, no
 asked for, in every run up to the CI run of 68dec27. The deck now names the centre as a
 `.param` and asks for 33.14 mV, which gives the same steps as that run (checked on the step
 source alone in a short ngspice deck, and `signoff sim signoff/okerep.toml offset_mc --corner
-ss_cold --samples 2` on commit c228156 gave sigmas within 0.03 mV of that run's). The helper's 0.72 of nominal at ss_cold is 0.83 from
+ss_cold --samples 2` on commit c228156 gave sigmas within 0.03 mV of that run's). The first step's 0.72 of nominal at ss_cold is 0.83 from
 this fault times about 0.87 from the pin.
 
 **The unconverged null picks the wrong code.** In the CI run of 68dec27, 8 of the 48 samples
