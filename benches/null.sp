@@ -134,7 +134,8 @@ save clk nulling sense0 sense1 sense2 sense3 sense4 vrefp_in vrefn_in vrefcm_in 
 * 10 ns after it the run steps at reltol=1e-4, which covers the end of
 * tracking, the DAC kick and the regeneration of a near tie; the reset half of
 * the cycle runs at the project's 1e-3. From the first search edge on the
-* whole run is at 1e-4.
+* whole run is at 1e-5: at 1e-4 a comparator within 0.1 mV of its trip can
+* still decide either way, and the search brackets the trip to 0.05 mV.
 let cycle = 0
 stop when time > 4n
 run
@@ -152,7 +153,7 @@ while cycle < 18
   let cycle = cycle + 1
 end
 delete all
-option reltol=1e-4
+option reltol=1e-5
 resume
 let diff0 = v(sense0) - v(vrefp_in)
 let diff1 = v(sense1) - v(vrefp_in)

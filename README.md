@@ -29,54 +29,52 @@ controller nulls the five comparators' offsets at start-up and then releases the
 
 ## Results
 
-These figures come from one run of `.ci/run` on a clean clone of commit 68dec27 (2026-12-21),
-on the schematic with estimated wire loads. Every whole-circuit run ended without an ngspice
-error.
+These figures come from one run of `.ci/run` on a clean clone of commit e6f9574 (2026-12-21),
+on the schematic with estimated wire loads, except where a row names the real-number model.
+Every whole-circuit run ended without an ngspice error.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|---|
-| Clean error, worst of VREFP, VREFN clean and VREFcm (mV) | 0.63 | 0.39 | 0.62 | 0.65 | 3 |
-| Clean differential ripple (uV rms) | 168 | 144 | 139 | 168 | 300 |
-| Mean error of the clean replicas (mV) | 0.11 | 0.04 | 0.11 | 0.14 | 2 |
-| Dirty error at the switch to clean (mV) | 3.7 | 5.2 | 3.6 | 3.6 | 40 |
-| Packet-cell nodes beyond the rails, regulation (mV) | 128 | 130 | 124 | 248 | 300 |
-| Start-up crossing after the null (us) | 1.00 | 1.52 | 1.60 | 0.64 | 3 |
-| Start-up overshoot (mV) | 12 | 16 | 13 | 30 | 150 |
-| Packet-cell nodes beyond the rails, start-up (mV) | 129 | 129 | 127 | 245 | 300 |
-| Power at 40 MS/s (uW) | 442 | | | | 600 |
-| Comparator resolve, 1 mV (ns) | | 4.27 | 4.40 | | 8 |
+| Figure | From | tt | ss_cold | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| Clean error, worst of VREFP, VREFN clean and VREFcm (mV) | schematic | 0.60 | 0.37 | 0.56 | 0.58 | 3 |
+| Clean differential ripple (uV rms) | schematic | 168 | 158 | 160 | 179 | 300 |
+| Mean error of the clean replicas (mV) | schematic | 0.08 | 0.05 | 0.09 | 0.09 | 2 |
+| Dirty error at the switch to clean (mV) | schematic | 3.9 | 6.1 | 4.0 | 3.4 | 40 |
+| Packet-cell nodes beyond the rails, regulation (mV) | schematic | 128 | 131 | 126 | 249 | 300 |
+| Start-up crossing after the null (us) | schematic | 1.00 | 1.52 | 1.60 | 0.64 | 3 |
+| Start-up overshoot (mV) | schematic | 16 | 10 | 13 | 24 | 150 |
+| Packet-cell nodes beyond the rails, start-up (mV) | schematic | 129 | 130 | 126 | 238 | 300 |
+| Power at 40 MS/s (uW) | schematic | 386 | | | | 600 |
+| Comparator resolve, 1 mV (ns) | schematic | | 4.20 | 4.30 | | 8 |
+| Residual offset after the null, worst of 16 samples (mV) | schematic | 1.57 | 1.47 (15 samples) | 1.57 | | 2 |
+| Settling 40 us after the null, 32-cycle means (mV) | model | 0.70 | 0.84 | 0.26 | 1.22 | 3 |
+| Ready after the null (us) | model | 1.85 | 2.10 | 2.35 | 3.90 | 6 |
+| Clean ripple, model against transistors (%) | model | 10.2 | | | | 25 |
 
 The full table is in [doc/results.md](doc/results.md), every comparator's offset before and
-after the null in [doc/offsets.md](doc/offsets.md), and [doc/datasheet.md](doc/datasheet.md)
-describes the design.
+after the null in [doc/offsets.md](doc/offsets.md), the minutes of each bench's runs in
+[doc/cpu.md](doc/cpu.md), and [doc/datasheet.md](doc/datasheet.md) describes the design.
 
-The comparator rows of that run: the input references carry 0.52 uA at most (ff_cold), the trim
-steps are 2.83 to 2.92 mV with at least 42.2 mV of range and a code-16 trip within 0.07 mV at
-every corner, the trip moves 0.05 mV between 1.62 and 1.98 V, no decision reverses on the nominal
-ramp or in the mismatch searches, and above never moves after ready at a tie (`tie`, bisected
-to within 1 uV of the trip at every corner). The offset sigma without trim is 4.1 mV (tt) and
-5.0 mV (ss_cold) for comparator_nmos, since its di resets grew to 8 x 0.6 um, and 7.6 and 7.7 mV
-for comparator_pmos, against the 8 mV row (mean of four samples of eight copies, at reltol=1e-4).
-The kick difference had no figure at ff_cold in that run. Its deck now holds each reservoir on
-its hold until 50 ns, and gives 0.017 to 0.046 mV at the four corners (`signoff sim`, commit
-97a57dd).
+The comparators were simplified for this run to 119 (comparator_nmos) and 117 (comparator_pmos)
+transistors from 214 and 212: the trim DAC's plates now move between two rails that are static
+within a cycle, and there are no coarse and fine windows. Every comparator row is met at every
+corner: trim steps of 2.79 to 2.88 mV with at least 42.3 mV of range, a code-16 trip within
+0.06 mV, 0.05 mV of supply shift, 0.02 uA from the input references, a kick difference of
+0.087 mV at most over codes 8 to 24, and no decision reversal on the ramp or after ready at a
+tie. The null now steps at reltol=1e-4 around every decision. Its own samples give the offset
+sigma before the null: 3.3 mV (tt) and 3.8 mV (ss_cold, 15 of its 16 samples) for comparator_nmos and 7.4 and 7.3 mV
+for comparator_pmos, against 8 mV. The controller's bench and reset test pass, and its stock
+OpenROAD flow has no violation and 0.67 ns (slow) and 0.19 ns (fast) of slack.
 
-What is open, with its figures, is in `signoff/pending`:
+`signoff/okerep.toml` took 3714 s and 403.9 CPU minutes, and the whole `.ci/run` 63.6 minutes on
+eight cores with 407.4 CPU minutes in signoff. What is open, with its figures, is in
+`signoff/pending`:
 
-- The null itself runs at reltol=1e-3, where a mismatched comparator_nmos decides 1 to 6.5 mV off
-  its converged threshold, so it can end a code or more away from the one a converged run picks.
-  The residual search after it runs at reltol=1e-4. In that run 47 of the 48 samples gave a
-  figure, 0.34 to 3.90 mV, and 8 of them lie above 2 mV, 7 of those on a comparator_nmos. A null
-  at reltol=1e-4 throughout costs 6.3 to 7.5 CPU minutes a sample against 3.9.
-- That run ended SIGNOFF FAIL on the kick difference at ff_cold, mended since, besides the open
-  rows. The tie deck, whose fallback operating point ran for 17 minutes at ff_cold in that run,
-  now bounds it as the trim deck does. Neither change has had a whole CI run.
-- CPU: `signoff/okerep.toml` took 634.3 CPU minutes and 83 minutes on eight cores, against the
-  budget of 400 (the goal is 200). The regulation and start-up runs are now the largest part.
-- The real-number model (model/okerep_model.sv) and its two benches, `model` and `agreement`,
-  and the controller's bench, reset test and flow came after that run; their figures from single
-  runs are in doc/design_notes.md. The drawn slice and two of the four planted faults are not
-  built yet.
+- ss_cold sample 16 of the null gives no residual figure. Its vrefcm comparator sits at its trip
+  (+0.002 mV) and two of its search decisions cross by 22 uV, more than the 20 uV that counts as
+  a tie, so the offset, offset-sigma and reversal rows of that sample stay open.
+- CPU: 407.4 CPU minutes against the budget of 400 (the goal is 200).
+- The drawn slice and two of the four planted faults (both come with the layout) are not built
+  yet. The model's two planted faults are caught in CI.
 
 ## Use
 
@@ -107,6 +105,13 @@ minutes):
     make model CORNER=ff_cold
     make agreement
 
+The regulation bench with mismatch, four fixed-seed samples at ss_cold that each null
+themselves, at reltol=1e-4 (results in [doc/regulation_mismatch.md](doc/regulation_mismatch.md)),
+and the comparator offsets of eight copies of each type a sample, both outside CI:
+
+    make regulation-mismatch
+    make offset-mc CORNER=ss_cold
+
 The block benches at the crossed corners, outside CI (results in
 [doc/crossed_corners.md](doc/crossed_corners.md)):
 
@@ -122,9 +127,10 @@ step. `make test` checks the gate netlist against the RTL cycle by cycle
 
 Every bench runs at `reltol=1e-3 trtol=1 bypass=1 klu` with a 1 ns largest step. trtol=1 is the
 cheapest setting under which a nominal comparator's trip converges within 0.1 mV, and bypass=1
-saves a quarter of the device evaluations. A mismatched comparator_nmos needs reltol=1e-4, which
-offset_mc uses throughout and the null bench uses for its residual search (doc/design_notes.md,
-"Simulator settings for comparator decisions" and "Simulation cost").
+saves a quarter of the device evaluations. A mismatched comparator needs reltol=1e-4 near its
+decision, so the null bench steps at 1e-4 from 1 ns before each clock edge to 10 ns after it and
+through its residual search (doc/design_notes.md, "Simulator settings for comparator decisions"
+and "Simulation cost").
 
 ## Sign-off
 

@@ -90,7 +90,7 @@ okerep_control (rtl/okerep_control.sv) runs on the falling clock edge:
 
 The figures of every row, with the run that made them, are in [results.md](results.md), and
 the README sums them up. The curves below are the tt regulation and start-up runs of the CI run
-of commit 68dec27, drawn by `doc/make_plots.py`.
+of commit 68dec27, drawn by `doc/make_plots.py`, with the comparators of that commit.
 
 ![Clean replicas at tt](regulation_tt.png)
 
@@ -115,17 +115,25 @@ threshold by (k - 16) times the step times the relative error of the dirty diffe
 code 16, which holds the code-16 trip within 0.06 mV at every corner (`trim`, `refcurrent` and
 `kickback` at the four corners, commit 9adeb5e).
 
-Without trim, the offset sigma is 4.1 mV (tt) and 5.0 mV (ss_cold) for comparator_nmos and
-7.6 and 7.7 mV for comparator_pmos, each the mean of four samples of eight copies found by a
-successive-approximation search at reltol=1e-4 (CI run of 68dec27). The largest term of the
-comparator_nmos offset was the mismatch of its di resets, which are now 8 x 0.6 um.
-[offsets.md](offsets.md) lists, for all 48 mismatch samples of the null bench (16 at each of tt,
-ss_cold and ss_hot), each comparator's raw offset, its code and its residual. The residual is
-searched at reltol=1e-4, but the null itself runs at reltol=1e-3, where a mismatched
-comparator_nmos can decide 1 to 6.5 mV off its converged threshold, so its code can be a step
-off and its residual then larger. In that run the worst residual of a sample was 0.34 to 3.90
-mV, above 2 mV in 8 samples, 7 of them on a comparator_nmos, and one sample had a residual beyond the
-search's 4 mV.
+The null bench (five comparators as in the slices, with the controller) gives the offsets before
+and after the null of 48 fixed-seed mismatch samples, 16 at each of tt, ss_cold and ss_hot
+(CI run of e6f9574, every decision at reltol=1e-4). Before the null the offsets are worked out
+from the searched code and the residual. Their rms about zero is:
+
+| Corner | comparator_nmos (mV) | comparator_pmos (mV) |
+|---|---|---|
+| tt | 3.3 (48 draws) | 7.4 (32 draws) |
+| ss_cold | 3.8 (47 draws) | 7.3 (32 draws) |
+| ss_hot | 3.6 (48 draws) | 8.2 (32 draws) |
+
+The largest raw offset was 20.5 mV, and the codes ran from 9 to 22. After the null 239 of the
+240 residuals were found, all within 1.57 mV, 165 of them within 1 mV, with an rms of 0.85 mV.
+The one residual not found (ss_cold sample 16, vrefcm) sits at +0.002 mV, but two of its search
+decisions cross by 22 uV, more than the 20 uV that counts as a tie at the trip.
+[offsets.md](offsets.md) lists every comparator's raw offset, code and residual. The
+comparator_pmos offsets have a mean of +2.6 mV over their 32 draws at each corner, about twice
+their standard error, which the code-16 trip of the nominal cell (0.06 mV) does not explain; it
+is included in the rms above.
 
 ready is taken from the hold latch, and the comparator_pmos output buffers switch well below the
 level at which its latch outputs hover on a tie, so above cannot move once ready has started a
@@ -134,9 +142,8 @@ packet, and a decision that comes after the clock has fallen starts none.
 ## Limits of this cut
 
 Every figure comes from the schematic with estimated wire loads, and the VREFP clean slice is
-not drawn yet. The null's codes are not yet from converged decisions, so the residual after the
-null misses its 2 mV row in 8 of the 48 samples. `signoff/pending` lists each of these with its
-figure. The ready time above comes from the real-number model, whose MDAC load fit is poor at
+not drawn yet. One of the 240 residuals after the null is not found (see above), so the offset
+rows of that sample stay open. `signoff/pending` lists each of these with its figure. The ready time above comes from the real-number model, whose MDAC load fit is poor at
 ss_cold (doc/design_notes.md, "Model").
 
 ## Controller
