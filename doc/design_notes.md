@@ -936,6 +936,18 @@ commit 03ef369, rerun by hand with seed 12) and the plain 1e-4 run both chose co
 residuals of +0.070 and -0.005 mV, and agreed within 1 uV on the other four comparators, at
 291 s against 350 s.
 
+**A near tie in the search needs reltol=1e-5.** In the CI run of e6f9574 (static-rail
+comparators, the windowed null) 47 of the 48 samples met the 2 mV residual row, at 0.78 to
+1.57 mV. In ss_cold sample 16 the vrefcm comparator read above at -0.0087 mV and below at
++0.0133 mV, a crossing of 22 uV, more than the 20 uV that the figure script takes as a tie,
+so the sample gave no residual and counted one reversal. The deck of that run, rerun by hand
+with the search at reltol=1e-5, read above at -0.0087, +0.0130, +0.0202 and -0.0721 mV and
+below at -0.1287 mV: the trip lies at -0.100 mV, and at 1e-4 the comparator had decided
++0.0133 mV about 0.11 mV wrong, at the edge of the 0.1 mV to which the study above holds
+1e-4. The run took 313 s against 254 s. The residual search now runs at reltol=1e-5, which
+brackets a trip to 0.05 mV with decisions good to a few uV; the null's codes, chosen before the
+search, do not change.
+
 ## Whole circuit
 
 **A 136-cycle regulation run did not finish within 30 minutes** at tt. A 30 ns copy of the deck
