@@ -1104,6 +1104,21 @@ every row leans on (input network, first stage, latch, hold latch and ready), an
 the deck (phase generators, packet cells, load_select, controller drivers) now holds about as
 many devices as the five comparators.
 
+**The CI run of e6f9574 took 403.9 CPU minutes and 63.6 minutes on eight cores.** Against the
+CI run of 68dec27 (634.3 CPU minutes for `signoff/okerep.toml`, 84.5 minutes in all), three
+changes cut the cost and four benches joined. offset_mc left CI, and the offset rows take their
+figures from the null's own samples. The static-rail comparators (119 and 117 transistors in
+place of 214 and 212) cut a regulation run by about 40% and a null sample by about half. The
+null became converged (reltol=1e-4 around every decision), and a sample still took only 2.0 to
+3.4 minutes under the full CI load, against 6 to 8 for an unconverged sample of the old cells.
+The model (7.3 minutes for four corners), the agreement bench (29.2 minutes, one regulation
+deck), the flow (3.7 minutes) and the logic bench (seconds) joined, and the two planted faults
+took 137 s. doc/cpu.md has the minutes of every bench. The null (135 minutes), the four
+regulation runs (90), the four start-up runs (71) and the agreement bench (29) are the largest
+parts, and every run stayed under half of its time-out. The total is 7 minutes over the budget of
+400 (`cpu-budget`). The residual search at reltol=1e-5 that came after this run adds about a
+fifth to a null sample.
+
 ## Crossed corners
 
 **The precharge switch leaked 0.84 uA when off at ff, 1.98 V and 85 C** (`precharge`,
