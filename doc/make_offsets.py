@@ -39,10 +39,9 @@ def main():
         print(f"make_offsets: no null samples under {arguments.out}/spec/null", file=sys.stderr)
         return 1
     samples.sort(key=lambda entry: (entry[0], entry[1]))
-    lines = [f"<!-- written by doc/make_offsets.py from the signoff run of {arguments.run}; do not edit -->",
+    lines = [f"<!-- written by doc/make_offsets.py from {arguments.run}; do not edit -->",
              "# Comparator offsets before and after the null", "",
-             f"Each row is one fixed-seed mismatch sample of the null bench in `signoff run signoff/okerep.toml` "
-             f"({arguments.run}), on the schematic. For each comparator the table gives the raw offset at code 16 "
+             f"Each row is one fixed-seed mismatch sample of the null bench ({arguments.run}), on the schematic. For each comparator the table gives the raw offset at code 16 "
              "(mV), the code that the null chose and the residual offset after the null "
              "(mV, the middle of the bracket that the search after the null found); the raw offset is the "
              "residual less (code - 16) nominal steps of 2.85 mV. A residual marked * was not found: it lies "

@@ -45,13 +45,15 @@ Every whole-circuit run ended without an ngspice error.
 | Packet-cell nodes beyond the rails, start-up (mV) | schematic | 129 | 130 | 126 | 238 | 300 |
 | Power at 40 MS/s (uW) | schematic | 386 | | | | 600 |
 | Comparator resolve, 1 mV (ns) | schematic | | 4.20 | 4.30 | | 8 |
-| Residual offset after the null, worst of 16 samples (mV) | schematic | 1.57 | 1.47 (15 samples) | 1.57 | | 2 |
+| Residual offset after the null, worst of 16 samples (mV) | schematic | 1.58 | 1.49 | 1.57 | | 2 |
 | Settling 40 us after the null, 32-cycle means (mV) | model | 0.70 | 0.84 | 0.26 | 1.22 | 3 |
 | Ready after the null (us) | model | 1.85 | 2.10 | 2.35 | 3.90 | 6 |
 | Clean ripple, model against transistors (%) | model | 10.2 | | | | 25 |
 
-The full table is in [doc/results.md](doc/results.md), every comparator's offset before and
-after the null in [doc/offsets.md](doc/offsets.md), the minutes of each bench's runs in
+The residual offsets come from the null bench with its search at reltol=1e-5, which came after
+that run (`signoff sim` at tt, ss_cold and ss_hot, 16 samples each, commit 05326c7). The full
+table is in [doc/results.md](doc/results.md), every comparator's offset before and after the
+null in [doc/offsets.md](doc/offsets.md), the minutes of each bench's runs in
 [doc/cpu.md](doc/cpu.md), and [doc/datasheet.md](doc/datasheet.md) describes the design.
 
 The comparators were simplified for this run to 119 (comparator_nmos) and 117 (comparator_pmos)
@@ -61,17 +63,18 @@ corner: trim steps of 2.79 to 2.88 mV with at least 42.3 mV of range, a code-16 
 0.06 mV, 0.05 mV of supply shift, 0.02 uA from the input references, a kick difference of
 0.087 mV at most over codes 8 to 24, and no decision reversal on the ramp or after ready at a
 tie. The null now steps at reltol=1e-4 around every decision. Its own samples give the offset
-sigma before the null: 3.3 mV (tt) and 3.8 mV (ss_cold, 15 of its 16 samples) for comparator_nmos and 7.4 and 7.3 mV
-for comparator_pmos, against 8 mV. The controller's bench and reset test pass, and its stock
+sigma before the null: 3.3 mV (tt) and 3.8 mV (ss_cold) for comparator_nmos and 7.5 and 7.3 mV
+for comparator_pmos, against 8 mV (8.2 mV for comparator_pmos at ss_hot, where no row judges it). The controller's bench and reset test pass, and its stock
 OpenROAD flow has no violation and 0.67 ns (slow) and 0.19 ns (fast) of slack.
 
 `signoff/okerep.toml` took 3714 s and 403.9 CPU minutes, and the whole `.ci/run` 63.6 minutes on
 eight cores with 407.4 CPU minutes in signoff. What is open, with its figures, is in
 `signoff/pending`:
 
-- ss_cold sample 16 of the null gives no residual figure. Its vrefcm comparator sits at its trip
-  (+0.002 mV) and two of its search decisions cross by 22 uV, more than the 20 uV that counts as
-  a tie, so the offset, offset-sigma and reversal rows of that sample stay open.
+- In that run ss_cold sample 16 of the null gave no residual figure, because two search
+  decisions of its vrefcm comparator, at its trip, crossed by 22 uV. The search now runs at
+  reltol=1e-5, and all 48 samples give 0.76 to 1.58 mV with no crossing (commit 05326c7). This
+  change has not had a whole CI run.
 - CPU: 407.4 CPU minutes against the budget of 400 (the goal is 200).
 - The drawn slice and two of the four planted faults (both come with the layout) are not built
   yet. The model's two planted faults are caught in CI.

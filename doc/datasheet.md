@@ -117,19 +117,18 @@ code 16, which holds the code-16 trip within 0.06 mV at every corner (`trim`, `r
 
 The null bench (five comparators as in the slices, with the controller) gives the offsets before
 and after the null of 48 fixed-seed mismatch samples, 16 at each of tt, ss_cold and ss_hot
-(CI run of e6f9574, every decision at reltol=1e-4). Before the null the offsets are worked out
-from the searched code and the residual. Their rms about zero is:
+(`signoff sim` of the null bench on commit 05326c7, every decision of the null at reltol=1e-4
+and the residual search at 1e-5). Before the null the offsets are worked out from the searched
+code and the residual. Their rms about zero is:
 
 | Corner | comparator_nmos (mV) | comparator_pmos (mV) |
 |---|---|---|
-| tt | 3.3 (48 draws) | 7.4 (32 draws) |
-| ss_cold | 3.8 (47 draws) | 7.3 (32 draws) |
+| tt | 3.3 (48 draws) | 7.5 (32 draws) |
+| ss_cold | 3.8 (48 draws) | 7.3 (32 draws) |
 | ss_hot | 3.6 (48 draws) | 8.2 (32 draws) |
 
-The largest raw offset was 20.5 mV, and the codes ran from 9 to 22. After the null 239 of the
-240 residuals were found, all within 1.57 mV, 165 of them within 1 mV, with an rms of 0.85 mV.
-The one residual not found (ss_cold sample 16, vrefcm) sits at +0.002 mV, but two of its search
-decisions cross by 22 uV, more than the 20 uV that counts as a tie at the trip.
+The largest raw offset was 20.5 mV, and the codes ran from 9 to 22. After the null all 240
+residuals lie within 1.58 mV, 165 of them within 1 mV, with an rms of 0.85 mV.
 [offsets.md](offsets.md) lists every comparator's raw offset, code and residual. The
 comparator_pmos offsets have a mean of +2.6 mV over their 32 draws at each corner, about twice
 their standard error, which the code-16 trip of the nominal cell (0.06 mV) does not explain; it
@@ -142,8 +141,8 @@ packet, and a decision that comes after the clock has fallen starts none.
 ## Limits of this cut
 
 Every figure comes from the schematic with estimated wire loads, and the VREFP clean slice is
-not drawn yet. One of the 240 residuals after the null is not found (see above), so the offset
-rows of that sample stay open. `signoff/pending` lists each of these with its figure. The ready time above comes from the real-number model, whose MDAC load fit is poor at
+not drawn yet. comparator_pmos has 8.2 mV of offset sigma at ss_hot, over the 8 mV budget that
+the rows hold at tt and ss_cold. `signoff/pending` lists each open item with its figure. The ready time above comes from the real-number model, whose MDAC load fit is poor at
 ss_cold (doc/design_notes.md, "Model").
 
 ## Controller
