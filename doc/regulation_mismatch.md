@@ -34,5 +34,5 @@ below 0.03 mV here.
 The two samples of the earlier review, which put VREFP clean 3.1 mV and 1.0 mV below target,
 ran the old coarse-rail comparators at reltol=1e-3, where a mismatched comparator_nmos can
 decide 1 to 6.5 mV off its converged trip, so its null can end a code away and its loop can
-regulate to a wrong threshold. They were not rerun on the old cells at reltol=1e-4 before the
-comparators changed, so which of the two causes gave the 3.1 mV is not settled.
+regulate to a wrong threshold. Runs of the old cells at reltol=1e-4 were started and stopped unfinished when the comparators
+changed, so which of the two causes gave the 3.1 mV is not settled.
