@@ -166,13 +166,39 @@ then stayed where it was parked. The resolve decks now set `gminsteps=0`, as the
 decks do, and the crossing resolves in 1.57 ns. At ss_cold and ss_hot Newton converges directly,
 so those runs are unchanged (3.35 and 3.58 ns, and 3.33 and 3.43 ns for comparator_pmos alone).
 
+### Comparators with the static-rail DAC
+
+The comparator benches ran once more on the static-rail comparators (cells of commit e6f9574,
+119 and 117 transistors), with `signoff sim benches/crossed_corners.toml resolve pairs trim
+--corner <all nine> -j 6` on commit 05326c7.
+
+| Figure | ss_cold | ff_hot_low_supply | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_cold_high_rc | Limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| resolve_ns | 4.20 | 3.30 | 2.32 | **none** | 3.85 | 3.50 | 3.66 | 4.18 | 1.94 | at most 8 |
+| trim_step_min_mv | 2.850 | 2.809 | 2.807 | 2.793 | 2.833 | 2.849 | 2.854 | 2.803 | 2.786 | at least 2.6 |
+| trim_step_max_mv | 2.878 | 2.866 | 2.819 | 2.892 | 2.867 | 2.880 | 2.864 | 2.876 | 2.836 | at most 3.2 |
+| trim_range_mv | 43.18 | 42.19 | 42.23 | 42.68 | 42.74 | 42.76 | 42.82 | 42.13 | 42.58 | at least 40 |
+| null_shift_error_mv | 0.203 | 0.197 | 0.085 | 0.053 | 0.112 | 0.154 | 0.146 | 0.268 | 0.021 | at most 0.4 |
+| trip16_worst_mv | 0.039 | 0.081 | 0.109 | 0.013 | 0.058 | 0.037 | 0.038 | 0.062 | 0.029 | at most 0.3 |
+| pair_overdrive_min_mv | 112.4 | 223.1 | 237.7 | **89.4** | 184.3 | 120.7 | 195.3 | 111.9 | 157.9 | at least 100 |
+| pair_saturation_margin_mv | 988 | 542 | 531 | 976 | 784 | 742 | 480 | 990 | 791 | at least 0 |
+
+Every trim row holds at every crossing, with the largest null-shift error 0.27 mV at
+ss_cold_low_rc. The comparator_pmos pair keeps its 89.4 mV at sf_cold. The resolve bench found
+no decision for any of its four cases at sf_cold: ngspice logged that source stepping failed,
+the operating point came from its transient fallback, and every output stayed where it was
+parked. The same bench resolved sf_cold in 3.16 ns on the cells of b726428. We take it to be the
+same false operating point that `gminsteps=0` cured at ff_cold_high_rc, now reached by source
+stepping, but this has not been checked, so it stands as a miss.
+
 ## Misses
 
 | Row | Crossing | Figure | Limit | Block |
 |---|---|---|---|---|
 | comparator_resolve | ff_hot_low_supply, ff_hot, fs_hot | no decision for -1 mV in the first-cut comparator_pmos; 2.69, 1.92 and 2.96 ns on b726428 | at most 8 ns | comparator_pmos, fixed |
 | comparator_resolve | ff_cold_high_rc | no decision for either type on b726428, 1.57 ns with `gminsteps=0` | at most 8 ns | resolve bench, fixed |
-| pair_overdrive | sf_cold | 55.7 mV for the first cut, 89.4 mV on b726428 (comparator_pmos) | at least 100 mV | comparator_pmos |
+| pair_overdrive | sf_cold | 55.7 mV for the first cut, 89.4 mV on b726428 and on the static-rail cells (comparator_pmos) | at least 100 mV | comparator_pmos |
+| comparator_resolve | sf_cold | no decision for either type on the static-rail cells; the operating point failed in source stepping | at most 8 ns | resolve bench or comparators, open |
 | null_clears_precharge | ff_hot | 0 before the fix, 1 after | at least 1 | precharge, fixed |
 
 **comparator_pmos trip at code 16.** Without mismatch, the trip point of comparator_pmos moves
