@@ -6,8 +6,10 @@ Okerep comparator_pmos resolve time, 1 mV of either sign at VREFN
 .option reltol=1e-5
 
 * At ff_cold_high_rc true gmin stepping gave an operating point from which no
-* comparator decided, so ngspice goes to source stepping instead.
-.option gminsteps=0
+* comparator decided, so ngspice goes to source stepping instead. At sf, 1.62 V,
+* -40 C source stepping failed in its default steps and the transient fallback
+* left every comparator parked, so it takes finer steps.
+.option gminsteps=0 srcsteps=200
 .tran 10p 40n
 
 .control

@@ -77,8 +77,9 @@ eight cores with 407.4 CPU minutes in signoff. What is open, with its figures, i
   change has not had a whole CI run.
 - CPU: 407.4 CPU minutes against the budget of 400 (the goal is 200).
 - At the crossed corners (outside CI, doc/crossed_corners.md) the static-rail comparators keep
-  every trim row, but the resolve bench finds no decision at sf (1.62 V, -40 C), where ngspice's
-  operating point fails, and comparator_pmos has 89.4 mV of pair overdrive there against 100 mV.
+  every trim and resolve row, but comparator_pmos has 89.4 mV of pair overdrive at sf, 1.62 V,
+  -40 C against 100 mV. The resolve decks there needed finer source steps for their operating
+  point, a change that leaves the locked corners' figures as they were.
 - The drawn slice and two of the four planted faults (both come with the layout) are not built
   yet. The model's two planted faults are caught in CI.
 

@@ -174,7 +174,7 @@ The comparator benches ran once more on the static-rail comparators (cells of co
 
 | Figure | ss_cold | ff_hot_low_supply | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_cold_high_rc | Limit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| resolve_ns | 4.20 | 3.30 | 2.32 | **none** | 3.85 | 3.50 | 3.66 | 4.18 | 1.94 | at most 8 |
+| resolve_ns | 4.20 | 3.30 | 2.32 | none, 3.95 with finer source steps | 3.85 | 3.50 | 3.66 | 4.18 | 1.94 | at most 8 |
 | trim_step_min_mv | 2.850 | 2.809 | 2.807 | 2.793 | 2.833 | 2.849 | 2.854 | 2.803 | 2.786 | at least 2.6 |
 | trim_step_max_mv | 2.878 | 2.866 | 2.819 | 2.892 | 2.867 | 2.880 | 2.864 | 2.876 | 2.836 | at most 3.2 |
 | trim_range_mv | 43.18 | 42.19 | 42.23 | 42.68 | 42.74 | 42.76 | 42.82 | 42.13 | 42.58 | at least 40 |
@@ -184,12 +184,15 @@ The comparator benches ran once more on the static-rail comparators (cells of co
 | pair_saturation_margin_mv | 988 | 542 | 531 | 976 | 784 | 742 | 480 | 990 | 791 | at least 0 |
 
 Every trim row holds at every crossing, with the largest null-shift error 0.27 mV at
-ss_cold_low_rc. The comparator_pmos pair keeps its 89.4 mV at sf_cold. The resolve bench found
-no decision for any of its four cases at sf_cold: ngspice logged that source stepping failed,
-the operating point came from its transient fallback, and every output stayed where it was
-parked. The same bench resolved sf_cold in 3.16 ns on the cells of b726428. We take it to be the
-same false operating point that `gminsteps=0` cured at ff_cold_high_rc, now reached by source
-stepping, but this has not been checked, so it stands as a miss.
+ss_cold_low_rc. The comparator_pmos pair keeps its 89.4 mV at sf_cold. The resolve bench first
+found no decision for any of its four cases at sf_cold: ngspice logged that source stepping
+failed, the operating point came from its transient fallback, and every output stayed where it
+was parked. With spice3 gmin stepping, or with source stepping in 200 steps, the same deck
+found an operating point and resolved in 3.95 ns, so the comparators work there and the fault
+was the operating point. The resolve decks now set `srcsteps=200` beside `gminsteps=0`; at
+ss_cold and ss_hot Newton converges directly and the figures are unchanged to the last printed
+digit (4.2040 and 4.2975 ns, `signoff sim` on the commit of this change), and ff_cold_high_rc
+still resolves in 1.94 ns.
 
 ## Misses
 
@@ -198,7 +201,7 @@ stepping, but this has not been checked, so it stands as a miss.
 | comparator_resolve | ff_hot_low_supply, ff_hot, fs_hot | no decision for -1 mV in the first-cut comparator_pmos; 2.69, 1.92 and 2.96 ns on b726428 | at most 8 ns | comparator_pmos, fixed |
 | comparator_resolve | ff_cold_high_rc | no decision for either type on b726428, 1.57 ns with `gminsteps=0` | at most 8 ns | resolve bench, fixed |
 | pair_overdrive | sf_cold | 55.7 mV for the first cut, 89.4 mV on b726428 and on the static-rail cells (comparator_pmos) | at least 100 mV | comparator_pmos |
-| comparator_resolve | sf_cold | no decision for either type on the static-rail cells; the operating point failed in source stepping | at most 8 ns | resolve bench or comparators, open |
+| comparator_resolve | sf_cold | no decision for either type on the static-rail cells, 3.95 ns with `srcsteps=200` | at most 8 ns | resolve bench, fixed |
 | null_clears_precharge | ff_hot | 0 before the fix, 1 after | at least 1 | precharge, fixed |
 
 **comparator_pmos trip at code 16.** Without mismatch, the trip point of comparator_pmos moves

@@ -1143,13 +1143,13 @@ ready gate since commit dbfeceb; the hot fast crossings have not been rerun.
 standard pfet), so the pair's threshold is 0.70 V, and the bench's sampling moment comes 255 ps
 after eval (399 ps at ss_cold), when the common source is at 1.31 V. Not fixed.
 
-**The resolve bench finds no decision at sf, 1.62 V, -40 C on the static-rail cells.** ngspice
+**The resolve bench found no decision at sf, 1.62 V, -40 C on the static-rail cells.** ngspice
 logged that source stepping failed, took the operating point from its transient fallback, and
 all four cases stayed parked (`signoff sim benches/crossed_corners.toml resolve --corner
-sf_cold`, commit 05326c7). The same crossing resolved in 3.16 ns on the cells of b726428. It
-looks like the false operating point that `gminsteps=0` cured at ff_cold_high_rc, reached now by
-source stepping, but neither the cause nor a fix has been tried, so it is open
-(`crossed-resolve`).
+sf_cold`, commit 05326c7). The same deck run by hand with spice3 gmin stepping or with source
+stepping in 200 steps resolved in 3.95 ns, so the fault was the operating point, not the
+comparators. The resolve decks set `srcsteps=200` beside `gminsteps=0`, which leaves ss_cold
+and ss_hot, where Newton converges directly, unchanged.
 
 ## Model
 
