@@ -453,6 +453,8 @@ printed none, so its column holds the rerun of commit 97a57dd at code 16 alone.
 | Proxy, 30 cycles of regulation at tt (CPU s) | 418 | 253 |
 | Regulation at tt, paired scratch runs (CPU min) | 31.8 | 19.1 |
 | Null sample at ss_cold, seed 1, null at reltol=1e-3 and search at 1e-4 (CPU min) | 4.77 | 2.29 |
+| Converged null sample at ss_cold, seed 1, reltol=1e-4 around each decision, run side by side by hand with the decks of commit 03ef369 and the cells before and after (CPU min) | 7.1 | 2.9 |
+| Its largest memory (MB) | 846 | 502 |
 | Power at tt, regulation (uW) | 442 | 386 |
 
 The offset rows of the first static-rail version (commit 85204a6) read 3.90 and 6.23 mV at tt
