@@ -62,13 +62,31 @@ within a cycle, and there are no coarse and fine windows. Every comparator row i
 corner: trim steps of 2.79 to 2.88 mV with at least 42.3 mV of range, a code-16 trip within
 0.06 mV, 0.05 mV of supply shift, 0.02 uA from the input references, a kick difference of
 0.087 mV at most over codes 8 to 24, and no decision reversal on the ramp or after ready at a
-tie. The null now steps at reltol=1e-4 around every decision. Its own samples give the offset
-sigma before the null: 3.3 mV (tt) and 3.8 mV (ss_cold) for comparator_nmos and 7.5 and 7.3 mV
-for comparator_pmos, against 8 mV (8.2 mV for comparator_pmos at ss_hot, where no row judges it). The controller's bench and reset test pass, and its stock
-OpenROAD flow has no violation and 0.67 ns (slow) and 0.19 ns (fast) of slack.
+tie. The null now steps at reltol=1e-4 around every decision. Its own samples (the null run of
+commit 05326c7) give the offset sigma before the null: 3.3 mV (tt) and 3.8 mV (ss_cold) for
+comparator_nmos and 7.5 and 7.3 mV for comparator_pmos, against 8 mV, and 8.2 mV for
+comparator_pmos at ss_hot, where no row judges it. The controller's bench and reset test pass,
+and its stock OpenROAD flow has no violation and 0.67 ns (slow) and 0.19 ns (fast) of slack.
 
 `signoff/okerep.toml` took 3714 s and 403.9 CPU minutes, and the whole `.ci/run` 63.6 minutes on
-eight cores with 407.4 CPU minutes in signoff. What is open, with its figures, is in
+eight cores with 407.4 CPU minutes in signoff. Each ngspice run has one thread, and these are the
+minutes of each bench's runs in that run ([doc/cpu.md](doc/cpu.md), from the run folders' file
+times):
+
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| null | 48 | 2.0 to 3.4 | 134.8 |
+| regulation | 4 | 19.2 to 25.0 | 90.0 |
+| startup | 4 | 15.1 to 19.3 | 71.0 |
+| agreement | 1 | 29.2 | 29.2 |
+| kickback | 4 | 3.8 to 4.9 | 16.8 |
+| rates | 1 | 13.5 | 13.5 |
+| trim | 4 | 2.8 to 3.5 | 12.7 |
+| model | 4 | 1.8 to 1.9 | 7.3 |
+| tie, refcurrent, flow, supply, ramp, pairs, resolve, packet, switches, precharge, logic | 30 | 0.0 to 3.7 | 20.6 |
+
+The residual search at reltol=1e-5, which came after that run, adds about a fifth to a null
+sample. What is open, with its figures, is in
 `signoff/pending`:
 
 - In that run ss_cold sample 16 of the null gave no residual figure, because two search
@@ -81,7 +99,8 @@ eight cores with 407.4 CPU minutes in signoff. What is open, with its figures, i
   -40 C against 100 mV. The resolve decks there needed finer source steps for their operating
   point, a change that leaves the locked corners' figures as they were.
 - The drawn slice and two of the four planted faults (both come with the layout) are not built
-  yet. The model's two planted faults are caught in CI.
+  yet. The other two, the controller's majority vote and the packet polarity that the model's
+  settling row catches, are caught in CI.
 
 ## Use
 
