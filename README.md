@@ -83,7 +83,7 @@ times):
 | rates | 1 | 13.5 | 13.5 |
 | trim | 4 | 2.8 to 3.5 | 12.7 |
 | model | 4 | 1.8 to 1.9 | 7.3 |
-| tie, refcurrent, flow, supply, ramp, pairs, resolve, packet, switches, precharge, logic | 30 | 0.0 to 3.7 | 20.6 |
+| tie, refcurrent, flow, supply, ramp, pairs, resolve, packet, switches, precharge, logic | 30 | 0.0 to 3.7 | 20.7 |
 
 The residual search at reltol=1e-5, which came after that run, adds about a fifth to a null
 sample. What is open, with its figures, is in
