@@ -118,15 +118,15 @@ tt, ss_cold and ss_hot:
 
     make null CORNER=ss_cold
 
-The controller's sign-off benches, as signoff runs them (the flow takes about four minutes on two
-cores):
+The controller's sign-off benches, as signoff runs them (the flow took 3.7 minutes on two cores in
+the CI run of e6f9574):
 
     make logic-bench
     make flow
 
-The real-number model at one corner (its block decks, start-up from 0 V and noisy run, about
-2.5 CPU minutes), and its agreement with one transistor regulation run at tt (about 35 CPU
-minutes):
+The real-number model at one corner (its block decks, start-up from 0 V and noisy run, 1.8 to
+1.9 minutes a corner), and its agreement with one transistor regulation run at tt (29.2 minutes),
+both in the CI run of e6f9574:
 
     make model CORNER=ff_cold
     make agreement
