@@ -376,3 +376,9 @@ ran the whole circuit with mismatch.
      - ``make regulation-mismatch`` runs four fixed-seed samples at ss_cold at reltol=1e-4, each
        nulling itself, and ``doc/regulation_mismatch.md`` records every sample.
      - ``doc/regulation_mismatch.md``
+   * - 43
+     - The documents gave the plates' excursion as that of every packet-cell node, though the
+       kick-stack nodes go further, and the start-up overshoot without its supply already up.
+     - minor
+     - Both now name what their runs measure.
+     - ``README.md``, ``doc/results.md``, ``doc/datasheet.md``

@@ -18,7 +18,9 @@ def main():
             "# Sign-off results", "",
             f"These figures come from `signoff run signoff/okerep.toml` ({arguments.run}), "
             f"whose verdict was {verdict}. Every figure is from the schematic with estimated wire loads, "
-            "since no block is drawn yet.", "", table]
+            "since no block is drawn yet. The two rows on packet-cell nodes below ground or above VDD are "
+            "taken on the capacitor plates alone, the only packet-cell nodes that the regulation and start-up "
+            "benches save.", "", table]
     Path(__file__).with_name("results.md").write_text("\n".join(text) + "\n")
 
 

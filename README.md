@@ -39,10 +39,10 @@ Every whole-circuit run ended without an ngspice error.
 | Clean differential ripple (uV rms) | schematic | 168 | 158 | 160 | 179 | 300 |
 | Mean error of the clean replicas (mV) | schematic | 0.08 | 0.05 | 0.09 | 0.09 | 2 |
 | Dirty error at the switch to clean (mV) | schematic | 3.9 | 6.1 | 4.0 | 3.4 | 40 |
-| Packet-cell nodes beyond the rails, regulation (mV) | schematic | 128 | 131 | 126 | 249 | 300 |
+| Packet-cell capacitor plates beyond the rails, regulation (mV) | schematic | 128 | 131 | 126 | 249 | 300 |
 | Start-up crossing after the null (us) | schematic | 1.00 | 1.52 | 1.60 | 0.64 | 3 |
 | Start-up overshoot (mV) | schematic | 16 | 10 | 13 | 24 | 150 |
-| Packet-cell nodes beyond the rails, start-up (mV) | schematic | 129 | 130 | 126 | 238 | 300 |
+| Packet-cell capacitor plates beyond the rails, start-up (mV) | schematic | 129 | 130 | 126 | 238 | 300 |
 | Power at 40 MS/s (uW) | schematic | 386 | | | | 600 |
 | Comparator resolve, 1 mV (ns) | schematic | | 4.20 | 4.30 | | 8 |
 | Residual offset after the null, worst of 16 samples (mV) | schematic | 1.58 | 1.49 | 1.57 | | 2 |

@@ -60,7 +60,7 @@ still 30% above the largest MDAC load. The clean packets span 16.5 to 53.8 fC ov
 crossings, against 44 fC at tt. No row judges them, but the clean ripple grows with the largest
 packet, so ff_cold_high_rc is the crossing to watch when the regulation bench is run outside
 the locked set. The node excursion row is the 300 mV bound of the regulation and start-up rows,
-applied here to the packet bench.
+applied here to the packet bench. Like them, it is taken on the capacitor plates alone.
 
 ### switches (load_select, packet_cell connect switches)
 

@@ -47,7 +47,7 @@ slice has also read below after that, so it is never reported during the clean o
 | Null, after reset falls | 16 falling edges, 0.38 us | controller |
 | Arming decision and release | 1 cycle | controller |
 | Each reservoir crosses its target | 0.64 to 1.60 us after the null | start-up bench, transistors (CI run of 68dec27) |
-| Overshoot past the target | 12 to 30 mV | start-up bench, transistors (CI run of 68dec27) |
+| Overshoot past the target, reservoirs from 0 V with the supply already up | 12 to 30 mV | start-up bench, transistors (CI run of 68dec27) |
 | `ready` | 1.85 to 3.90 us after the null | model bench, four corners (commit b8b6f58) |
 
 **`ready` comes at most 6 us after the null ends.** The model gives 1.85 us at tt, 2.10 us at

@@ -172,8 +172,8 @@ through a long-L pre-driver instead. This gave 190 mV at tt (`packet`).
 **Slower connect gates made it worse (530 mV).** At L = 1 um the transmission gate was still
 turning on when the kick began, while the C_M driver had a dead zone with both devices off, so
 the bottom plate floated as the top plate moved. Connect-gate devices are now L = 0.35 um, the
-hold devices W = 3 um, and the connect-to-kick lag is about 0.87 ns. The worst node excursion
-is 140 mV at tt and 160 mV at ff_cold (`packet`).
+hold devices W = 3 um, and the connect-to-kick lag is about 0.87 ns. The worst capacitor-plate
+excursion is 140 mV at tt and 160 mV at ff_cold (`packet`).
 
 **The kick lag was too long.** Four stages at L = 0.8 um gave 1.75 ns from connect to kick;
 two stages are used.

@@ -19,8 +19,8 @@ shared machine.
 
 Every sample meets the specification's rows: the largest clean mean error is 1.38 mV against
 2 mV, the ripple 209 uV against 300 uV and the dirty error 9.2 mV against 40 mV. Precharge
-never conducted after the null, and no packet-cell node went more than 131 mV beyond the rails.
-The buffer drew 280 to 293 uW.
+never conducted after the null, and no packet-cell capacitor plate went more than 131 mV beyond
+the rails. The buffer drew 280 to 293 uW.
 
 A clean replica settles where its comparator trips, so its mean error is its comparator's
 residual offset after the null, which the null holds within half a step (1.4 mV), plus the loop's

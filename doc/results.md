@@ -1,7 +1,7 @@
 <!-- written by doc/make_table.py from the signoff run of the CI run of e6f9574; do not edit -->
 # Sign-off results
 
-These figures come from `signoff run signoff/okerep.toml` (the CI run of e6f9574), whose verdict was FAIL. Every figure is from the schematic with estimated wire loads, since no block is drawn yet.
+These figures come from `signoff run signoff/okerep.toml` (the CI run of e6f9574), whose verdict was FAIL. Every figure is from the schematic with estimated wire loads, since no block is drawn yet. The two rows on packet-cell nodes below ground or above VDD are taken on the capacitor plates alone, the only packet-cell nodes that the regulation and start-up benches save.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
